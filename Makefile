@@ -1,0 +1,60 @@
+# OLA Leapfrog build and checks
+
+BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+export TMPDIR ?= /tmp
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main clean
+
+# Python packages in a venv of the project's own
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+all: netlist
+
+# gate-level register for the transistor benches
+$(BUILD)/syn/cells.lib:
+	mkdir -p $(BUILD)/syn
+	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+$(BUILD)/syn/ola_testreg.json: rtl/ola_testreg.sv syn/synth.ys $(BUILD)/syn/cells.lib
+	yosys -q -l $(BUILD)/syn/yosys.log syn/synth.ys
+
+netlist: $(BUILD)/syn/ola_testreg.json setup
+	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output spice/ola_testreg.spice
+
+# the committed gate-level netlist must be the one the RTL gives
+check-netlist: $(BUILD)/syn/ola_testreg.json setup setup
+	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output $(BUILD)/syn/ola_testreg.spice
+	diff -u spice/ola_testreg.spice $(BUILD)/syn/ola_testreg.spice
+
+# Icarus benches, printed as figures for signoff
+rtl-figures:
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/bench.vvp tb/ola_testreg_tb.sv rtl/ola_testreg.sv
+	iverilog -g2012 -o $(BUILD)/rtl/reset.vvp tb/ola_testreg_reset.sv rtl/ola_testreg.sv
+	vvp -n $(BUILD)/rtl/bench.vvp | grep -E '^(checks|failures) = [0-9]+$$'
+	vvp -n $(BUILD)/rtl/reset.vvp | grep -E '^reset_unknowns = [0-9]+$$'
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+# first sign of life: the whole filter powering up and its AC response at tt
+main: setup
+	signoff sim signoff/ola_leapfrog.toml function --corner tt
+	signoff sim signoff/ola_leapfrog.toml ac --corner tt
+
+clean:
+	rm -rf $(BUILD)

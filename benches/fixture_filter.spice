@@ -1,0 +1,27 @@
+* OLA Leapfrog core in its test fixture, controls from the bench
+.include $ROOT/spice/ola_filter.spice
+xdut inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd 0 ola_filter
+
+rdrvp drvp inp 25
+rdrvn drvn inn 25
+
+cloadp outp 0 1p
+cloadn outn 0 1p
+rload outp outn 20k
+
+ctp tp 0 10p
+ctn tn 0 10p
+
+* controls, each set by a parameter of 0 or 1
+vbw5 bw5 0 {vdd*bw5}
+vg0 g0 0 {vdd*(gaincode==0)}
+vg1 g1 0 {vdd*(gaincode==1)}
+vg2 g2 0 {vdd*(gaincode==2)}
+vg3 g3 0 {vdd*(gaincode==3)}
+vtap1 tap1 0 {vdd*(node==1)}
+vtap2 tap2 0 {vdd*(node==2)}
+vtap3 tap3 0 {vdd*(node==3)}
+vtap4 tap4 0 {vdd*(node==4)}
+vtap5 tap5 0 {vdd*(node==5)}
+vtap6 tap6 0 {vdd*(node==6)}
+vbus_off bus_off 0 {vdd*(node==0)}

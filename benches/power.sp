@@ -1,0 +1,16 @@
+OLA Leapfrog idle supply power after power-up
+.include $ROOT/benches/fixture_leapfrog.spice
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vbw bw_sel 0 0
+vgain1 gain1 0 0
+vgain0 gain0 0 0
+vdrvp drvp 0 pwl(0 0 10u {0.36*vdd})
+vdrvn drvn 0 pwl(0 0 10u {0.36*vdd})
+
+.control
+save vdd i(vsupply)
+tran 10n 30u 0 20n
+let supply_mw = -v(vdd)*i(vsupply)*1e3
+meas tran mw avg supply_mw from=25u to=30u
+.endc
+.end

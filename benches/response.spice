@@ -1,0 +1,17 @@
+* AC response of the main output at the setting given by bw and code
+.include $ROOT/benches/fixture_leapfrog.spice
+vsupply vdd 0 {vdd}
+vbw bw_sel 0 {vdd*bw}
+vgain1 gain1 0 {vdd*floor(code/2)}
+vgain0 gain0 0 {vdd*(code-2*floor(code/2))}
+vdrvp drvp 0 dc {0.36*vdd} ac 0.5
+vdrvn drvn 0 dc {0.36*vdd} ac 0.5 180
+
+.control
+save outp outn
+ac dec 100 100k 100meg
+let h = v(outp)-v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat real(h) imag(h)
+.endc

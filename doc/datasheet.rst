@@ -1,0 +1,183 @@
+OLA Leapfrog datasheet
+======================
+
+OLA Leapfrog is a fifth-order 0.1 dB Chebyshev low-pass filter for the receive
+baseband of a 2.4 GHz radio on SKY130, built from the 1.8 V devices. It has an
+untrimmed 10 MHz corner, a 5 MHz setting, four gains and a test bus that puts
+any integrator, or the filter input, on two test pins while the filter runs.
+Every figure below names the run that made it and whether it comes from the
+schematic, the model or an extracted layout. No figure here is from an
+extracted layout yet, because the op-amp is not drawn.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - Differential input, driver of 25 Ohm per side, common mode within 0.1 V
+       of vcm
+   * - outp, outn
+     - out
+     - Differential output, for a load of up to 1 pF per side and 20 kOhm
+       differential
+   * - vcm
+     - out
+     - Common-mode reference, 0.36 VDD, for the driving stage (high impedance,
+       about 92 kOhm, drive MOS gates only)
+   * - tp, tn
+     - out
+     - Test pins, each loaded by 10 pF in the tester, held at vcm when the bus
+       is off
+   * - bw_sel
+     - in
+     - 0 for 10 MHz, 1 for 5 MHz
+   * - gain1, gain0
+     - in
+     - Gain code: 0, 6, 12 or 18 dB for codes 0 to 3
+   * - tck, tdi, tld, trst_n
+     - in
+     - Test clock, data, update strobe and asynchronous reset, each with a weak
+       on-chip pull-down (about 7 uA when driven high)
+   * - tdo
+     - out
+     - Test register serial output
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one domain for analog and logic
+
+Operation
+---------
+
+With the tester absent the pull-downs hold trst_n low, so the test register
+stays cleared, the bus is off and the filter follows bw_sel and gain1/gain0.
+The passband gain is 0 dB at code 0 and rises by 6 dB a code. The 5 MHz
+setting doubles every integrating capacitor with a switched copy that carries
+its own lead resistor.
+
+Test register
+-------------
+
+Bits shift in LSB first on the rising edge of tck while tld is low. A rising
+edge of tck with tld high copies the shift register into the update register,
+which alone drives the switches, so nothing moves while bits shift. trst_n low
+clears both registers. tdo is bit 0 of the shift register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 2:0
+     - node
+     - 1 to 5 put that integrator's output on the bus, 6 the filter input, 0
+       and 7 none
+   * - 3
+     - bus_en
+     - Enables the selected tap
+   * - 5:4
+     - gain_ovr
+     - Gain code used when ovr is set
+   * - 6
+     - bw_ovr
+     - Bandwidth code used when ovr is set
+   * - 7
+     - ovr
+     - Override bw_sel and gain1/gain0
+
+For example, node 3 on the bus with the gain forced to 6 dB is the word 0x9B,
+shifted as 1, 1, 0, 1, 1, 0, 0, 1 and then updated with one tck edge with tld
+high.
+
+Test bus transfer
+-----------------
+
+Each tap is 5.33 kOhm of res_high_po and an lvt transmission gate of about
+120 Ohm at tt into the shared bus, so with the tester's 10 pF the path from a
+node to its pin is a pole near 2.8 MHz. The table gives the transfer from the
+differential source (behind 25 Ohm per side) to the test pins at the 0 dB,
+10 MHz setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 100 kHz, model
+     - 1 MHz, model
+     - 3 MHz, model
+     - 1 MHz, schematic at tt
+   * - 1
+     - -0.01 dB, -2.5 deg
+     - -0.77 dB, -23.9 deg
+     - -4.54 dB, -50.1 deg
+     - -0.79 dB
+   * - 2
+     - -0.00 dB, -2.3 deg
+     - -0.30 dB, -22.3 deg
+     - -2.02 dB, -61.1 deg
+     - -0.32 dB
+   * - 3
+     - -0.01 dB, -3.4 deg
+     - -0.61 dB, -33.4 deg
+     - -3.89 dB, -85.4 deg
+     - -0.63 dB
+   * - 4
+     - -0.01 dB, -3.6 deg
+     - -0.46 dB, -35.0 deg
+     - -2.72 dB, -94.1 deg
+     - -0.48 dB
+   * - 5
+     - -0.01 dB, -4.3 deg
+     - -0.54 dB, -42.5 deg
+     - -3.36 dB, -115.7 deg
+     - -0.56 dB
+   * - 6 (input)
+     - -0.06 dB, -2.0 deg
+     - -0.56 dB, -19.4 deg
+     - -3.32 dB, -46.6 deg
+     - -0.57 dB
+
+The model columns come from ``ola.model.test_pin_transfer`` with ideal
+op-amps and a nominal path of 5.45 kOhm into 10.3 pF. The schematic column is
+the ``taps`` bench at tt (``signoff sim signoff/ola_leapfrog.toml taps
+--corner tt``), which also holds every node within 0.5 dB of the model at
+100 kHz and 1 MHz.
+
+Tester's procedure
+------------------
+
+1. Power up with trst_n low, then release it.
+2. Drive the input common mode from the vcm pin. The ratio in step 4 relies on
+   the input tap and the integrator taps sitting at the same DC level, because
+   the gate's resistance follows it (123 to 267 Ohm at slow_cold for
+   VCM - 0.1 V to VCM + 0.1 V).
+3. For each node of interest, shift in its word with bus_en set, update, and
+   read tp - tn at each test frequency.
+4. At each gain code, also read node 6 (the input) at the same frequencies, and
+   divide each node's reading by it. The path's own pole cancels in the ratio,
+   which leaves the node's transfer from the input pins. Take a fresh node-6
+   reading at every gain code, because the pin level moves with the selected
+   string.
+5. Compare the ratios with the model's node transfers. The ratio is referred to
+   the input pins, while the gain strings absorb the driver's 25 Ohm, so the
+   pins-referred gain of code k reads 20 log((s_k + 25)/s_k) high, with s_k the
+   string of code k: 0.05, 0.11, 0.22 and 0.45 dB for codes 0 to 3.
+6. Clear the register with trst_n before leaving the test mode.
+
+The raw reading without the ratio carries the path's spread over process
+(about 1.6 dB at 8.7 MHz), so only the ratio suits a check of ripple on a die.
+What remains in the ratio with the common mode driven from vcm is about
+0.03 dB of the input tap's own loading, plus isolation-resistor mismatch (about
+0.13 dB at three sigma near the band edge, from the review of the input tap).
+These two are the guard band on a ripple reading.
+
+Electrical characteristics
+--------------------------
+
+RESULTS_TABLE

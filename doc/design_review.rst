@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan, and again after the test bus gained an input tap.
+Each row is a failing case that was shown, with the fix taken and the bench or
+row that now covers it. Bench names are those of ``signoff/ola_leapfrog.toml``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - No input range for the op-amp at slow_cold: the 1.8 V PMOS has
+       \|Vth\| = 1.10 V at ss, 1.62 V, -40 C, so a pair at VCM = 0.58 V and its
+       tail leave saturation.
+     - high
+     - pfet_01v8_lvt input pair with its n-well on the common source,
+       VCM = 0.36 VDD, virtual-ground switches in nfet_01v8_lvt.
+     - ``headroom`` bench, row ``headroom_margin`` (50 mV past Vdsat for every
+       saturated op-amp device, 50 mV overdrive for every virtual-ground
+       switch), at slow_cold with input CM +0.1 V at 18 dB and at fast_hot with
+       -0.1 V.
+   * - Idle 5 MHz capacitor copies load the op-amp outputs and drop the in-place
+       GBW by about 1.6 times.
+     - high
+     - Series switch at the virtual-ground end, bottom plate on the output, a
+       second switch shorting the idle copy's top plate to the output.
+     - ``stability`` bench: rows ``stability`` and ``cm_stability`` over both
+       settings, and row ``crossover_shift`` (crossover within 15% between the
+       settings).
+   * - 400 MHz at 60 degrees into 2 pF per side needs more than 2 mA per
+       op-amp, so five op-amps pass 16 mW.
+     - high
+     - Output load of 1 pF per side and 20 kOhm differential, 300 MHz in place,
+       1.55 mA per op-amp, lead resistors from the GBW achieved.
+     - ``stability`` (``gbw_mhz`` printed), ``power`` bench and row ``power``.
+   * - The driver's 25 Ohm per side in series with R/16 makes the 12 to 18 dB
+       step 5.81 dB.
+     - medium
+     - Each string plus its switch is R/2^(k+1) - 25 Ohm, switch widths scaled
+       with the string conductance so their spread cancels in each step.
+     - ``gains`` bench, stretch row ``gain_step`` at every corner.
+   * - A 4.53 pF capacitor is beyond one 30 um MIM plate.
+     - medium
+     - Three MIM units per side at most 30 um a side for every C_k.
+     - ``ac`` bench at every corner with the units as built.
+   * - The test tap goes dead at slow_cold with 1.8 V devices, and a dead or
+       swapped tap passes every locked row.
+     - medium
+     - lvt devices in both halves of the gate, under 0.5 kOhm over
+       VCM +/- 0.4 V at slow_cold.
+     - ``tap_block`` row ``tap_ron``, ``taps`` row ``tap_transfer`` (each node
+       within 0.5 dB of the datasheet at 100 kHz and 1 MHz), ``testmode`` row
+       ``testmode_pin``. The planted fault that inverts one tap's enable is not
+       built yet and is listed in ``signoff/pending``.
+   * - The logic never acts in the whole-circuit run if sources drive the
+       switch enables.
+     - high
+     - The function and testmode benches run ``ola_leapfrog`` with the register
+       at gate level in sky130_fd_sc_hd cells, and the testmode bench shifts
+       the tester's word for node 3 with gain override 01 through tck, tdi and
+       tld.
+     - ``function`` and ``testmode`` benches, rows ``function_typical``,
+       ``function``, ``testmode_step`` and ``testmode_pin``. The testmode bench
+       runs one supply ramp of 1 us, not two.
+   * - trst_n floats at power-up with the tester absent.
+     - medium
+     - Weak pull-downs on trst_n, tck, tld and tdi.
+     - ``function`` bench powers up with the tester pins left to their
+       pull-downs: rows ``function`` (gain at 2 MHz, so the gain code),
+       ``function_bandwidth`` (gain at 7 MHz, so the bandwidth setting) and
+       ``function_bus`` (test pins quiet, so the bus is off).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The filter can lock up with every op-amp output at VDD, where the PMOS
+       pairs of integrators 2 to 5 are off and the CMFB has no current to steer.
+     - high
+     - Checked on the op-amp in its integrator loop from that state.
+     - ``recovery`` bench at every corner, starting from all op-amp inputs and
+       outputs at VDD, row ``recovery``.
+   * - The tester reads the main output only through tap 5, a pole near
+       2.9 MHz whose spread over process exceeds the 0.5 dB ripple limit once
+       corrected with fixed datasheet figures.
+     - medium
+     - A sixth tap on the filter input, selected by node code 6. The tester
+       divides each node's reading by the input's reading at the same
+       frequency, so the path's response cancels.
+     - ``taps`` bench, row ``tap_ratio``.
+   * - Drawing the op-amp removes the estimated wire loads at its pins although
+       the wires to the resistors, capacitors and taps stay undrawn.
+     - medium
+     - Estimates for a cell's own wires go inside its schematic, where
+       extraction replaces them. Estimates for wires between cells stay in the
+       parent netlist until the parent is drawn.
+     - Not built yet: the op-amp layout is listed in ``signoff/pending`` with
+       this rule.
+
+Review of the input tap
+-----------------------
+
+The plan with the sixth tap was worked through again from the requirements
+alone, with a nodal model of the leapfrog and ngspice runs of the lvt gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ratio of a node's reading to the input tap's does not cancel the
+       path exactly, because the input pins may sit at VCM +/- 0.1 V while the
+       integrator outputs sit at VCM, and the gate resistance follows the DC
+       level (123 to 267 Ohm at slow_cold). With the isolation resistor 15%
+       high the residual is 0.16 dB at 8.7 MHz, plus 0.13 dB at three sigma
+       from isolation-resistor mismatch.
+     - medium
+     - The tester's procedure drives the input common mode from the vcm pin,
+       which leaves the 0.03 dB of the input tap's own loading. The datasheet
+       states the residual as a guard band.
+     - ``taps`` bench, row ``tap_ratio`` at 100 kHz and 1 MHz. The band-edge
+       case at slow_cold with input CM +0.1 V and the interleaved isolation
+       units of taps 5 and 6 are not built yet and are listed.
+   * - The ratio is referred to the input pins, but the gain strings absorb
+       the driver's 25 Ohm, so a perfect die reads its 12 to 18 dB step
+       0.22 dB off from the pins, and the pin level itself moves by 0.39 dB
+       between 0 and 18 dB.
+     - medium
+     - The datasheet gives the pins-referred correction
+       20 log((s_k + 25)/s_k) for each code, and the procedure takes a fresh
+       input-tap reading at every gain code.
+     - Datasheet, test procedure. No bench reads the steps through the bus
+       yet, which is listed.
+   * - The plan's register table and port lists still describe five taps.
+     - low
+     - The project's register, decode, bench and datasheet use six.
+     - ``rtl`` bench (every word, code 6 included), ``bus`` bench over nodes 1
+       to 6, ``taps`` bench over nodes 1 to 6.
+   * - Integrator 1's effective capacitance grows with its input conductance
+       through the op-amp's finite GBW, by 1.10 times at 0 dB and 1.45 times
+       at 18 dB, so ripple reaches 0.53 dB at 18 dB in the model.
+     - medium
+     - Not fixed yet. A part of C1 switched with the gain code would hold
+       C1 (1 + G/(2 pi GBW C1)) constant.
+     - ``ac18`` bench, rows ``ripple_18db`` and ``f3db_18db``.

@@ -1,0 +1,1 @@
+"""OLA Leapfrog measurements and filter model."""

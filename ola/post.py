@@ -1,0 +1,152 @@
+"""Print the figures of one bench from the data its deck wrote in $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from ola import measure, model
+
+COMPLEX = ["real(h)", "imag(h)"]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def response(folder, name):
+    table = measure.read_table(os.path.join(folder, name), ["frequency"] + COMPLEX)
+    return table["frequency"], table["real(h)"] + 1j * table["imag(h)"]
+
+
+def figures_response(folder):
+    frequency, values = response(folder, "response.dat")
+    return measure.response_figures(frequency, values)
+
+
+def figures_gains(folder):
+    gains = []
+    for code in range(4):
+        _, values = response(folder, f"gain{code}.dat")
+        if values.size != 1:
+            raise measure.MeasureError(f"gain{code}.dat should hold one point")
+        gains.append(20 * math.log10(abs(values[0])))
+    figures = {f"gain{code}_db": gain for code, gain in enumerate(gains)}
+    figures["step_error_db"] = measure.step_error(gains)
+    return figures
+
+
+def figures_noise(folder):
+    table = measure.read_table(os.path.join(folder, "noise.dat"), ["frequency", "onoise_spectrum"])
+    return measure.dynamic_range(table["frequency"], table["onoise_spectrum"])
+
+
+def figures_im3(folder):
+    table = measure.read_table(os.path.join(folder, "im3.dat"), ["time", "out"])
+    return measure.intermodulation(table["time"], table["out"])
+
+
+def figures_bus(folder):
+    frequency, reference = response(folder, "bus0.dat")
+    reference_db = 20 * np.log10(np.abs(reference))
+    shift = 0.0
+    for node in range(1, 7):
+        other_frequency, values = response(folder, f"bus{node}.dat")
+        if other_frequency.size != frequency.size or np.any(other_frequency != frequency):
+            raise measure.MeasureError(f"bus{node}.dat has another sweep")
+        shift = max(shift, float(np.max(np.abs(20 * np.log10(np.abs(values)) - reference_db))))
+    return {"gain_shift_db": shift}
+
+
+def figures_function(folder):
+    table = measure.read_table(os.path.join(folder, "function.dat"), ["time", "drive", "out", "test"])
+    window = 2e-6
+    tones = [2e6, 7e6]
+    drive = measure.tone_amplitudes(table["time"], table["drive"], tones, window)
+    out = measure.tone_amplitudes(table["time"], table["out"], tones, window)
+    test = measure.tone_amplitudes(table["time"], table["test"], tones[:1], window)
+    if min(drive) <= 0:
+        raise measure.MeasureError("no drive tone")
+    return {
+        "gain_db": 20 * math.log10(out[0] / drive[0]),
+        "gain7_db": 20 * math.log10(out[1] / drive[1]),
+        "bus_db": 20 * math.log10(max(test[0], 1e-12) / drive[0]),
+    }
+
+
+def figures_testmode(folder):
+    table = measure.read_table(os.path.join(folder, "testmode.dat"), ["time", "drive", "out", "test"])
+    window = 2e-6
+    amplitude = lambda name, end: measure.tone_amplitudes(table["time"], table[name], [1e6], window, end)[0]
+    before = amplitude("out", 5e-6) / amplitude("drive", 5e-6)
+    after = amplitude("out", 9e-6) / amplitude("drive", 9e-6)
+    test = amplitude("test", 9e-6) / amplitude("drive", 9e-6)
+    idle = amplitude("test", 5e-6) / amplitude("drive", 5e-6)
+    predicted = abs(model.test_pin_transfer([1e6], 3, model.ideal_filter(gain_code=1))[0])
+    return {
+        "main_step_db": 20 * math.log10(after / before),
+        "test_db": 20 * math.log10(test),
+        "test_error_db": abs(20 * math.log10(test / predicted)),
+        "idle_test_db": 20 * math.log10(max(idle, 1e-12)),
+    }
+
+
+def figures_taps(folder):
+    frequencies = [100e3, 1e6]
+    measured = {}
+    for node in range(1, 7):
+        frequency, values = response(folder, f"tap{node}.dat")
+        measured[node] = [values[np.argmin(abs(frequency - f))] for f in frequencies]
+        for f, found in zip(frequencies, frequency[[np.argmin(abs(frequency - f)) for f in frequencies]]):
+            if abs(found / f - 1) > 1e-3:
+                raise measure.MeasureError(f"tap{node}.dat has no point at {f:g} Hz")
+    figures = {}
+    tap_error = ratio_error = 0.0
+    reference = model.ideal_filter()
+    for node in range(1, 7):
+        predicted = model.test_pin_transfer(frequencies, node, reference)
+        for index in range(2):
+            error = abs(20 * math.log10(abs(measured[node][index] / predicted[index])))
+            tap_error = max(tap_error, error)
+            if node != 6:
+                ratio = measured[node][index] / measured[6][index]
+                expected = reference.node(frequencies, node)[index] / reference.node(frequencies, 6)[index]
+                ratio_error = max(ratio_error, abs(20 * math.log10(abs(ratio / expected))))
+        figures[f"tap{node}_1mhz_db"] = 20 * math.log10(abs(measured[node][1]))
+    figures["tap_error_db"] = tap_error
+    figures["ratio_error_db"] = ratio_error
+    return figures
+
+
+FIGURES = {
+    "response": figures_response,
+    "gains": figures_gains,
+    "noise": figures_noise,
+    "im3": figures_im3,
+    "bus": figures_bus,
+    "function": figures_function,
+    "testmode": figures_testmode,
+    "taps": figures_taps,
+}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in FIGURES:
+        print("usage: python3 -m ola.post " + "|".join(FIGURES), file=sys.stderr)
+        return 2
+    try:
+        figures = FIGURES[arguments[0]](run_folder())
+    except measure.MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,191 @@
+"""Differential and common-mode loop gain of each op-amp in place, by Tian's method.
+
+Command bench: for each integrator and bandwidth setting it writes a deck in which
+that op-amp's outputs reach the filter through probe sources, runs ngspice, and
+prints the smallest phase margins.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+from ola import measure
+
+POSITIONS = range(1, 6)
+SETTINGS = (0, 1)
+RUNS = {
+    "dmv": "vdm=1",
+    "dmi": "idm=1",
+    "cmv": "vcmi=1",
+    "cmi": "icm=1",
+}
+MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit, .subckt to .ends."""
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise measure.MeasureError(f"no subcircuit {name}")
+    return found.group(0)
+
+
+def probed_opamp(text):
+    """A copy of ola_opamp whose output transistors reach everything else through probes.
+
+    MOS terminals on an output stay on the driving side (outp_core), and every other
+    element on that output (the CMFB sense network, the pins' loads) is on the loaded
+    side, so both the differential and the common-mode loop pass through the break.
+    """
+    lines = subcircuit(text, "ola_opamp").splitlines()
+    header = lines[0].split()
+    if header[4:6] != ["outp", "outn"]:
+        raise measure.MeasureError("ola_opamp ports are not inp inn outp outn ...")
+    body = []
+    moved = 0
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and MOS.search(line) and not line.lstrip().startswith(("*", "+")):
+            nodes = [{"outp": "outp_core", "outn": "outn_core"}.get(word, word) for word in words[1:5]]
+            moved += nodes != words[1:5]
+            line = " ".join([words[0]] + nodes + words[5:])
+        body.append(line)
+    if moved < 2:
+        raise measure.MeasureError("no output transistors found in ola_opamp")
+    probes = [
+        "vprobep outp_core outp dc 0 ac {0.5*vdm+vcmi}",
+        "vproben outn_core outn dc 0 ac {-0.5*vdm+vcmi}",
+        "iprobep 0 outp dc 0 ac {0.5*idm+icm}",
+        "iproben 0 outn dc 0 ac {-0.5*idm+icm}",
+    ]
+    return "\n".join([lines[0].replace("ola_opamp", "ola_opamp_probed", 1)] + body + probes + [".ends ola_opamp_probed"])
+
+
+def probed_filter(text, position):
+    """The ola_filter subcircuit with op-amp `position` replaced by the probed copy."""
+    pattern = re.compile(rf"^(xamp{position}\s+(\S+\s+){{4}}.*\s)ola_opamp(\s*)$", re.MULTILINE)
+    found = pattern.search(text)
+    if not found:
+        raise measure.MeasureError(f"ola_filter has no op-amp xamp{position}")
+    words = found.group(1).split()
+    text = text[:found.start()] + found.group(1) + "ola_opamp_probed" + found.group(3) + text[found.end():]
+    return text, words[3], words[4]
+
+
+def node(name):
+    return name if name in ("outp", "outn") else f"xdut.{name}"
+
+
+def deck(header, netlist, opamp_text, filter_text, fixture, position, setting):
+    text, positive, negative = probed_filter(filter_text, position)
+    vp, vn = node(positive), node(negative)
+    probe = f"v.xdut.xamp{position}"
+    lines = [
+        f"loop gain of op-amp {position}, bandwidth setting {setting}",
+        f".include {header}",
+        f".include {netlist}",
+        opamp_text,
+        text,
+        f".param bw5={setting} gaincode=0 node={position} vdm=0 idm=0 vcmi=0 icm=0",
+        fixture,
+        "vsupply vdd 0 {vdd}",
+        "vdrvp drvp 0 {0.36*vdd}",
+        "vdrvn drvn 0 {0.36*vdd}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for run, setting_text in RUNS.items():
+        if run.startswith("dm"):
+            voltage = f"v({vp})-v({vn})"
+            current = f"i({probe}.vprobep)-i({probe}.vproben)"
+        else:
+            voltage = f"(v({vp})+v({vn}))/2"
+            current = f"(i({probe}.vprobep)+i({probe}.vproben))/2"
+        lines += [
+            "alterparam vdm=0",
+            "alterparam idm=0",
+            "alterparam vcmi=0",
+            "alterparam icm=0",
+            f"alterparam {setting_text}",
+            "reset",
+            "ac dec 40 100k 10g",
+            f"let vl = {voltage}",
+            f"let il = {current}",
+            f"wrdata {run}.dat real(vl) imag(vl) real(il) imag(il)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_gain(folder, kind):
+    columns = ["real(vl)", "imag(vl)", "real(il)", "imag(il)"]
+    voltage = measure.read_table(os.path.join(folder, f"{kind}v.dat"), ["frequency"] + columns)
+    current = measure.read_table(os.path.join(folder, f"{kind}i.dat"), columns)
+    pair = lambda table, index: table[columns[index]] + 1j * table[columns[index + 1]]
+    loop = measure.tian_loop_gain(pair(voltage, 0), pair(voltage, 2), pair(current, 0), pair(current, 2))
+    return voltage["frequency"], loop
+
+
+def checked(function, frequency, loop, where):
+    try:
+        return function(frequency, loop)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{where}: {error}") from error
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"stability: {missing} is not set", file=sys.stderr)
+        return 2
+    root = os.getcwd()
+    with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
+        filter_text = handle.read()
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    # the fixture without its include of ola_filter, which the probed copy replaces
+    with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
+        fixture = "".join(line for line in handle if not line.lower().startswith(".include"))
+
+    margins, common, crossings = [], [], {}
+    try:
+        opamp_text = probed_opamp(netlist_text)
+        for position in POSITIONS:
+            for setting in SETTINGS:
+                run = os.path.join(folder, f"amp{position}_bw{setting}")
+                os.makedirs(run, exist_ok=True)
+                with open(os.path.join(run, "loop.sp"), "w") as handle:
+                    handle.write(deck(header, netlist, opamp_text, filter_text, fixture, position, setting))
+                result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run, capture_output=True, text=True)
+                with open(os.path.join(run, "loop.log"), "w") as handle:
+                    handle.write(result.stdout + result.stderr)
+                if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+                    raise measure.MeasureError(f"ngspice failed in {run}")
+                where = f"op-amp {position}, setting {setting}"
+                frequency, loop = loop_gain(run, "dm")
+                margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")
+                margins.append(margin)
+                crossings[(position, setting)] = crossing
+                frequency, loop = loop_gain(run, "cm")
+                common.append(checked(measure.phase_margin, frequency, loop, f"{where}, common mode")[0])
+                print(f"amp{position}_bw{setting}: pm {margin:.1f} deg at {crossing / 1e6:.0f} MHz, "
+                      f"cm pm {common[-1]:.1f} deg", file=sys.stderr)
+    except measure.MeasureError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+
+    shift = max(abs(crossings[(position, 1)] / crossings[(position, 0)] - 1) for position in POSITIONS)
+    print(f"pm_deg = {min(margins):.4g}")
+    print(f"cm_pm_deg = {min(common):.4g}")
+    print(f"gbw_mhz = {min(crossings.values()) / 1e6:.4g}")
+    print(f"crossover_shift_pct = {100 * shift:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+* OLA Leapfrog filter core: five integrators, banks, taps and bias
+.subckt ola_filter inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss
+
+* capacitor unit side in um, three MIM units per side, and lead resistor in Ohm
+.param side1=20.47 lead1=189
+.param side2=22.41 lead2=158
+.param side3=26.92 lead3=109
+.param side4=22.41 lead4=158
+.param side5=20.47 lead5=189
+
+* Filter resistors are two 16 kOhm res_high_po_0p35 units (l = 15.1 um) in parallel, 8 kOhm.
+* Lead resistors are two res_high_po_5p73 units in parallel, because the narrow unit
+* cannot be made as low as 110 to 250 Ohm.
+
+* bias and common mode
+xbias ib1 ib2 ib3 ib4 ib5 vcm vdd vss ola_bias
+
+* input gain bank into integrator 1
+xgain inp inn s1p s1n g0 g1 g2 g3 vdd vss ola_gainbank
+
+* integrator 1 (L1 = 1.14681, lossy)
+xamp1 s1p s1n o1p o1n vcm ib1 vdd vss ola_opamp
+xrz1pa s1p c1p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
+xrz1pb s1p c1p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
+xc1p1 c1p o1n sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xc1p2 c1p o1n sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xc1p3 c1p o1n sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xrz1na s1n c1n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
+xrz1nb s1n c1n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
+xc1n1 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xc1n2 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xc1n3 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
+xbank1 o1n o1p s1p s1n bw5 vdd vss ola_capbank cw={side1} cl={side1} rz={lead1}
+xr12pa o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr12pb o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr12na o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr12nb o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr11pa o1n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr11pb o1n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr11na o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr11nb o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+
+* integrator 2 (C2 = 1.37121)
+xamp2 s2p s2n o2p o2n vcm ib2 vdd vss ola_opamp
+xrz2pa s2p c2p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
+xrz2pb s2p c2p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
+xc2p1 c2p o2n sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+xc2p2 c2p o2n sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+xc2p3 c2p o2n sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+xrz2na s2n c2n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
+xrz2nb s2n c2n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
+xc2n1 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+xc2n2 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+xc2n3 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
+xbank2 o2n o2p s2p s2n bw5 vdd vss ola_capbank cw={side2} cl={side2} rz={lead2}
+xr21pa o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr21pb o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr21na o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr21nb o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr23pa o3n s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr23pb o3n s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr23na o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr23nb o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+
+* integrator 3 (L3 = 1.975)
+xamp3 s3p s3n o3p o3n vcm ib3 vdd vss ola_opamp
+xrz3pa s3p c3p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
+xrz3pb s3p c3p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
+xc3p1 c3p o3n sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
+xc3p2 c3p o3n sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
+xc3p3 c3p o3n sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
+xrz3na s3n c3n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
+xrz3nb s3n c3n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
+xc3n1 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
+xc3n2 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
+xc3n3 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
+xbank3 o3n o3p s3p s3n bw5 vdd vss ola_capbank cw={side3} cl={side3} rz={lead3}
+xr32pa o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr32pb o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr32na o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr32nb o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr34pa o4n s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr34pb o4n s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr34na o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr34nb o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+
+* integrator 4 (C4 = 1.37121)
+xamp4 s4p s4n o4p o4n vcm ib4 vdd vss ola_opamp
+xrz4pa s4p c4p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
+xrz4pb s4p c4p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
+xc4p1 c4p o4n sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
+xc4p2 c4p o4n sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
+xc4p3 c4p o4n sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
+xrz4na s4n c4n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
+xrz4nb s4n c4n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
+xc4n1 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
+xc4n2 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
+xc4n3 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
+xbank4 o4n o4p s4p s4n bw5 vdd vss ola_capbank cw={side4} cl={side4} rz={lead4}
+xr43pa o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr43pb o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr43na o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr43nb o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr45pa outn s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr45pb outn s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr45na outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr45nb outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+
+* integrator 5 (L5 = 1.14681, lossy)
+xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp
+xrz5pa s5p c5p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
+xrz5pb s5p c5p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
+xc5p1 c5p outn sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
+xc5p2 c5p outn sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
+xc5p3 c5p outn sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
+xrz5na s5n c5n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
+xrz5nb s5n c5n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
+xc5n1 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
+xc5n2 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
+xc5n3 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
+xbank5 outn outp s5p s5n bw5 vdd vss ola_capbank cw={side5} cl={side5} rz={lead5}
+xr54pa o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr54pb o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr54na o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr54nb o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr55pa outn s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr55pb outn s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr55na outp s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr55nb outp s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+
+* test taps, input tap and bus hold
+xtap1 o1p o1n tp tn tap1 vdd vss ola_tap
+xtap2 o2p o2n tp tn tap2 vdd vss ola_tap
+xtap3 o3p o3n tp tn tap3 vdd vss ola_tap
+xtap4 o4p o4n tp tn tap4 vdd vss ola_tap
+xtap5 outp outn tp tn tap5 vdd vss ola_tap
+xtap6 inp inn tp tn tap6 vdd vss ola_tap
+xhold vcm vcm tp tn bus_off vdd vss ola_tap
+
+* estimated wire loads between cells
+cw_s1p s1p vss 15f
+cw_o1p o1p vss 30f
+cw_s1n s1n vss 15f
+cw_o1n o1n vss 30f
+cw_s2p s2p vss 15f
+cw_o2p o2p vss 30f
+cw_s2n s2n vss 15f
+cw_o2n o2n vss 30f
+cw_s3p s3p vss 15f
+cw_o3p o3p vss 30f
+cw_s3n s3n vss 15f
+cw_o3n o3n vss 30f
+cw_s4p s4p vss 15f
+cw_o4p o4p vss 30f
+cw_s4n s4n vss 15f
+cw_o4n o4n vss 30f
+cw_s5p s5p vss 15f
+cw_o5p outp vss 30f
+cw_s5n s5n vss 15f
+cw_o5n outn vss 30f
+cw_tp tp vss 100f
+cw_tn tn vss 100f
+.ends ola_filter

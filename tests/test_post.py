@@ -1,0 +1,114 @@
+"""Bench figures from synthetic run folders."""
+
+import math
+
+import numpy as np
+import pytest
+
+from ola import measure, model, post
+
+
+def write_complex(path, frequency, values):
+    with open(path, "w") as handle:
+        handle.write(" frequency real(h) imag(h)\n")
+        for f, value in zip(np.atleast_1d(frequency), np.atleast_1d(values)):
+            handle.write(f" {f:.10e} {value.real:.10e} {value.imag:.10e}\n")
+
+
+def write_transient(path, time, columns):
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for index, t in enumerate(time):
+            handle.write(f" {t:.10e} " + " ".join(f"{values[index]:.10e}" for values in columns.values()) + "\n")
+
+
+def test_gains_step_error(tmp_path):
+    for code, gain_db in enumerate([0.0, 6.1, 11.9, 18.3]):
+        write_complex(tmp_path / f"gain{code}.dat", [1e6], [10 ** (gain_db / 20)])
+    figures = post.figures_gains(str(tmp_path))
+    assert figures["step_error_db"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["gain3_db"] == pytest.approx(18.3, abs=1e-6)
+
+
+def test_gains_missing_code_fails(tmp_path):
+    for code in range(3):
+        write_complex(tmp_path / f"gain{code}.dat", [1e6], [1.0])
+    with pytest.raises(measure.MeasureError):
+        post.figures_gains(str(tmp_path))
+
+
+def test_bus_worst_node_either_order(tmp_path):
+    frequency = np.logspace(5, math.log10(8.8e6), 40)
+    base = np.ones(frequency.size, dtype=complex)
+    write_complex(tmp_path / "bus0.dat", frequency, base)
+    shifts = {1: 0.01, 2: -0.15, 3: 0.02, 4: 0.0, 5: 0.05, 6: 0.0}
+    for node, shift in shifts.items():
+        write_complex(tmp_path / f"bus{node}.dat", frequency, base * 10 ** (shift / 20))
+    assert post.figures_bus(str(tmp_path))["gain_shift_db"] == pytest.approx(0.15, abs=1e-6)
+    shifts[2], shifts[6] = 0.0, 0.15
+    for node, shift in shifts.items():
+        write_complex(tmp_path / f"bus{node}.dat", frequency, base * 10 ** (shift / 20))
+    assert post.figures_bus(str(tmp_path))["gain_shift_db"] == pytest.approx(0.15, abs=1e-6)
+
+
+def test_function_gains(tmp_path):
+    time = np.linspace(0, 8e-6, 32001)
+    drive = 0.05 * (np.sin(2 * np.pi * 2e6 * time) + np.sin(2 * np.pi * 7e6 * time))
+    out = 0.05 * (0.5 * np.sin(2 * np.pi * 2e6 * time + 0.2) + 2.0 * np.sin(2 * np.pi * 7e6 * time))
+    test = 1e-4 * np.sin(2 * np.pi * 2e6 * time)
+    write_transient(tmp_path / "function.dat", time, {"drive": drive, "out": out, "test": test})
+    figures = post.figures_function(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(-6.02, abs=0.01)
+    assert figures["gain7_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["bus_db"] == pytest.approx(20 * math.log10(1e-4 / 0.05), abs=0.01)
+
+
+def test_function_garbled_fails(tmp_path):
+    (tmp_path / "function.dat").write_text(" time drive out test\n 0 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        post.figures_function(str(tmp_path))
+
+
+def test_testmode_step_and_pin(tmp_path):
+    time = np.linspace(0, 9e-6, 36001)
+    drive = 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    gain = np.where(time < 6e-6, 1.0, 2.0)
+    out = gain * drive
+    predicted = abs(model.test_pin_transfer([1e6], 3, model.ideal_filter(gain_code=1))[0])
+    test = np.where(time < 6e-6, 0.0, predicted * 10 ** (0.3 / 20)) * drive
+    write_transient(tmp_path / "testmode.dat", time, {"drive": drive, "out": out, "test": test})
+    figures = post.figures_testmode(str(tmp_path))
+    assert figures["main_step_db"] == pytest.approx(6.02, abs=0.01)
+    assert figures["test_error_db"] == pytest.approx(0.3, abs=0.01)
+    assert figures["idle_test_db"] < -100
+
+
+def test_taps_against_datasheet(tmp_path):
+    frequency = np.logspace(5, 6, 11)
+    reference = model.ideal_filter()
+    for node in range(1, 7):
+        values = model.test_pin_transfer(frequency, node, reference)
+        if node == 4:
+            values = values * 10 ** (-0.4 / 20)
+        write_complex(tmp_path / f"tap{node}.dat", frequency, values)
+    figures = post.figures_taps(str(tmp_path))
+    assert figures["tap_error_db"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["ratio_error_db"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_taps_path_cancels_in_ratio(tmp_path):
+    frequency = np.logspace(5, 6, 11)
+    reference = model.ideal_filter()
+    slow_path = model.TestPath(isolation=6e3)
+    for node in range(1, 7):
+        write_complex(tmp_path / f"tap{node}.dat", frequency,
+                      model.test_pin_transfer(frequency, node, reference, slow_path))
+    figures = post.figures_taps(str(tmp_path))
+    assert figures["tap_error_db"] > 0.05
+    assert figures["ratio_error_db"] < 1e-6
+
+
+def test_missing_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["response"]) == 1
+    assert post.main(["nonsense"]) == 2

@@ -1,0 +1,60 @@
+"""Probe insertion of the stability bench."""
+
+import pytest
+
+from ola import measure, stability
+
+OPAMP = """* toy op-amp
+.subckt ola_opamp inp inn outp outn vcm ibias vdd vss
+xm1 x inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+xm9p outp x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3
+xm9n outn x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3
+xmz z vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xrs outp cms vss sky130_fd_pr__res_high_po_0p35 l=215
+xcs outn cms sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+.ends ola_opamp
+"""
+
+FILTER = """.subckt ola_filter inp inn outp outn vdd vss
+xamp1 s1p s1n o1p o1n vcm ib1 vdd vss ola_opamp
+xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp
+.ends ola_filter
+"""
+
+
+def test_output_transistors_drive_the_probe():
+    text = stability.probed_opamp(OPAMP)
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith("*")}
+    assert lines["xm9p"][1] == "outp_core"
+    assert lines["xm9n"][1] == "outn_core"
+    assert lines["xmz"][3] == "outp_core"
+    assert lines["xrs"][1] == "outp"
+    assert lines["xcs"][1] == "outn"
+    assert lines["vprobep"][1:3] == ["outp_core", "outp"]
+    assert lines["iproben"][1:3] == ["0", "outn"]
+    assert text.splitlines()[0].split()[1] == "ola_opamp_probed"
+
+
+def test_only_the_chosen_position_is_probed():
+    text, positive, negative = stability.probed_filter(FILTER, 5)
+    assert (positive, negative) == ("outp", "outn")
+    assert "xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp_probed" in text
+    assert "xamp1 s1p s1n o1p o1n vcm ib1 vdd vss ola_opamp\n" in text
+    assert stability.node(positive) == "outp"
+    assert stability.node("o1p") == "xdut.o1p"
+
+
+def test_missing_position_fails():
+    with pytest.raises(measure.MeasureError):
+        stability.probed_filter(FILTER, 3)
+
+
+def test_opamp_without_output_stage_fails():
+    passive = "\n".join(line for line in OPAMP.splitlines() if "fet" not in line)
+    with pytest.raises(measure.MeasureError):
+        stability.probed_opamp(passive)
+
+
+def test_missing_opamp_fails():
+    with pytest.raises(measure.MeasureError):
+        stability.probed_opamp(FILTER)
