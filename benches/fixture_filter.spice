@@ -25,3 +25,10 @@ vtap4 tap4 0 {vdd*(node==4)}
 vtap5 tap5 0 {vdd*(node==5)}
 vtap6 tap6 0 {vdd*(node==6)}
 vbus_off bus_off 0 {vdd*(node==0)}
+
+* Newton starts from every op-amp input and output at VCM, because gmin stepping
+* alone does not find the operating point of the whole filter at tt.
+.nodeset v(xdut.s1p)={0.36*vdd} v(xdut.o1p)={0.36*vdd} v(xdut.s1n)={0.36*vdd} v(xdut.o1n)={0.36*vdd} v(xdut.s2p)={0.36*vdd} v(xdut.o2p)={0.36*vdd}
++ v(xdut.s2n)={0.36*vdd} v(xdut.o2n)={0.36*vdd} v(xdut.s3p)={0.36*vdd} v(xdut.o3p)={0.36*vdd} v(xdut.s3n)={0.36*vdd} v(xdut.o3n)={0.36*vdd}
++ v(xdut.s4p)={0.36*vdd} v(xdut.o4p)={0.36*vdd} v(xdut.s4n)={0.36*vdd} v(xdut.o4n)={0.36*vdd} v(xdut.s5p)={0.36*vdd} v(xdut.s5n)={0.36*vdd}
++ v(outp)={0.36*vdd} v(outn)={0.36*vdd}

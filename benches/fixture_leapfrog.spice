@@ -12,3 +12,10 @@ rload outp outn 20k
 
 ctp tp 0 10p
 ctn tn 0 10p
+
+* Newton starts from every op-amp input and output at VCM, because gmin stepping
+* alone does not find the operating point of the whole filter at tt.
+.nodeset v(xdut.xcore.s1p)={0.36*vdd} v(xdut.xcore.o1p)={0.36*vdd} v(xdut.xcore.s1n)={0.36*vdd} v(xdut.xcore.o1n)={0.36*vdd} v(xdut.xcore.s2p)={0.36*vdd} v(xdut.xcore.o2p)={0.36*vdd}
++ v(xdut.xcore.s2n)={0.36*vdd} v(xdut.xcore.o2n)={0.36*vdd} v(xdut.xcore.s3p)={0.36*vdd} v(xdut.xcore.o3p)={0.36*vdd} v(xdut.xcore.s3n)={0.36*vdd} v(xdut.xcore.o3n)={0.36*vdd}
++ v(xdut.xcore.s4p)={0.36*vdd} v(xdut.xcore.o4p)={0.36*vdd} v(xdut.xcore.s4n)={0.36*vdd} v(xdut.xcore.o4n)={0.36*vdd} v(xdut.xcore.s5p)={0.36*vdd} v(xdut.xcore.s5n)={0.36*vdd}
++ v(outp)={0.36*vdd} v(outn)={0.36*vdd}

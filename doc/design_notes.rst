@@ -17,6 +17,58 @@ Yosys refused the mapped netlist
    were black boxes. The liberty file is read with ``read_liberty -lib``
    before synthesis, so the cells' pin directions are known.
 
+Op-amp
+------
+
+Too little DC gain from a simple two-stage
+   The lvt pair at L = 0.35 um has gm/gds of only about 10, so the first
+   two-stage cut reached about 47 dB. A telescopic cascode did not fit at
+   fast_hot, where the lvt pair's Vsg falls to 0.23 V, so the first stage
+   folds into NMOS sinks with NMOS and PMOS cascodes (78 dB in place at tt).
+
+Outputs stuck high or low
+   With the pair cut off, fixed sinks outweighed the fold loads and the
+   outputs stuck high. With a degenerated CMFB diode out of headroom they
+   stuck low. The sinks are now set by the CMFB alone, and part of the fold
+   load current follows the CMFB's other side, so the outputs return to VCM
+   from either rail.
+
+Nulling device turned off at slow_cold
+   On the x side of the Miller capacitor, with its gate at vdd, the triode
+   device had only about 0.8 V of Vgs at slow_cold and the loop lost its
+   compensation. It sits on the output side as an lvt device, where its
+   resistance spreads 1.6 times over corners.
+
+Input noise of 17 nV/rtHz with a 3 MHz 1/f corner
+   The NMOS sinks dominated. res_high_po source degeneration on the sinks
+   and fold loads, longer loads and a wider pair brought it to 6.1 nV/rtHz
+   at 10 MHz with a 1/f corner near 250 kHz.
+
+Common-mode margin too low
+   The CMFB diode's pole sat close to the common-mode crossover. A
+   capacitive divider at the sense node, copied on the vcm side so both
+   CMFB inputs see the same transfer, lifted the margin above 60 degrees.
+
+Bandwidth did not follow RC at slow_cold
+   The in-place crossover fell from 316 to 350 MHz at tt to 178 to 197 MHz
+   at slow_cold, where RC grows only 1.2 times, and ripple reached 0.65 dB.
+   Three causes were found. The reference's gm device had been sized for
+   4 uA/um while the pair runs at 0.65 uA/um. The lvt mirrors at L = 0.5 um
+   from the ibias diode lost 25 to 40% of their ratio to DIBL (tail over
+   reference 8.34 at tt, 6.29 at slow_cold, 9.59 at fast_hot). And the
+   reference took more than half of its current from DIBL in its K-side
+   device, which moved with supply and temperature. The gm device is now
+   42 um at the pair's density, the ibias mirrors are pfet_01v8 at L = 1 um
+   with 10 um fingers, the reference has cascodes that hold both of its
+   devices at equal Vds with K = 8, and its NMOS mirror and sinks share one
+   length. gm1 R now stays within -1.7% and +2.2% of tt, and ripple is
+   0.15, 0.18 and 0.20 dB at tt, slow_cold and fast_hot.
+
+Phase margin of the output integrator
+   The 1000 um second-stage loads added enough drain capacitance to pull
+   integrator 5's in-place margin to 57.8 degrees at tt. A 20% larger nulling
+   resistance brought it back to 60.4 degrees.
+
 Bias
 ----
 
@@ -33,11 +85,16 @@ Start-up bench could not see a missing start-up
    the start-up device.
 
 Reference current moves with supply
-   The current moves by about +/-8% (gm by +/-5%) from 1.62 to 1.98 V
-   through DIBL in the K-side device and channel-length modulation in the
-   NMOS mirror. Low-voltage cascodes halved it but left 0.08 V of margin and
-   spoiled the tracking with R at slow_cold, so they were removed. This is
-   still open.
+   The first reference moved by about +/-8% (gm by +/-5%) from 1.62 to
+   1.98 V through DIBL in the K-side device and channel-length modulation in
+   the NMOS mirror. A first try with low-voltage cascodes left 0.08 V of
+   margin and spoiled the tracking at slow_cold. The cascodes that now hold
+   both reference devices at equal Vds, stacked as copies of the devices
+   above them, took the DIBL term out (see the op-amp note above).
+
+A subcircuit parameter named K
+   ngspice stopped with a fatal error on a subcircuit parameter named K. It
+   is called kgm.
 
 Switch cells
 ------------
@@ -76,3 +133,15 @@ Common-mode loop probe at the op-amp pins
    paths through the filter (loop gain about 0.02) and left the CMFB loop,
    which closes inside the op-amp, unbroken. The common-mode probe now
    sits between the op-amp's outputs and its CMFB sense network.
+
+Operating point of the whole filter
+   Newton alone did not find the operating point at tt (gmin stepping
+   failed, source stepping passed) and the noise analysis fell back to
+   ngspice's transient operating point at tt and fast_hot. The fixtures now
+   give a nodeset at VCM for every op-amp input and output, which fixes every
+   AC deck and the noise deck at tt. The noise deck at fast_hot still reaches
+   its operating point only through the transient fallback under the
+   signoff start-up file (ngbehavior=hsa), whatever the iteration and gmin
+   options. The register is held in reset by trst_n there, so no latch is
+   left metastable, and the same deck with gmin stepping outside signoff
+   gave 67.40 dB against 67.41 dB. This is still open.

@@ -97,25 +97,34 @@ def figures_testmode(folder):
 
 def figures_taps(folder):
     frequencies = [100e3, 1e6]
+    columns = [f"{part}(n{node})" for node in range(1, 7) for part in ("real", "imag")]
+    direct = measure.read_table(os.path.join(folder, "direct.dat"), ["frequency"] + columns)
+    pick = lambda frequency: [int(np.argmin(abs(frequency - f))) for f in frequencies]
+    for f, found in zip(frequencies, direct["frequency"][pick(direct["frequency"])]):
+        if abs(found / f - 1) > 1e-3:
+            raise measure.MeasureError(f"direct.dat has no point at {f:g} Hz")
+    node_transfer = {node: (direct[f"real(n{node})"] + 1j * direct[f"imag(n{node})"])[pick(direct["frequency"])]
+                     for node in range(1, 7)}
+
     measured = {}
     for node in range(1, 7):
         frequency, values = response(folder, f"tap{node}.dat")
-        measured[node] = [values[np.argmin(abs(frequency - f))] for f in frequencies]
-        for f, found in zip(frequencies, frequency[[np.argmin(abs(frequency - f)) for f in frequencies]]):
+        for f, found in zip(frequencies, frequency[pick(frequency)]):
             if abs(found / f - 1) > 1e-3:
                 raise measure.MeasureError(f"tap{node}.dat has no point at {f:g} Hz")
+        measured[node] = values[pick(frequency)]
+
     figures = {}
     tap_error = ratio_error = 0.0
     reference = model.ideal_filter()
     for node in range(1, 7):
         predicted = model.test_pin_transfer(frequencies, node, reference)
         for index in range(2):
-            error = abs(20 * math.log10(abs(measured[node][index] / predicted[index])))
-            tap_error = max(tap_error, error)
+            tap_error = max(tap_error, abs(20 * math.log10(abs(measured[node][index] / predicted[index]))))
             if node != 6:
                 ratio = measured[node][index] / measured[6][index]
-                expected = reference.node(frequencies, node)[index] / reference.node(frequencies, 6)[index]
-                ratio_error = max(ratio_error, abs(20 * math.log10(abs(ratio / expected))))
+                truth = node_transfer[node][index] / node_transfer[6][index]
+                ratio_error = max(ratio_error, abs(20 * math.log10(abs(ratio / truth))))
         figures[f"tap{node}_1mhz_db"] = 20 * math.log10(abs(measured[node][1]))
     figures["tap_error_db"] = tap_error
     figures["ratio_error_db"] = ratio_error

@@ -8,7 +8,7 @@
 .param side4=22.41 lead4=158
 .param side5=20.47 lead5=189
 
-* Filter resistors are two 16 kOhm res_high_po_0p35 units (l = 15.1 um) in parallel, 8 kOhm.
+* Filter resistors are two 16 kOhm res_high_po_0p35 units (l = 15.11 um) in parallel, 8 kOhm.
 * Lead resistors are two res_high_po_5p73 units in parallel, because the narrow unit
 * cannot be made as low as 110 to 250 Ohm.
 
@@ -31,14 +31,14 @@ xc1n1 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
 xc1n2 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
 xc1n3 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
 xbank1 o1n o1p s1p s1n bw5 vdd vss ola_capbank cw={side1} cl={side1} rz={lead1}
-xr12pa o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr12pb o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr12na o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr12nb o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr11pa o1n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr11pb o1n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr11na o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr11nb o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr12pa o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr12pb o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr12na o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr12nb o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr11pa o1n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr11pb o1n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr11na o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr11nb o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 2 (C2 = 1.37121)
 xamp2 s2p s2n o2p o2n vcm ib2 vdd vss ola_opamp
@@ -53,14 +53,14 @@ xc2n1 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
 xc2n2 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
 xc2n3 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
 xbank2 o2n o2p s2p s2n bw5 vdd vss ola_capbank cw={side2} cl={side2} rz={lead2}
-xr21pa o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr21pb o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr21na o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr21nb o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr23pa o3n s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr23pb o3n s2p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr23na o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr23nb o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr21pa o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr21pb o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr21na o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr21nb o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr23pa o3n s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr23pb o3n s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr23na o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr23nb o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 3 (L3 = 1.975)
 xamp3 s3p s3n o3p o3n vcm ib3 vdd vss ola_opamp
@@ -75,14 +75,14 @@ xc3n1 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
 xc3n2 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
 xc3n3 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
 xbank3 o3n o3p s3p s3n bw5 vdd vss ola_capbank cw={side3} cl={side3} rz={lead3}
-xr32pa o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr32pb o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr32na o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr32nb o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr34pa o4n s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr34pb o4n s3p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr34na o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr34nb o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr32pa o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr32pb o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr32na o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr32nb o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr34pa o4n s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr34pb o4n s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr34na o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr34nb o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 4 (C4 = 1.37121)
 xamp4 s4p s4n o4p o4n vcm ib4 vdd vss ola_opamp
@@ -97,14 +97,14 @@ xc4n1 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
 xc4n2 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
 xc4n3 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
 xbank4 o4n o4p s4p s4n bw5 vdd vss ola_capbank cw={side4} cl={side4} rz={lead4}
-xr43pa o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr43pb o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr43na o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr43nb o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr45pa outn s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr45pb outn s4p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr45na outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr45nb outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr43pa o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr43pb o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr43na o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr43nb o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr45pa outn s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr45pb outn s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr45na outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr45nb outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 5 (L5 = 1.14681, lossy)
 xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp
@@ -119,14 +119,14 @@ xc5n1 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
 xc5n2 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
 xc5n3 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
 xbank5 outn outp s5p s5n bw5 vdd vss ola_capbank cw={side5} cl={side5} rz={lead5}
-xr54pa o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr54pb o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr54na o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr54nb o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr55pa outn s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr55pb outn s5p vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr55na outp s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
-xr55nb outp s5n vss sky130_fd_pr__res_high_po_0p35 l=15.1
+xr54pa o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr54pb o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr54na o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr54nb o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr55pa outn s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr55pb outn s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr55na outp s5n vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xr55nb outp s5n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * test taps, input tap and bus hold
 xtap1 o1p o1n tp tn tap1 vdd vss ola_tap

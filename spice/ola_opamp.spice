@@ -3,13 +3,16 @@
 .subckt ola_opamp inp inn outp outn vcm ibias vdd vss
 
 * reference mirror
-xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 ; diode for ibias, about 1 uA/um
-xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4 ; 200 uA tail, 8x ref, wide for low vdsat at slow_cold
-xmcmt ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=93 l=0.5 nf=6 ad=13.48 as=17.98 pd=94.74 ps=126.3 ; about 90 uA for the CMFB pair
-xmbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 25 uA into the nmos reference
-xmbc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 10 uA into the vcn diode
-xm11p outp ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=405 l=0.5 nf=45 ad=60.03 as=60.03 pd=427.3 ps=427.3 ; about 0.5 mA, 16x ref
-xm11n outn ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=405 l=0.5 nf=45 ad=60.03 as=60.03 pd=427.3 ps=427.3 ; about 0.5 mA, 16x ref
+* These are regular pfets at L = 1. The lvt copies at L = 0.5 lost a quarter of
+* their ratio to DIBL between the corners, since each sits at its own vds and the
+* tail alone moves from 0.5 to 1 V. The regular device keeps 2% over that range.
+xmref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; diode for ibias, 10 um fingers like every copy
+xmtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; 200 uA tail, 8x ref
+xmcmt ctail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=180 l=1 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 ; about 90 uA for the CMFB pair
+xmbn vbn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 ; 25 uA into the nmos reference
+xmbc vcn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 10 uA into the vcn diode
+xm11p outp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1050 ; about 0.5 mA, 20x ref
+xm11n outn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1050 ; about 0.5 mA, 20x ref
 
 * nmos reference and cascode gates
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos reference diode, long for matching
@@ -52,8 +55,8 @@ xrpn vdd spn vss sky130_fd_pr__res_high_po_1p41 l=18.3 ; about 4.5 kOhm, sets lo
 * instead of the x node, so its resistance spreads only 1.6x over corners.
 xccp xp zp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1 ; about 0.47 pF, sets GBW with gm1
 xccn xn zn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1 ; about 0.47 pF, sets GBW with gm1
-xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; triode nulling resistor, 460 to 750 Ohm
-xmzn zn vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; triode nulling resistor, 460 to 750 Ohm
+xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode nulling resistor, 540 to 1000 Ohm
+xmzn zn vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode nulling resistor, 540 to 1000 Ohm
 
 * output stage
 xm9p outp xp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; gm2 about 7 mS at 0.5 mA

@@ -83,29 +83,47 @@ def test_testmode_step_and_pin(tmp_path):
     assert figures["idle_test_db"] < -100
 
 
-def test_taps_against_datasheet(tmp_path):
+def write_direct(path, frequency, nodes):
+    with open(path, "w") as handle:
+        handle.write(" frequency " + " ".join(f"real(n{k}) imag(n{k})" for k in range(1, 7)) + "\n")
+        for index, f in enumerate(frequency):
+            values = " ".join(f"{nodes[k][index].real:.10e} {nodes[k][index].imag:.10e}" for k in range(1, 7))
+            handle.write(f" {f:.10e} {values}\n")
+
+
+def tap_case(tmp_path, path, node_scale=None, tap_scale=None):
     frequency = np.logspace(5, 6, 11)
     reference = model.ideal_filter()
-    for node in range(1, 7):
-        values = model.test_pin_transfer(frequency, node, reference)
-        if node == 4:
-            values = values * 10 ** (-0.4 / 20)
-        write_complex(tmp_path / f"tap{node}.dat", frequency, values)
-    figures = post.figures_taps(str(tmp_path))
+    nodes = {k: reference.node(frequency, k) * (node_scale or {}).get(k, 1.0) for k in range(1, 7)}
+    write_direct(tmp_path / "direct.dat", frequency, nodes)
+    for k in range(1, 7):
+        values = nodes[k] * path.transfer(frequency) * (tap_scale or {}).get(k, 1.0)
+        write_complex(tmp_path / f"tap{k}.dat", frequency, values)
+    return post.figures_taps(str(tmp_path))
+
+
+def test_taps_against_datasheet(tmp_path):
+    figures = tap_case(tmp_path, model.TestPath(), tap_scale={4: 10 ** (-0.4 / 20)})
     assert figures["tap_error_db"] == pytest.approx(0.4, abs=1e-3)
     assert figures["ratio_error_db"] == pytest.approx(0.4, abs=1e-3)
 
 
 def test_taps_path_cancels_in_ratio(tmp_path):
-    frequency = np.logspace(5, 6, 11)
-    reference = model.ideal_filter()
-    slow_path = model.TestPath(isolation=6e3)
-    for node in range(1, 7):
-        write_complex(tmp_path / f"tap{node}.dat", frequency,
-                      model.test_pin_transfer(frequency, node, reference, slow_path))
-    figures = post.figures_taps(str(tmp_path))
+    figures = tap_case(tmp_path, model.TestPath(isolation=6e3), node_scale={2: 10 ** (0.3 / 20)})
     assert figures["tap_error_db"] > 0.05
     assert figures["ratio_error_db"] < 1e-6
+
+
+def test_taps_input_error_shows_in_every_ratio(tmp_path):
+    figures = tap_case(tmp_path, model.TestPath(), tap_scale={6: 10 ** (0.25 / 20)})
+    assert figures["ratio_error_db"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_taps_missing_direct_fails(tmp_path):
+    tap_case(tmp_path, model.TestPath())
+    (tmp_path / "direct.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.figures_taps(str(tmp_path))
 
 
 def test_missing_run_folder(monkeypatch):
