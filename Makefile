@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main clean
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -55,6 +55,11 @@ signoff: setup
 main: setup
 	signoff sim signoff/ola_leapfrog.toml function --corner tt
 	signoff sim signoff/ola_leapfrog.toml ac --corner tt
+
+# datasheet plot from the last signoff run (not part of CI)
+plots: setup
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plot_response.py $(BUILD)/signoff/ola_leapfrog/spec --output doc/response.png
 
 clean:
 	rm -rf $(BUILD)

@@ -180,4 +180,102 @@ These two are the guard band on a ripple reading.
 Electrical characteristics
 --------------------------
 
-RESULTS_TABLE
+All figures are from the schematic, simulated by the full ``signoff run
+signoff/ola_leapfrog.toml`` of this revision. The response at each corner:
+
+.. image:: response.png
+
+The plot is made by ``make plots`` (``scripts/plot_response.py``) from the same
+run's data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Value
+     - Limit
+   * - -3 dB corner, 10 MHz
+     - tt / slow_cold / fast_hot
+     - 9.82 / 8.14 / 12.24 MHz
+     - 8.0 to 12.5 MHz
+   * - -3 dB corner, 8 mismatch samples
+     - tt
+     - 9.80 to 9.84 MHz
+     - 8.0 to 12.5 MHz
+   * - Passband ripple, 100 kHz to 0.88 f3db
+     - tt / slow_cold / fast_hot
+     - 0.15 / 0.18 / 0.20 dB
+     - 0.5 dB at most
+   * - Passband ripple, 8 mismatch samples
+     - tt
+     - 0.17 dB worst
+     - 0.5 dB at most
+   * - Rejection at 25 MHz
+     - fast_hot (worst)
+     - 42.4 dB
+     - 30 dB at least
+   * - IM3, 4 and 5 MHz, 200 mV peak each
+     - tt / slow_cold / fast_hot
+     - -82.6 / -51.8 / -54.2 dBc
+     - -45 dBc (stretch -55)
+   * - Dynamic range, 10 kHz to 10 MHz
+     - tt (worst)
+     - 67.4 dB (121 uV rms)
+     - 60 dB at least
+   * - Gain shift with the bus on any node
+     - fast_hot (worst)
+     - 0.039 dB
+     - 0.2 dB at most
+   * - Supply power, idle
+     - tt
+     - 13.5 mW
+     - 16 mW at most
+   * - -3 dB corner, 5 MHz setting
+     - tt
+     - 4.99 MHz
+     - 4.0 to 6.25 MHz
+   * - Gain step error
+     - slow_cold (worst)
+     - 0.029 dB
+     - 0.3 dB (stretch)
+   * - Gain after power-up, 2 MHz, transient
+     - tt / worst (slow_cold)
+     - -0.07 / -0.16 dB
+     - -1 to 1 dB
+   * - Differential phase margin in place, bus on
+     - fast_hot (worst), tt
+     - 53.9 deg, 60.4 deg
+     - 45 deg at least
+   * - Common-mode phase margin in place
+     - fast_hot (worst)
+     - 61.2 deg
+     - 45 deg at least
+   * - Reference current after start-up
+     - slow_cold (worst)
+     - 17.9 uA
+     - 1 uA at least
+   * - Register bench failures, reset unknowns
+     - Icarus
+     - 0, 0
+     - 0
+   * - Ripple and corner at 18 dB
+     - slow_cold (worst)
+     - 0.45 dB, 8.02 MHz
+     - 0.5 dB, 8.0 to 12.5 MHz (project)
+   * - Recovery from every op-amp node at VDD
+     - slow_cold (worst)
+     - 0.11 dB
+     - -1 to 1 dB (project)
+   * - Tester's load, main step and node 3 on the pins
+     - slow_cold (worst)
+     - 5.88 dB, 0.23 dB off
+     - 5.7 to 6.3 dB, 0.5 dB (project)
+   * - Test-pin ratio to the input tap
+     - slow_cold (worst)
+     - 0.005 dB
+     - 0.2 dB (project)
+   * - Headroom, saturation margin and switch overdrive
+     - fast_hot (worst)
+     - 56 mV
+     - 50 mV (project)

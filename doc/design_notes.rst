@@ -145,3 +145,10 @@ Operating point of the whole filter
    options. The register is held in reset by trst_n there, so no latch is
    left metastable, and the same deck with gmin stepping outside signoff
    gave 67.40 dB against 67.41 dB. This is still open.
+
+Intermodulation at the corners
+   IM3 is -82.6 dBc at tt but -51.8 dBc at slow_cold and -54.2 dBc at
+   fast_hot (full signoff run, schematic). That meets the -45 dBc row and
+   misses the -55 dBc stretch goal. The cause has not been looked for yet.
+   The headroom bench finds every device at least 56 mV past Vdsat at DC,
+   so the next step is the margins at the 0.4 V peak of the two tones.
