@@ -117,8 +117,8 @@ Gain strings cannot be made of whole units
 
 Lead resistors below the narrow unit's range
    80 to 250 Ohm cannot be made from the 0.35 um unit, whose contact heads
-   alone are about 0.9 kOhm. The lead resistors are two res_high_po_5p73
-   units in parallel.
+   alone are about 0.9 kOhm. Each phase-lead resistor is two
+   res_high_po_5p73 units in parallel.
 
 Filter
 ------

@@ -7,10 +7,10 @@ input common mode 0.1 V above and below VCM, and prints the smallest margin.
 
 import os
 import re
-import subprocess
 import sys
 
 from ola import measure
+from ola.command import environment, simulate
 from ola.stability import subcircuit
 
 CASES = {"high": 0.1, "low": -0.1}
@@ -99,31 +99,14 @@ def margins(log, chosen):
 
 
 def main():
+    fixture = os.path.join(os.getcwd(), "benches", "fixture_filter.spice")
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"headroom: {missing} is not set", file=sys.stderr)
-        return 2
-    root = os.getcwd()
-    fixture = os.path.join(root, "benches", "fixture_filter.spice")
-    try:
+        header, netlist, folder = environment()
         with open(netlist) as handle:
             chosen = checked_devices(handle.read())
         worst = []
         for case, offset in CASES.items():
-            run = os.path.join(folder, case)
-            os.makedirs(run, exist_ok=True)
-            with open(os.path.join(run, "headroom.sp"), "w") as handle:
-                handle.write(deck(header, netlist, fixture, chosen, offset))
-            result = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=run, capture_output=True, text=True,
-                                    env=dict(os.environ, ROOT=root))
-            log = result.stdout + result.stderr
-            with open(os.path.join(run, "headroom.log"), "w") as handle:
-                handle.write(log)
-            if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
-                raise measure.MeasureError(f"ngspice failed in {run}")
+            log = simulate(os.path.join(folder, case), "headroom", deck(header, netlist, fixture, chosen, offset))
             found = margins(log, chosen)
             for margin, path, kind in sorted(found)[:3]:
                 print(f"{case}: {path} ({kind}) {1e3 * margin:.0f} mV", file=sys.stderr)

@@ -7,10 +7,10 @@ prints the smallest phase margins.
 
 import os
 import re
-import subprocess
 import sys
 
 from ola import measure
+from ola.command import environment, simulate
 
 POSITIONS = range(1, 6)
 SETTINGS = (0, 1)
@@ -136,36 +136,22 @@ def checked(function, frequency, loop, where):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"stability: {missing} is not set", file=sys.stderr)
-        return 2
     root = os.getcwd()
-    with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
-        filter_text = handle.read()
-    with open(netlist) as handle:
-        netlist_text = handle.read()
-    # the fixture without its include of ola_filter, which the probed copy replaces
-    with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
-        fixture = "".join(line for line in handle if not line.lower().startswith(".include"))
-
     margins, common, crossings = [], [], {}
     try:
-        opamp_text = probed_opamp(netlist_text)
+        header, netlist, folder = environment()
+        with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
+            filter_text = handle.read()
+        with open(netlist) as handle:
+            opamp_text = probed_opamp(handle.read())
+        # the fixture without its include of ola_filter, which the probed copy replaces
+        with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
+            fixture = "".join(line for line in handle if not line.lower().startswith(".include"))
+
         for position in POSITIONS:
             for setting in SETTINGS:
                 run = os.path.join(folder, f"amp{position}_bw{setting}")
-                os.makedirs(run, exist_ok=True)
-                with open(os.path.join(run, "loop.sp"), "w") as handle:
-                    handle.write(deck(header, netlist, opamp_text, filter_text, fixture, position, setting))
-                result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run, capture_output=True, text=True)
-                with open(os.path.join(run, "loop.log"), "w") as handle:
-                    handle.write(result.stdout + result.stderr)
-                if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-                    raise measure.MeasureError(f"ngspice failed in {run}")
+                simulate(run, "loop", deck(header, netlist, opamp_text, filter_text, fixture, position, setting))
                 where = f"op-amp {position}, setting {setting}"
                 frequency, loop = loop_gain(run, "dm")
                 margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")
@@ -175,7 +161,7 @@ def main():
                 common.append(checked(measure.phase_margin, frequency, loop, f"{where}, common mode")[0])
                 print(f"amp{position}_bw{setting}: pm {margin:.1f} deg at {crossing / 1e6:.0f} MHz, "
                       f"cm pm {common[-1]:.1f} deg", file=sys.stderr)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@
 .subckt ola_capbank outp outn sump sumn en vdd vss cw=20.79 cl=20.79 rz=150
 
 * Two 5.73 um units in parallel, less the series switch's 30 Ohm. The narrow
-* unit cannot go below about 1.2 kOhm, so the lead resistor uses the wide one.
+* unit cannot go below about 1.2 kOhm, so this phase-lead resistor uses the wide one.
 .param llead={(2*(rz-30)-72.76)/56.64}
 
 * enable inverter

@@ -2,11 +2,13 @@
 .subckt ola_filter inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss
 
 * capacitor unit side in um, three MIM units per side, and lead resistor in Ohm
-.param side1=20.47 lead1=189
-.param side2=22.41 lead2=158
-.param side3=26.92 lead3=109
-.param side4=22.41 lead4=158
-.param side5=20.47 lead5=189
+* C_k = g_k / (w_p R) scaled once so the simulated corner at tt is 9.82 MHz, and
+* Rz_k = 1 / (2 pi 330 MHz C_k) from the in-place crossover of the op-amps
+.param side1=20.47 lead1=189 $ 2.55 pF, L1
+.param side2=22.41 lead2=158 $ 3.05 pF, C2
+.param side3=26.92 lead3=109 $ 4.40 pF, L3
+.param side4=22.41 lead4=158 $ 3.05 pF, C4
+.param side5=20.47 lead5=189 $ 2.55 pF, L5
 
 * Filter resistors are two 16 kOhm res_high_po_0p35 units (l = 15.11 um) in parallel, 8 kOhm.
 * Lead resistors are two res_high_po_5p73 units in parallel, because the narrow unit

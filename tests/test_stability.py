@@ -58,3 +58,18 @@ def test_opamp_without_output_stage_fails():
 def test_missing_opamp_fails():
     with pytest.raises(measure.MeasureError):
         stability.probed_opamp(FILTER)
+
+
+def test_environment_must_be_set(monkeypatch):
+    from ola import command
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(measure.MeasureError):
+        command.environment()
+
+
+@pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is needed for this case")
+def test_failed_simulation_raises(tmp_path):
+    from ola import command
+    with pytest.raises(measure.MeasureError):
+        command.simulate(str(tmp_path / "run"), "broken", "broken deck\nx1 a b no_such_subcircuit\n.end\n")
+    assert (tmp_path / "run" / "broken.log").exists()

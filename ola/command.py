@@ -1,0 +1,30 @@
+"""Shared pieces of the command benches: the signoff environment and one ngspice run."""
+
+import os
+import re
+import subprocess
+
+from ola import measure
+
+
+def environment():
+    """Header, netlist and run folder that signoff hands a command bench."""
+    try:
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing} is not set") from missing
+
+
+def simulate(folder, name, text):
+    """Write a deck in its own folder, run ngspice there and return its log; any error fails."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, ROOT=os.getcwd()))
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
+        raise measure.MeasureError(f"ngspice failed in {folder}")
+    return log
