@@ -29,7 +29,8 @@ Pins
    * - vcm
      - out
      - Common-mode reference, 0.36 VDD, for the driving stage (high impedance,
-       about 92 kOhm, drive MOS gates only)
+       about 92 kOhm at tt in a schematic operating point of ola_bias, so it
+       drives MOS gates only)
    * - tp, tn
      - out
      - Test pins, each loaded by 10 pF in the tester, held at vcm when the bus
@@ -43,7 +44,8 @@ Pins
    * - tck, tdi, tld, trst_n
      - in
      - Test clock, data, update strobe and asynchronous reset, each with a weak
-       on-chip pull-down (about 7 uA when driven high)
+       on-chip pull-down (4.6 to 6.8 uA when driven high, from an operating point
+       of the pull-down alone at the three corners)
    * - tdo
      - out
      - Test register serial output
@@ -155,8 +157,7 @@ Tester's procedure
 1. Power up with trst_n low, then release it.
 2. Drive the input common mode from the vcm pin. The ratio in step 4 relies on
    the input tap and the integrator taps sitting at the same DC level, because
-   the gate's resistance follows it (123 to 267 Ohm at slow_cold for
-   VCM - 0.1 V to VCM + 0.1 V).
+   the gate's resistance follows it.
 3. For each node of interest, shift in its word with bus_en set, update, and
    read tp - tn at each test frequency.
 4. At each gain code, also read node 6 (the input) at the same frequencies, and

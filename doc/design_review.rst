@@ -129,7 +129,8 @@ alone, with a nodal model of the leapfrog and ngspice runs of the lvt gate.
    * - The ratio of a node's reading to the input tap's does not cancel the
        path exactly, because the input pins may sit at VCM +/- 0.1 V while the
        integrator outputs sit at VCM, and the gate resistance follows the DC
-       level (123 to 267 Ohm at slow_cold). With the isolation resistor 15%
+       level (123 to 267 Ohm at slow_cold for the review's assumed gate of
+       lvt 10/0.15 and 40/0.35). With the isolation resistor 15%
        high the residual is 0.16 dB at 8.7 MHz, plus 0.13 dB at three sigma
        from isolation-resistor mismatch.
      - medium
