@@ -6,10 +6,13 @@ vgain1 gain1 0 0
 vgain0 gain0 0 0
 
 * two tones per side, 0.1 V each, opposite phase on the two sides
-vdrvp drvp tonep dc {0.36*vdd} sin(0 0.1 4meg)
-vtonep tonep 0 sin(0 0.1 5meg)
-vdrvn drvn tonen dc {0.36*vdd} sin(0 -0.1 4meg)
-vtonen tonen 0 sin(0 -0.1 5meg)
+* The common mode comes from its own source, because a transient takes a SIN
+* source's offset and ignores its dc value.
+vcmdrive cmdrive 0 {0.36*vdd}
+vdrvp drvp tonep sin(0 0.1 4meg)
+vtonep tonep cmdrive sin(0 0.1 5meg)
+vdrvn drvn tonen sin(0 -0.1 4meg)
+vtonen tonen cmdrive sin(0 -0.1 5meg)
 
 .control
 save outp outn

@@ -1,11 +1,5 @@
 * AC response of the main output at the setting given by bw and code
-.include $ROOT/benches/fixture_leapfrog.spice
-vsupply vdd 0 {vdd}
-vbw bw_sel 0 {vdd*bw}
-vgain1 gain1 0 {vdd*floor(code/2)}
-vgain0 gain0 0 {vdd*(code-2*floor(code/2))}
-vdrvp drvp 0 dc {0.36*vdd} ac 0.5
-vdrvn drvn 0 dc {0.36*vdd} ac 0.5 180
+.include $ROOT/benches/ac_drive.spice
 
 .control
 save outp outn

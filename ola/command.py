@@ -28,3 +28,11 @@ def simulate(folder, name, text):
     if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
         raise measure.MeasureError(f"ngspice failed in {folder}")
     return log
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit, .subckt to .ends."""
+    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise measure.MeasureError(f"no subcircuit {name}")
+    return found.group(0)

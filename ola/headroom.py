@@ -10,8 +10,7 @@ import re
 import sys
 
 from ola import measure
-from ola.command import environment, simulate
-from ola.stability import subcircuit
+from ola.command import environment, simulate, subcircuit
 
 CASES = {"high": 0.1, "low": -0.1}
 

@@ -95,24 +95,24 @@ def figures_testmode(folder):
     }
 
 
+def at_points(name, frequency, values, frequencies):
+    """Values of a sweep at the given frequencies, which must be points of it."""
+    indices = [int(np.argmin(abs(frequency - f))) for f in frequencies]
+    for f, index in zip(frequencies, indices):
+        if abs(frequency[index] / f - 1) > 1e-3:
+            raise measure.MeasureError(f"{name} has no point at {f:g} Hz")
+    return values[indices]
+
+
 def figures_taps(folder):
     frequencies = [100e3, 1e6]
     columns = [f"{part}(n{node})" for node in range(1, 7) for part in ("real", "imag")]
     direct = measure.read_table(os.path.join(folder, "direct.dat"), ["frequency"] + columns)
-    pick = lambda frequency: [int(np.argmin(abs(frequency - f))) for f in frequencies]
-    for f, found in zip(frequencies, direct["frequency"][pick(direct["frequency"])]):
-        if abs(found / f - 1) > 1e-3:
-            raise measure.MeasureError(f"direct.dat has no point at {f:g} Hz")
-    node_transfer = {node: (direct[f"real(n{node})"] + 1j * direct[f"imag(n{node})"])[pick(direct["frequency"])]
+    node_transfer = {node: at_points("direct.dat", direct["frequency"],
+                                     direct[f"real(n{node})"] + 1j * direct[f"imag(n{node})"], frequencies)
                      for node in range(1, 7)}
-
-    measured = {}
-    for node in range(1, 7):
-        frequency, values = response(folder, f"tap{node}.dat")
-        for f, found in zip(frequencies, frequency[pick(frequency)]):
-            if abs(found / f - 1) > 1e-3:
-                raise measure.MeasureError(f"tap{node}.dat has no point at {f:g} Hz")
-        measured[node] = values[pick(frequency)]
+    measured = {node: at_points(f"tap{node}.dat", *response(folder, f"tap{node}.dat"), frequencies)
+                for node in range(1, 7)}
 
     figures = {}
     tap_error = ratio_error = 0.0

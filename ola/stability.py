@@ -10,7 +10,7 @@ import re
 import sys
 
 from ola import measure
-from ola.command import environment, simulate
+from ola.command import environment, simulate, subcircuit
 
 POSITIONS = range(1, 6)
 SETTINGS = (0, 1)
@@ -21,14 +21,6 @@ RUNS = {
     "cmi": "icm=1",
 }
 MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
-
-
-def subcircuit(text, name):
-    """The lines of one subcircuit, .subckt to .ends."""
-    found = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise measure.MeasureError(f"no subcircuit {name}")
-    return found.group(0)
 
 
 def probed_opamp(text):

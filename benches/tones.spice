@@ -1,0 +1,21 @@
+* 10 MHz and 0 dB pins, 2 and 7 MHz tones of 50 mV differential peak each on the
+* driver common mode cmdrive from 2 us, and the 8 us transient that records them
+vbw bw_sel 0 0
+vgain1 gain1 0 0
+vgain0 gain0 0 0
+
+vdrvp drvp tonep sin(0 0.025 2meg 2u)
+vtonep tonep cmdrive sin(0 0.025 7meg 2u)
+vdrvn drvn tonen sin(0 -0.025 2meg 2u)
+vtonen tonen cmdrive sin(0 -0.025 7meg 2u)
+
+.control
+save drvp drvn outp outn tp tn
+tran 0.5n 8u 0 0.5n uic
+let drive = v(drvp)-v(drvn)
+let out = v(outp)-v(outn)
+let test = v(tp)-v(tn)
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat drive out test
+.endc
