@@ -218,7 +218,7 @@ run's data.
      - 30 dB at least
    * - IM3, 4 and 5 MHz, 200 mV peak each
      - tt / slow_cold / fast_hot
-     - -82.6 / -51.8 / -54.2 dBc
+     - -86.0 / -65.9 / -91.5 dBc
      - -45 dBc (stretch -55)
    * - Dynamic range, 10 kHz to 10 MHz
      - tt (worst)
@@ -242,7 +242,7 @@ run's data.
      - 0.3 dB (stretch)
    * - Gain after power-up, 2 MHz, transient
      - tt / worst (slow_cold)
-     - -0.07 / -0.16 dB
+     - -0.08 / -0.17 dB
      - -1 to 1 dB
    * - Differential phase margin in place, bus on
      - fast_hot (worst), tt
@@ -266,7 +266,7 @@ run's data.
      - 0.5 dB, 8.0 to 12.5 MHz (project)
    * - Recovery from every op-amp node at VDD
      - slow_cold (worst)
-     - 0.11 dB
+     - -0.17 dB
      - -1 to 1 dB (project)
    * - Tester's load, main step and node 3 on the pins
      - slow_cold (worst)

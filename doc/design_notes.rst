@@ -146,9 +146,11 @@ Operating point of the whole filter
    left metastable, and the same deck with gmin stepping outside signoff
    gave 67.40 dB against 67.41 dB. This is still open.
 
-Intermodulation at the corners
-   IM3 is -82.6 dBc at tt but -51.8 dBc at slow_cold and -54.2 dBc at
-   fast_hot (full signoff run, schematic). That meets the -45 dBc row and
-   misses the -55 dBc stretch goal. The cause has not been looked for yet.
-   The headroom bench finds every device at least 56 mV past Vdsat at DC,
-   so the next step is the margins at the 0.4 V peak of the two tones.
+Two-tone and recovery benches drove the inputs at 0 V
+   IM3 read -82.6 dBc at tt but -51.8 dBc at slow_cold and -54.2 dBc at
+   fast_hot. The benches wrote the driver as ``dc {0.36*vdd} sin(0 ...)``,
+   and a transient takes the SIN offset and ignores the dc value, so the
+   input common mode was 0 V instead of VCM in the im3 and recovery
+   transients. The common mode now comes from a source of its own, and IM3
+   is -86.0, -65.9 and -91.5 dBc at tt, slow_cold and fast_hot (signoff sim
+   of the im3 bench, schematic).
