@@ -1,6 +1,9 @@
 OLA Leapfrog output noise, 10 MHz setting, 0 dB
-.param bw=0 code=0
-.include $ROOT/benches/ac_drive.spice
+* The core runs with its controls at the levels the cleared register gives. With the
+* gate-level register in the deck, ngspice's .noise loses the operating point at
+* fast_hot and falls back to a transient one, although .op and .ac converge.
+.param bw5=0 gaincode=0 node=0
+.include $ROOT/benches/filter_drive.spice
 
 .control
 noise v(outp,outn) vdrvp dec 20 10k 10meg

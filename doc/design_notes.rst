@@ -142,9 +142,18 @@ Operating point of the whole filter
    AC deck and the noise deck at tt. The noise deck at fast_hot still reaches
    its operating point only through the transient fallback under the
    signoff start-up file (ngbehavior=hsa), whatever the iteration and gmin
-   options. The register is held in reset by trst_n there, so no latch is
-   left metastable, and the same deck with gmin stepping outside signoff
-   gave 67.40 dB against 67.41 dB. This is still open.
+   options.
+
+Noise analysis lost its operating point with the register in the deck
+   At fast_hot, .op and .ac of the noise deck converged by gmin stepping,
+   and so did .op with the sparse solver that .noise uses, but .noise
+   itself failed gmin and source stepping even from nodesets at the
+   converged solution. Without the gate-level register, the same deck
+   converged at once. The noise bench now runs the filter core with its
+   controls at the cleared register's levels, as the bus and taps benches
+   do. The register's outputs are static rails in this bench. DR at
+   fast_hot is 67.41 dB on the converged point against 67.41 dB through the
+   transient fallback (signoff sim of the noise bench, schematic).
 
 Two-tone and recovery benches drove the inputs at 0 V
    IM3 read -82.6 dBc at tt but -51.8 dBc at slow_cold and -54.2 dBc at

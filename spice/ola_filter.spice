@@ -162,4 +162,23 @@ cw_s5n s5n vss 15f
 cw_o5n outn vss 30f
 cw_tp tp vss 100f
 cw_tn tn vss 100f
+
+* Lead-resistor to capacitor joints are short (about 30 um). The bias currents and
+* vcm run to all five op-amps, about 400 and 600 um of metal 2.
+cw_c1p c1p vss 3f
+cw_c1n c1n vss 3f
+cw_c2p c2p vss 3f
+cw_c2n c2n vss 3f
+cw_c3p c3p vss 3f
+cw_c3n c3n vss 3f
+cw_c4p c4p vss 3f
+cw_c4n c4n vss 3f
+cw_c5p c5p vss 3f
+cw_c5n c5n vss 3f
+cw_ib1 ib1 vss 40f
+cw_ib2 ib2 vss 40f
+cw_ib3 ib3 vss 40f
+cw_ib4 ib4 vss 40f
+cw_ib5 ib5 vss 40f
+cw_vcm vcm vss 60f
 .ends ola_filter

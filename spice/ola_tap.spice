@@ -24,4 +24,8 @@ xrn3 noden midn vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xnn midn en busn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xpn midn enb busn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
+* estimated wire loads, isolation resistors to the gate, about 20 um
+cw_midp midp vss 2f
+cw_midn midn vss 2f
+
 .ends ola_tap
