@@ -125,7 +125,12 @@ def intermodulation(time, signal, tones=(4e6, 5e6), window_s=2e-6):
     if tone <= 0:
         raise MeasureError("no tone at the output")
     worst = max(amplitudes[2], amplitudes[3], 1e-15)
-    return {"im3_dbc": 20 * math.log10(worst / tone), "tone_mv": 1e3 * tone}
+    return {
+        "im3_dbc": 20 * math.log10(worst / tone),
+        "tone_mv": 1e3 * tone,
+        "low_tone_mv": 1e3 * amplitudes[0],
+        "high_tone_mv": 1e3 * amplitudes[1],
+    }
 
 
 def integrated_noise(frequency, density, low_hz, high_hz):

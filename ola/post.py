@@ -45,9 +45,11 @@ def figures_noise(folder):
     return measure.dynamic_range(table["frequency"], table["onoise_spectrum"])
 
 
-def figures_im3(folder):
+def figures_im3(folder, tone_mv=200.0):
     table = measure.read_table(os.path.join(folder, "im3.dat"), ["time", "out"])
-    return measure.intermodulation(table["time"], table["out"])
+    figures = measure.intermodulation(table["time"], table["out"])
+    figures["tone_error_pct"] = 100 * max(abs(figures[name] / tone_mv - 1) for name in ("low_tone_mv", "high_tone_mv"))
+    return figures
 
 
 def figures_bus(folder):

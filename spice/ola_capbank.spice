@@ -1,8 +1,9 @@
 * ola_capbank: switched copy of one integrating capacitor and its lead resistor
 
-* cw, cl: MIM unit size in um (three units a side, 20.79 um square gives 2.63 pF)
+* cw, cl: MIM unit size in um (three units a side, 20.47 um square gives 2.55 pF)
 * rz: lead resistor plus series switch in Ohm at tt
-.subckt ola_capbank outp outn sump sumn en vdd vss cw=20.79 cl=20.79 rz=150
+* The defaults are integrator 1's (side1 and lead1 of the filter).
+.subckt ola_capbank outp outn sump sumn en vdd vss cw=20.47 cl=20.47 rz=189
 
 * Two 5.73 um units in parallel, less the series switch's 30 Ohm. The narrow
 * unit cannot go below about 1.2 kOhm, so this phase-lead resistor uses the wide one.

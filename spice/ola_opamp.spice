@@ -16,9 +16,9 @@ xm11n outn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=100 ad=145 as=147
 
 * nmos reference and cascode gates
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos reference diode, long for matching
-xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long diode, sets fold nodes at 0.4 to 0.5 V
+xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; long diode, sets fold nodes at 0.27 to 0.48 V
 xmcps vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 10 uA from the vcp diode
-xmcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long diode, keeps the load sources 0.3 V below vdd
+xmcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; at the loads' length, so vcp follows their vsg over corners
 
 * fold load gate
 * Part of the fold load current follows the CMFB a-side, so the loads rise when the
@@ -52,11 +52,13 @@ xrpn vdd spn vss sky130_fd_pr__res_high_po_1p41 l=18.3 ; about 4.5 kOhm, sets lo
 
 * Miller compensation
 * The nulling device sits on the output side, where its gate drive follows vcm
-* instead of the x node, so its resistance spreads only 1.6x over corners.
+* instead of the x node. At L = 0.5 its threshold is about 0.1 V below that at
+* L = 0.15, so it stays on at the top of the output swing at slow_cold, and its
+* resistance spreads only 7% over corners.
 xccp xp zp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1 ; about 0.47 pF, sets GBW with gm1
 xccn xn zn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1 ; about 0.47 pF, sets GBW with gm1
-xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode nulling resistor, 540 to 1000 Ohm
-xmzn zn vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode nulling resistor, 540 to 1000 Ohm
+xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; triode nulling resistor, 740 to 790 Ohm
+xmzn zn vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; triode nulling resistor, 740 to 790 Ohm
 
 * output stage
 xm9p outp xp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; gm2 about 7 mS at 0.5 mA
@@ -80,8 +82,8 @@ xcrg cmr vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 ; copy of xcsg
 * common-mode error amplifier
 xrcb ctail scb vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
 xrca ctail sca vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
-xmcb cmg cms scb ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; same density as the input pair
-xmca cma cmr sca ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; same density as the input pair
+xmcb cmg cms scb ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 1.5x the input pair's density, for vds above cmg at fast_hot
+xmca cma cmr sca ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; matches xmcb
 xmdb cmg cmg sdb vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.25 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 ; 1/3.75 of a sink
 xmda cma cma sda vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.25 nf=4 ad=3.248 as=4.872 pd=23.56 ps=35.34 ; wide, keeps the a-side drain low at fast_hot
 xrdb sdb vss vss sky130_fd_pr__res_high_po_1p41 l=12.7 ; 3.75x the sink resistor

@@ -89,6 +89,17 @@ def test_im3_low_product_larger():
     assert figures["tone_mv"] == pytest.approx(200, rel=1e-3)
 
 
+def test_im3_tone_amplitudes_both_orders():
+    time = np.linspace(0, 4e-6, 16001)
+    for low, high in ((0.19, 0.2), (0.2, 0.19)):
+        signal = low * np.sin(2 * np.pi * 4e6 * time) + high * np.sin(2 * np.pi * 5e6 * time + 0.3)
+        signal += 1e-4 * np.sin(2 * np.pi * 3e6 * time)
+        figures = measure.intermodulation(time, signal + 0.65)
+        assert figures["low_tone_mv"] == pytest.approx(1e3 * low, rel=1e-3)
+        assert figures["high_tone_mv"] == pytest.approx(1e3 * high, rel=1e-3)
+        assert figures["im3_dbc"] == pytest.approx(20 * np.log10(1e-4 / (0.5 * (low + high))), abs=0.05)
+
+
 def test_im3_high_product_larger():
     figures = measure.intermodulation(*two_tone(-72, -55))
     assert figures["im3_dbc"] == pytest.approx(-55, abs=0.1)

@@ -69,6 +69,26 @@ def test_function_garbled_fails(tmp_path):
         post.figures_function(str(tmp_path))
 
 
+def test_im3_tone_levels_either_order(tmp_path):
+    time = np.linspace(0, 4e-6, 16001)
+    for low, high, error in ((0.191, 0.2, 4.5), (0.2, 0.206, 3.0)):
+        out = low * np.sin(2 * np.pi * 4e6 * time) + high * np.sin(2 * np.pi * 5e6 * time)
+        out += 2e-4 * np.sin(2 * np.pi * 6e6 * time)
+        write_transient(tmp_path / "im3.dat", time, {"out": out})
+        figures = post.figures_im3(str(tmp_path))
+        assert figures["low_tone_mv"] == pytest.approx(1e3 * low, rel=1e-3)
+        assert figures["high_tone_mv"] == pytest.approx(1e3 * high, rel=1e-3)
+        assert figures["tone_error_pct"] == pytest.approx(error, abs=0.05)
+        assert figures["im3_dbc"] == pytest.approx(20 * math.log10(2e-4 / (0.5 * (low + high))), abs=0.05)
+
+
+def test_im3_missing_output_fails(tmp_path):
+    time = np.linspace(0, 4e-6, 16001)
+    write_transient(tmp_path / "im3.dat", time, {"drive": np.sin(2 * np.pi * 4e6 * time)})
+    with pytest.raises(measure.MeasureError):
+        post.figures_im3(str(tmp_path))
+
+
 def test_testmode_step_and_pin(tmp_path):
     time = np.linspace(0, 9e-6, 36001)
     drive = 0.05 * np.sin(2 * np.pi * 1e6 * time)
