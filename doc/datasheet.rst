@@ -181,8 +181,11 @@ These two are the guard band on a ripple reading.
 Electrical characteristics
 --------------------------
 
-All figures are from the schematic, simulated by the full ``signoff run
-signoff/ola_leapfrog.toml`` of this revision. The response at each corner:
+All figures are from the schematic. After the last full ``signoff run
+signoff/ola_leapfrog.toml``, the op-amp's nulling devices and two of its bias
+diodes changed, so every row below was rerun with ``signoff sim`` of its bench
+at each corner (the mismatch rows with their 8 samples at tt). The plot is
+from the last full run. The response at each corner:
 
 .. image:: response.png
 
@@ -206,11 +209,11 @@ run's data.
      - 8.0 to 12.5 MHz
    * - Passband ripple, 100 kHz to 0.88 f3db
      - tt / slow_cold / fast_hot
-     - 0.15 / 0.18 / 0.20 dB
+     - 0.15 / 0.18 / 0.18 dB
      - 0.5 dB at most
    * - Passband ripple, 8 mismatch samples
      - tt
-     - 0.17 dB worst
+     - 0.16 dB worst
      - 0.5 dB at most
    * - Rejection at 25 MHz
      - fast_hot (worst)
@@ -218,8 +221,12 @@ run's data.
      - 30 dB at least
    * - IM3, 4 and 5 MHz, 200 mV peak each
      - tt / slow_cold / fast_hot
-     - -86.0 / -65.9 / -91.5 dBc
+     - -87.0 / -76.7 / -92.5 dBc
      - -45 dBc (stretch -55)
+   * - IM3, driver common mode VCM +/- 0.1 V
+     - slow_cold (worst)
+     - -76.5 dBc
+     - -45 dBc (project, stretch -55)
    * - Dynamic range, 10 kHz to 10 MHz
      - tt (worst)
      - 67.4 dB (121 uV rms)
@@ -238,7 +245,7 @@ run's data.
      - 4.0 to 6.25 MHz
    * - Gain step error
      - slow_cold (worst)
-     - 0.029 dB
+     - 0.028 dB
      - 0.3 dB (stretch)
    * - Gain after power-up, 2 MHz, transient
      - tt / worst (slow_cold)
@@ -246,23 +253,27 @@ run's data.
      - -1 to 1 dB
    * - Differential phase margin in place, bus on
      - fast_hot (worst), tt
-     - 53.9 deg, 60.4 deg
+     - 55.4 deg, 60.6 deg
      - 45 deg at least
    * - Common-mode phase margin in place
-     - fast_hot (worst)
-     - 61.2 deg
-     - 45 deg at least
-   * - Reference current after start-up
      - slow_cold (worst)
-     - 17.9 uA
+     - 61.7 deg
+     - 45 deg at least
+   * - Reference current after start-up, op-amps as loads
+     - slow_cold (worst)
+     - 18.5 uA
      - 1 uA at least
+   * - Bias sink saturation margin after start-up
+     - slow_cold (worst)
+     - 288 mV
+     - 50 mV (project)
    * - Register bench failures, reset unknowns
      - Icarus
      - 0, 0
      - 0
    * - Ripple and corner at 18 dB
      - slow_cold (worst)
-     - 0.45 dB, 8.02 MHz
+     - 0.44 dB, 8.02 MHz
      - 0.5 dB, 8.0 to 12.5 MHz (project)
    * - Recovery from every op-amp node at VDD
      - slow_cold (worst)
@@ -278,5 +289,5 @@ run's data.
      - 0.2 dB (project)
    * - Headroom, saturation margin and switch overdrive
      - fast_hot (worst)
-     - 56 mV
+     - 53 mV
      - 50 mV (project)

@@ -17,6 +17,16 @@ Yosys refused the mapped netlist
    were black boxes. The liberty file is read with ``read_liberty -lib``
    before synthesis, so the cells' pin directions are known.
 
+Register cells without junction areas
+   The kit's standard-cell netlists give w and l only. The signoff command
+   takes those cells from the kit under their own names and refuses a
+   register netlist that uses cells it does not define, so the committed
+   netlist keeps the kit names. The netlist writer also writes a copy for
+   simulation under ``build/`` whose cells are renamed and carry junction
+   areas (one 0.29 um diffusion each side of every MOS, which overstates the
+   diffusions that a series stack shares), and the configuration simulates
+   that copy.
+
 Op-amp
 ------
 
@@ -69,6 +79,32 @@ Phase margin of the output integrator
    integrator 5's in-place margin to 57.8 degrees at tt. A 20% larger nulling
    resistance brought it back to 60.4 degrees.
 
+Nulling devices turned off at the top of the swing
+   With tones of exactly 200 mV at the output, runs of the im3 deck at
+   slow_cold with the first cut's op-amp read -51.3 dBc, against -67.6 dBc
+   with 195 mV tones, and the products stood at every order. The nulling devices (lvt, L = 0.15, gate at VDD) had only
+   0.23 V of overdrive at VCM, so the top of each output peak turned them off
+   and opened the Miller branch. Linear resistors in their place gave
+   -84.6 dBc. The lvt NMOS has about 0.1 V less threshold at L = 0.5 than at
+   L = 0.15 (0.70 V against 0.80 V at slow_cold with the source at VCM), so
+   the devices are now 4.8/0.5. Their resistance is 740 to 790 Ohm over the
+   three corners instead of 540 to 1000 Ohm, and IM3 is -76.7 dBc at
+   slow_cold (im3 bench, schematic).
+
+Fold cascodes in triode at ff, 85 C, 1.62 V
+   Ripple read 0.35 dB there (ac bench, schematic, R and C low) against
+   0.20 dB at fast_hot. The PMOS fold cascodes were 154 mV into triode,
+   because the 1/3 vcp diode is strongly inverted and sat about 1.4 V below
+   VDD whatever the supply. A 0.5/1 diode, at the loads' length, makes vcp
+   follow the loads' vsg. It leaves the loads 64 mV or more past Vdsat at the
+   three corners and the cascodes 15 mV past it in that case, and ripple
+   there fell to 0.33 dB. Part of the rest came from the input pair, whose
+   vds was 0.25 V with the fold nodes at 0.55 V. A 1.25 um vcn diode lowers
+   the fold nodes to 0.27 to 0.48 V over the corners, and ripple in that case
+   is now 0.27 dB. The CMFB pair xmcb is still 69 mV into triode there, which
+   costs common-mode loop gain only, and that case is not one of the three
+   corners.
+
 Bias
 ----
 
@@ -77,6 +113,13 @@ Reference at the wrong current
    the lvt device at L = 0.35 um is close to strong inversion and has
    DIBL, so gm R is about 1.25 and not the textbook 1. K = 6 with the
    filter's own 8 kOhm gives 25.9 uA at 4.15 uA/um.
+
+Start-up bench loaded by the wrong diodes
+   The bench loaded each bias output with a 4/1 PMOS diode. The op-amp's own
+   reference diode is 50/1 with about 20 pF of mirror gates, so ib1 sat at
+   0.38 V instead of 0.69 V at tt. The bench now loads the bias with the five
+   op-amps and prints the sinks' saturation margin, which is 288 mV at
+   slow_cold and 506 mV at tt.
 
 Start-up bench could not see a missing start-up
    From a 0 V ramp the loop starts by itself, so a bias with its start-up
@@ -116,9 +159,10 @@ Gain strings cannot be made of whole units
    and the driver's 25 Ohm.
 
 Lead resistors below the narrow unit's range
-   80 to 250 Ohm cannot be made from the 0.35 um unit, whose contact heads
-   alone are about 0.9 kOhm. Each phase-lead resistor is two
-   res_high_po_5p73 units in parallel.
+   The lead resistors are 109 to 189 Ohm (lead3 to lead1 of the filter),
+   which cannot be made from the 0.35 um unit, whose contact heads alone are
+   about 0.9 kOhm. Each phase-lead resistor is two res_high_po_5p73 units in
+   parallel.
 
 Filter
 ------
@@ -154,3 +198,10 @@ Two-tone and recovery benches drove the inputs at 0 V
    transients. The common mode now comes from a source of its own, and IM3
    is -86.0, -65.9 and -91.5 dBc at tt, slow_cold and fast_hot (signoff sim
    of the im3 bench, schematic).
+
+Two-tone level set by a fixed drive
+   The im3 bench drove 0.1 V a tone a side, so at slow_cold each output tone
+   was 191 to 199 mV and IM3 read better than it is. The bench now runs a
+   short AC at 4 and 5 MHz and sets each drive for 200 mV at the output
+   before the transient. Note that ngspice's ``ac lin 2`` gives one point, so
+   the sweep has three.

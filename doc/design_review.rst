@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the
 requirements and the plan, and again after the test bus gained an input tap.
+The first cut on transistors was then reviewed against its own benches.
 Each row is a failing case that was shown, with the fix taken and the bench or
 row that now covers it. Bench names are those of ``signoff/ola_leapfrog.toml``.
 
@@ -162,3 +163,90 @@ alone, with a nodal model of the leapfrog and ngspice runs of the lvt gate.
      - Not fixed yet. A part of C1 switched with the gain code would hold
        C1 (1 + G/(2 pi GBW C1)) constant.
      - ``ac18`` bench, rows ``ripple_18db`` and ``f3db_18db``.
+
+Review of the first cut
+-----------------------
+
+The transistor-level first cut was worked through again with its own benches
+and operating points. Figures are from the schematic, by ``signoff sim`` of the
+named bench, and the ff, 85 C, 1.62 V case is a corner of its own in a copy of
+the configuration outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The start-up bench loaded ib1 to ib5 with 4/1 PMOS diodes. The op-amp's
+       own reference diode is 50/1 with about 20 pF of mirror gates, so ib1
+       sat at 0.38 V instead of 0.69 V at tt and the bias sinks were judged
+       at another operating point.
+     - medium
+     - The bench loads each output with an op-amp, whose ibias diode and
+       mirror gates carry their junction areas, and prints the smallest
+       vds - vdsat of the sinks xmo1 to xmo5 after both ramps and the held
+       case.
+     - ``startup`` bench at every corner, rows ``startup`` and
+       ``startup_sink_margin`` (50 mV). The worst margin is 288 mV at
+       slow_cold.
+   * - The gm pair of the bias gave ad = as = 0.29 W whatever the finger
+       count, which doubled the drain area of the 16-finger devices.
+     - low
+     - Areas and perimeters follow the finger count as in the other cells:
+       nf/2 diffusions on the drain, nf/2 + 1 on the source, 0.29 um each.
+     - Every bench that holds the bias. No row checks the areas themselves.
+   * - The register's kit cells carried no junction areas.
+     - low
+     - The netlist writer also writes a copy of the register for simulation
+       under ``build/``, whose kit cells are renamed and given junction areas.
+       The configuration simulates that copy. The committed netlist is
+       unchanged.
+     - ``make check-netlist``, the writer's tests, and the ``function`` and
+       ``testmode`` benches, which shift and decode through those cells.
+   * - The im3 bench drove 0.1 V a tone a side, so at slow_cold each output
+       tone was 191 to 199 mV instead of 200 mV and IM3 read up to 0.8 dB
+       better than it is.
+     - medium
+     - A short AC at 4 and 5 MHz in the same run sets each drive for 200 mV
+       differential peak at the output. The bench prints both output tones.
+     - ``im3`` bench, row ``im3_tone_level`` (each tone within 2% of 200 mV).
+   * - IM3 at slow_cold sat on a cliff, -67.6 dBc with 195 mV tones and
+       -51.3 dBc with 200 mV tones, with products at every order, so it moved
+       with any small change such as the driver's common mode. The nulling
+       devices xmzp and xmzn (lvt, L = 0.15, gate at
+       VDD) had 0.23 V of overdrive at VCM and turned off at the top of the
+       output swing, which opens the Miller branch at each peak. With linear
+       resistors in their place IM3 was -84.6 dBc.
+     - high
+     - The nulling devices go to W = 4.8 um, L = 0.5 um. Their threshold is
+       about 0.1 V lower there, so they stay on over the swing, and their
+       resistance spreads 7% over corners instead of 1.7 times.
+     - ``im3`` bench, rows ``im3`` and ``im3_common_mode`` (-45 dBc with the
+       driver's common mode at VCM and 0.1 V either side), stretch rows at
+       -55 dBc.
+   * - Ripple at ff, 85 C, 1.62 V read 0.35 dB against 0.20 dB at fast_hot.
+       The fold cascodes xmpcp and xmpcn were 154 mV into triode, because the
+       vcp diode (1/3, strongly inverted) sat 1.40 V below VDD whatever the
+       supply. The input pair had only 0.25 V of vds, since the fold nodes sat
+       at 0.55 V.
+     - medium
+     - The vcp diode is 0.5/1, at the loads' length, so vcp follows their vsg.
+       The vcn diode goes from 1 to 1.25 um, which lowers the fold nodes.
+       Ripple there is now 0.27 dB. The CMFB pair xmcb is still 69 mV into
+       triode in that case, which costs common-mode loop gain only.
+     - ``headroom`` bench, row ``headroom_margin`` at the three corners. The
+       ff, 85 C, 1.62 V case stays with the other crossings in
+       ``signoff/pending``.
+   * - Size comments contradicted the numbers. The CMFB pair was said to run
+       at the input pair's density but runs 1.5 times denser, the capacitor
+       bank's defaults no longer matched the filter, and the lead-resistor
+       range was given in several different ways.
+     - low
+     - Comments corrected. The CMFB pair keeps its size, because its density
+       only sets the output common-mode offset, and a wider pair would lose
+       vds above cmg at fast_hot. The bank's defaults are integrator 1's. The
+       lead-resistor range is stated once, in the design notes.
+     - None, documentation only.

@@ -30,31 +30,34 @@ settings, test register and the tester's procedure.
 
 ## Results
 
-Every figure below is from the schematic, simulated by the full `signoff run signoff/ola_leapfrog.toml` of this revision (the table it leaves is `build/signoff/ola_leapfrog/spec/table.md`). None is from the model or from an extracted layout, because the op-amp is not drawn yet. Rows marked project are the project's own, from the design review; the others are the specification's.
+Every figure below is from the schematic. After the last full `signoff run signoff/ola_leapfrog.toml`, the op-amp's nulling devices and two of its bias diodes changed, so every row was rerun with `signoff sim signoff/ola_leapfrog.toml BENCH --corner CORNER` at each corner, the mismatch rows with their 8 samples at tt. None is from the model or from an extracted layout, because the op-amp is not drawn yet. Rows marked project are the project's own, from the design review; the others are the specification's.
 
 | Figure | Corner | Value | Limit | From |
 |---|---|---|---|---|
 | -3 dB corner, 10 MHz | tt / slow_cold / fast_hot | 9.82 / 8.14 / 12.24 MHz | 8.0 to 12.5 MHz | schematic |
 | -3 dB corner, 8 mismatch samples | tt | 9.80 to 9.84 MHz | 8.0 to 12.5 MHz | schematic |
-| Passband ripple, 100 kHz to 0.88 f3db | tt / slow_cold / fast_hot | 0.15 / 0.18 / 0.20 dB | 0.5 dB at most | schematic |
-| Passband ripple, 8 mismatch samples | tt | 0.17 dB worst | 0.5 dB at most | schematic |
+| Passband ripple, 100 kHz to 0.88 f3db | tt / slow_cold / fast_hot | 0.15 / 0.18 / 0.18 dB | 0.5 dB at most | schematic |
+| Passband ripple, 8 mismatch samples | tt | 0.16 dB worst | 0.5 dB at most | schematic |
 | Rejection at 25 MHz | fast_hot (worst) | 42.4 dB | 30 dB at least | schematic |
-| IM3, 4 and 5 MHz, 200 mV peak each | tt / slow_cold / fast_hot | -86.0 / -65.9 / -91.5 dBc | -45 dBc (stretch -55) | schematic |
+| IM3, 4 and 5 MHz, 200 mV peak each | tt / slow_cold / fast_hot | -87.0 / -76.7 / -92.5 dBc | -45 dBc (stretch -55) | schematic |
+| IM3, driver common mode VCM +/- 0.1 V | slow_cold (worst) | -76.5 dBc | -45 dBc (project, stretch -55) | schematic |
+| Output tone level of the IM3 bench | slow_cold (worst) | 0.02% from 200 mV | 2% (project) | schematic |
 | Dynamic range, 10 kHz to 10 MHz | tt (worst) | 67.4 dB (121 uV rms) | 60 dB at least | schematic |
 | Gain shift with the bus on any node | fast_hot (worst) | 0.039 dB | 0.2 dB at most | schematic |
 | Supply power, idle | tt | 13.5 mW | 16 mW at most | schematic |
 | -3 dB corner, 5 MHz setting | tt | 4.99 MHz | 4.0 to 6.25 MHz | schematic |
-| Gain step error | slow_cold (worst) | 0.029 dB | 0.3 dB (stretch) | schematic |
+| Gain step error | slow_cold (worst) | 0.028 dB | 0.3 dB (stretch) | schematic |
 | Gain after power-up, 2 MHz, transient | tt / worst (slow_cold) | -0.08 / -0.17 dB | -1 to 1 dB | schematic |
-| Differential phase margin in place, bus on | fast_hot (worst), tt | 53.9 deg, 60.4 deg | 45 deg at least | schematic |
-| Common-mode phase margin in place | fast_hot (worst) | 61.2 deg | 45 deg at least | schematic |
-| Reference current after start-up | slow_cold (worst) | 17.9 uA | 1 uA at least | schematic |
+| Differential phase margin in place, bus on | fast_hot (worst), tt | 55.4 deg, 60.6 deg | 45 deg at least | schematic |
+| Common-mode phase margin in place | slow_cold (worst) | 61.7 deg | 45 deg at least | schematic |
+| Reference current after start-up, op-amps as loads | slow_cold (worst) | 18.5 uA | 1 uA at least | schematic |
+| Bias sink saturation margin after start-up | slow_cold (worst) | 288 mV | 50 mV (project) | schematic |
 | Register bench failures, reset unknowns | Icarus | 0, 0 | 0 | RTL in Icarus |
-| Ripple and corner at 18 dB | slow_cold (worst) | 0.45 dB, 8.02 MHz | 0.5 dB, 8.0 to 12.5 MHz (project) | schematic |
+| Ripple and corner at 18 dB | slow_cold (worst) | 0.44 dB, 8.02 MHz | 0.5 dB, 8.0 to 12.5 MHz (project) | schematic |
 | Recovery from every op-amp node at VDD | slow_cold (worst) | -0.17 dB | -1 to 1 dB (project) | schematic |
 | Tester's load, main step and node 3 on the pins | slow_cold (worst) | 5.88 dB, 0.23 dB off | 5.7 to 6.3 dB, 0.5 dB (project) | schematic |
 | Test-pin ratio to the input tap | slow_cold (worst) | 0.005 dB | 0.2 dB (project) | schematic |
-| Headroom, saturation margin and switch overdrive | fast_hot (worst) | 56 mV | 50 mV (project) | schematic |
+| Headroom, saturation margin and switch overdrive | fast_hot (worst) | 53 mV | 50 mV (project) | schematic |
 
 The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners have not been run. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
 
