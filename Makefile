@@ -26,18 +26,12 @@ $(BUILD)/syn/cells.lib:
 $(BUILD)/syn/ola_testreg.json: rtl/ola_testreg.sv syn/synth.ys $(BUILD)/syn/cells.lib
 	yosys -q -l $(BUILD)/syn/yosys.log syn/synth.ys
 
-# The simulated copy of the register holds the kit cells with junction areas. It is
-# written to build/ and named in signoff/ola_leapfrog.toml, so benches need it first.
-GATELEVEL = $(PYTHON) scripts/gatelevel_spice.py $(BUILD)/syn/ola_testreg.json --top ola_testreg --source rtl/ola_testreg.sv
-
 netlist: $(BUILD)/syn/ola_testreg.json setup
-	$(GATELEVEL) --output spice/ola_testreg.spice
-
-$(BUILD)/syn/ola_testreg_sim.spice: $(BUILD)/syn/ola_testreg.json scripts/gatelevel_spice.py setup
-	$(GATELEVEL) --output $(BUILD)/syn/ola_testreg.spice --simulated $@
+	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output spice/ola_testreg.spice
 
 # the committed gate-level netlist must be the one the RTL gives
-check-netlist: $(BUILD)/syn/ola_testreg_sim.spice
+check-netlist: $(BUILD)/syn/ola_testreg.json setup setup
+	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output $(BUILD)/syn/ola_testreg.spice
 	diff -u spice/ola_testreg.spice $(BUILD)/syn/ola_testreg.spice
 
 # Icarus benches, printed as figures for signoff
@@ -51,14 +45,14 @@ rtl-figures:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup $(BUILD)/syn/ola_testreg_sim.spice
+signoff: setup
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
 	done
 
 # first sign of life: the whole filter powering up and its AC response at tt
-main: setup $(BUILD)/syn/ola_testreg_sim.spice
+main: setup
 	signoff sim signoff/ola_leapfrog.toml function --corner tt
 	signoff sim signoff/ola_leapfrog.toml ac --corner tt
 

@@ -18,14 +18,18 @@ Yosys refused the mapped netlist
    before synthesis, so the cells' pin directions are known.
 
 Register cells without junction areas
-   The kit's standard-cell netlists give w and l only. The signoff command
-   takes those cells from the kit under their own names and refuses a
-   register netlist that uses cells it does not define, so the committed
-   netlist keeps the kit names. The netlist writer also writes a copy for
-   simulation under ``build/`` whose cells are renamed and carry junction
-   areas (one 0.29 um diffusion each side of every MOS, which overstates the
-   diffusions that a series stack shares), and the configuration simulates
-   that copy.
+   The kit's standard-cell netlists give w and l only, so the register is
+   simulated without junction areas. A copy of its cells with one 0.29 um
+   diffusion each side of every MOS, the rule of the analog cells, was tried
+   (renamed cells in a netlist under ``build/``, because the signoff command
+   takes the kit's cells under their own names). The testmode bench then
+   failed at fast_hot with a main step of -0.05 dB: at the falling edge of
+   tck, where the tester moves tld and tdi, shift bits 4 and 1 of the
+   sky130_fd_sc_hd__dfrtp_1 flip-flops raced through to 0, and the update
+   register took 0x89 instead of 0x9B. The same bench passed with the kit's
+   cells as they are (5.96 dB). The rule overstates the flip-flops' inner
+   diffusions, which the cells' layouts share, so true areas need the cells
+   extracted from their layouts. This is listed in ``signoff/pending``.
 
 Op-amp
 ------

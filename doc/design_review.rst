@@ -200,12 +200,12 @@ the configuration outside CI.
      - Every bench that holds the bias. No row checks the areas themselves.
    * - The register's kit cells carried no junction areas.
      - low
-     - The netlist writer also writes a copy of the register for simulation
-       under ``build/``, whose kit cells are renamed and given junction areas.
-       The configuration simulates that copy. The committed netlist is
-       unchanged.
-     - ``make check-netlist``, the writer's tests, and the ``function`` and
-       ``testmode`` benches, which shift and decode through those cells.
+     - Not fixed. A copy with one 0.29 um diffusion each side of every MOS
+       made the testmode load fail at fast_hot, because that rule overstates
+       the flip-flops' inner diffusions. True areas need the cells' layouts
+       extracted, and the gate-level writer and the design notes say so.
+     - Listed in ``signoff/pending`` (register junction areas). The
+       ``function`` and ``testmode`` benches run the register as it is.
    * - The im3 bench drove 0.1 V a tone a side, so at slow_cold each output
        tone was 191 to 199 mV instead of 200 mV and IM3 read up to 0.8 dB
        better than it is.
@@ -216,10 +216,10 @@ the configuration outside CI.
    * - IM3 at slow_cold sat on a cliff, -67.6 dBc with 195 mV tones and
        -51.3 dBc with 200 mV tones, with products at every order, so it moved
        with any small change such as the driver's common mode. The nulling
-       devices xmzp and xmzn (lvt, L = 0.15, gate at
-       VDD) had 0.23 V of overdrive at VCM and turned off at the top of the
-       output swing, which opens the Miller branch at each peak. With linear
-       resistors in their place IM3 was -84.6 dBc.
+       devices xmzp and xmzn (lvt, L = 0.15, gate at VDD) had 0.23 V of
+       overdrive at VCM and turned off at the top of the output swing, which
+       opens the Miller branch at each peak. With linear resistors in their
+       place IM3 was -84.6 dBc.
      - high
      - The nulling devices go to W = 4.8 um, L = 0.5 um. Their threshold is
        about 0.1 V lower there, so they stay on over the swing, and their

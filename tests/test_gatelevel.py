@@ -7,8 +7,6 @@ import sys
 import pytest
 
 LIBRARY = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
-X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
-X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 .ends
@@ -26,12 +24,11 @@ def netlist(cell_type="sky130_fd_sc_hd__inv_1"):
     }}}
 
 
-def run(tmp_path, data, library=LIBRARY, cells=False):
-    (tmp_path / "lib.spice").write_text(library)
+def run(tmp_path, data):
+    (tmp_path / "lib.spice").write_text(LIBRARY)
     (tmp_path / "net.json").write_text(json.dumps(data))
-    extra = ["--simulated", str(tmp_path / "simulated.spice")] if cells else []
     return subprocess.run([sys.executable, "scripts/gatelevel_spice.py", str(tmp_path / "net.json"), "--top", "top",
-                           "--library", str(tmp_path / "lib.spice"), "--output", str(tmp_path / "out.spice")] + extra,
+                           "--library", str(tmp_path / "lib.spice"), "--output", str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
 
 
@@ -53,26 +50,3 @@ def test_unconnected_pin_fails(tmp_path):
     data = netlist()
     del data["modules"]["top"]["cells"]["u1"]["connections"]["A"]
     assert run(tmp_path, data).returncode != 0
-
-
-def test_cells_get_junction_areas(tmp_path):
-    assert run(tmp_path, netlist(), cells=True).returncode == 0
-    assert "xcell1 a vss vss vdd vdd y sky130_fd_sc_hd__inv_1" in (tmp_path / "out.spice").read_text().splitlines()
-    cells = (tmp_path / "simulated.spice").read_text()
-    assert "xcell1 a vss vss vdd vdd y ola_sky130_fd_sc_hd__inv_1" in cells.splitlines()
-    assert ".subckt ola_sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y" in cells
-    assert "sky130_fd_sc_hd__dfrtp_1" not in cells
-    assert "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u ad=0.1885 as=0.1885 pd=1.88 ps=1.88" in cells
-    assert "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u ad=0.29 as=0.29 pd=2.58 ps=2.58" in cells
-
-
-def test_cells_without_width_fail(tmp_path):
-    library = LIBRARY.replace("w=650000u ", "")
-    result = run(tmp_path, netlist(), library=library, cells=True)
-    assert result.returncode != 0
-    assert "no width" in result.stderr
-
-
-def test_cells_missing_from_library_fail(tmp_path):
-    library = LIBRARY.replace("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1")
-    assert run(tmp_path, netlist(), library=library, cells=True).returncode != 0
