@@ -93,7 +93,10 @@ Nulling devices turned off at the top of the swing
    L = 0.15 (0.70 V against 0.80 V at slow_cold with the source at VCM), so
    the devices are now 4.8/0.5. Their resistance is 740 to 790 Ohm over the
    three corners instead of 540 to 1000 Ohm, and IM3 is -76.7 dBc at
-   slow_cold (im3 bench, schematic).
+   slow_cold (im3 bench, schematic). The in-place crossover is now 333, 282
+   and 404 MHz at tt, slow_cold and fast_hot (stability bench), so GBW times
+   the RC factor stays within 4% of tt, but slow_cold sits below the plan's
+   300 MHz floor. Ripple there is 0.18 dB.
 
 Fold cascodes in triode at ff, 85 C, 1.62 V
    Ripple read 0.35 dB there (ac bench, schematic, R and C low) against

@@ -82,7 +82,7 @@ xcrg cmr vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 ; copy of xcsg
 * common-mode error amplifier
 xrcb ctail scb vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
 xrca ctail sca vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
-xmcb cmg cms scb ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 1.5x the input pair's density, for vds above cmg at fast_hot
+xmcb cmg cms scb ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 1.5x the input pair's current density, which raises its vds at fast_hot
 xmca cma cmr sca ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; matches xmcb
 xmdb cmg cmg sdb vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.25 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 ; 1/3.75 of a sink
 xmda cma cma sda vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.25 nf=4 ad=3.248 as=4.872 pd=23.56 ps=35.34 ; wide, keeps the a-side drain low at fast_hot
