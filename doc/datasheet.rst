@@ -183,9 +183,9 @@ Electrical characteristics
 
 All figures are from the schematic. After the last full ``signoff run
 signoff/ola_leapfrog.toml``, the op-amp's nulling devices and two of its bias
-diodes changed, so every row below was rerun with ``signoff sim`` of its bench
-at each corner (the mismatch rows with their 8 samples at tt). The plot is
-from the last full run. The response at each corner:
+diodes changed, so every transistor row below was rerun with ``signoff sim``
+of its bench at each corner (the mismatch rows with their 8 samples at tt).
+The plot is from the last full run. The response at each corner:
 
 .. image:: response.png
 

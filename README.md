@@ -30,7 +30,7 @@ settings, test register and the tester's procedure.
 
 ## Results
 
-Every figure below is from the schematic. After the last full `signoff run signoff/ola_leapfrog.toml`, the op-amp's nulling devices and two of its bias diodes changed, so every row was rerun with `signoff sim signoff/ola_leapfrog.toml BENCH --corner CORNER` at each corner, the mismatch rows with their 8 samples at tt. None is from the model or from an extracted layout, because the op-amp is not drawn yet. Rows marked project are the project's own, from the design review; the others are the specification's.
+Every figure below is from the schematic. After the last full `signoff run signoff/ola_leapfrog.toml`, the op-amp's nulling devices and two of its bias diodes changed, so every transistor row was rerun with `signoff sim signoff/ola_leapfrog.toml BENCH --corner CORNER` at each corner, the mismatch rows with their 8 samples at tt. None is from the model or from an extracted layout, because the op-amp is not drawn yet. Rows marked project are the project's own, from the design review; the others are the specification's.
 
 | Figure | Corner | Value | Limit | From |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ Every figure below is from the schematic. After the last full `signoff run signo
 | Test-pin ratio to the input tap | slow_cold (worst) | 0.005 dB | 0.2 dB (project) | schematic |
 | Headroom, saturation margin and switch overdrive | fast_hot (worst) | 53 mV | 50 mV (project) | schematic |
 
-The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners have not been run. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
+The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. Of the corner crossings outside the specification's three corners, only fast and hot at low supply has been run, and the CMFB pair is out of saturation there (see `signoff/pending`). The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
 
 ## Tools
 
