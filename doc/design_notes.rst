@@ -18,14 +18,18 @@ Yosys refused the mapped netlist
    before synthesis, so the cells' pin directions are known.
 
 Register cells without junction areas
-   The kit's standard-cell netlists give w and l only. The signoff command
-   takes those cells from the kit under their own names and refuses a
-   register netlist that uses cells it does not define, so the committed
-   netlist keeps the kit names. The netlist writer also writes a copy for
-   simulation under ``build/`` whose cells are renamed and carry junction
-   areas (one 0.29 um diffusion each side of every MOS, which overstates the
-   diffusions that a series stack shares), and the configuration simulates
-   that copy.
+   The kit's standard-cell netlists give w and l only, so the register is
+   simulated without junction areas. A copy of its cells with one 0.29 um
+   diffusion each side of every MOS, the rule of the analog cells, was tried
+   (renamed cells in a netlist under ``build/``, because the signoff command
+   takes the kit's cells under their own names). The testmode bench then
+   failed at fast_hot with a main step of -0.05 dB: at the falling edge of
+   tck, where the tester moves tld and tdi, shift bits 4 and 1 of the
+   sky130_fd_sc_hd__dfrtp_1 flip-flops raced through to 0, and the update
+   register took 0x89 instead of 0x9B. The same bench passed with the kit's
+   cells as they are (5.96 dB). The rule overstates the flip-flops' inner
+   diffusions, which the cells' layouts share, so true areas need the cells
+   extracted from their layouts. This is listed in ``signoff/pending``.
 
 Op-amp
 ------
@@ -89,7 +93,10 @@ Nulling devices turned off at the top of the swing
    L = 0.15 (0.70 V against 0.80 V at slow_cold with the source at VCM), so
    the devices are now 4.8/0.5. Their resistance is 740 to 790 Ohm over the
    three corners instead of 540 to 1000 Ohm, and IM3 is -76.7 dBc at
-   slow_cold (im3 bench, schematic).
+   slow_cold (im3 bench, schematic). The in-place crossover is now 333, 282
+   and 404 MHz at tt, slow_cold and fast_hot (stability bench), so GBW times
+   the RC factor stays within 4% of tt, but slow_cold sits below the plan's
+   300 MHz floor. Ripple there is 0.18 dB.
 
 Fold cascodes in triode at ff, 85 C, 1.62 V
    Ripple read 0.35 dB there (ac bench, schematic, R and C low) against
