@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -63,3 +63,16 @@ plots: setup
 
 clean:
 	rm -rf $(BUILD)
+
+# op-amp layout from the Magic script on the kit's generators
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/ola_opamp.gds
+
+$(BUILD)/layout/ola_opamp.gds: layout/ola_opamp.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	$(MAGIC) layout/ola_opamp.tcl > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" $(BUILD)/layout/magic.log || [ ! -f $@ ]; then \
+		grep "^Error" $(BUILD)/layout/magic.log; echo "layout script failed, see $(BUILD)/layout/magic.log"; \
+		rm -f $@; exit 1; fi

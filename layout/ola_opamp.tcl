@@ -72,8 +72,8 @@ set rows {
     {{} {{xm11p 50} {xmtail 20} {xm11n 50 m}}}
     {{} {{xm11p 50} {xmtail 20} {xm11n 50 m}}}
     {{} {{xmplp 2} {xmpcp 4} {xmbn 5} {xmcmt 9} {xmpd 1} {xmcpd 1} {xmref 5} {xmcmt 9} {xmbc 2} {xmpcn 4 m} {xmpln 2 m}}}
-    {abut {{xm1p 4 d} {xm1p 4} {xm1n 4} {xm1p 4} {xm1n 4} {xm1n 4 m} {xm1p 4 m} {xm1n 4 m} {xm1p 4 m} {xm1p 4 d}}}
-    {abut {{xmca 3 d} {xmca 3} {xmcb 3} {xmcb 3 m} {xmca 3 m} {xmca 3 d}}}
+    {well {{xm1p 4 d} {xm1p 4} {xm1n 4} {xm1p 4} {xm1n 4} {xm1n 4 m} {xm1p 4 m} {xm1n 4 m} {xm1p 4 m} {xm1p 4 d}}}
+    {well {{xmca 3 d} {xmca 3} {xmcb 3} {xmcb 3 m} {xmca 3 m} {xmca 3 d}}}
     {{} {{xmsp 8} {xmdb 1} {xmdb 1} {xmda 4 m} {xmsn 8 m}}}
     {{} {{xmncp 8} {xm9p 8} {xmzp 1} {xmnb 1} {xmcps 1} {xmcn 1} {xmnf 1} {xmnp 1} {xmzn 1 m} {xm9n 8 m} {xmncn 8 m}}}
     {{} {{xrsnp} {xrpp} {xrsp} {xrnp} {xrca} {xrda} {xrref} {xrdb} {xrcb} {xrpd} {xrsn} {xrpn} {xrsnn}}}
@@ -117,6 +117,12 @@ proc via1 {x y} {
 proc mcon {x y} {
     rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# contact down to a guard ring, which the generator leaves on local interconnect
+proc ring_contact {x y} {
+    mcon $x $y
+    via1 $x $y
 }
 
 proc via2 {x y} {
@@ -204,21 +210,17 @@ proc ring_of {rects} {
 }
 
 # instance bookkeeping: every connection point in top coordinates
-set instances {}
 set stubs {}
-set count 0
 
 proc place {def x y mirror} {
-    global count
-    incr count
-    set xl [expr {round($x * 100)}]
-    set yl [expr {round($y * 100)}]
+    set x [grid $x]
+    set y [grid $y]
     if {$mirror} {
-        set use [getcell $def child 0 0 parent $xl $yl h]
+        getcell $def child 0 0 parent ${x}um ${y}um h
     } else {
-        set use [getcell $def child 0 0 parent $xl $yl]
+        getcell $def child 0 0 parent ${x}um ${y}um
     }
-    return [list [expr {$xl / 100.0}] [expr {$yl / 100.0}]]
+    return [list $x $y]
 }
 
 # stub: net, layer (m3 or m4), x, start y, in top coordinates
@@ -227,20 +229,10 @@ proc add_stub {row net layer x y} {
     lappend stubs [list $row $net $layer $x $y]
 }
 
-# pick a free position nearest to want, within lo..hi, on the grid of the first one
+# pick a free position nearest to want, within lo..hi
 proc pick {used lo hi want pitch} {
     set best ""
-    if {$used eq {}} {
-        set candidates {}
-        for {set x $lo} {$x <= $hi + 1e-6} {set x [expr {$x + 0.05}]} { lappend candidates $x }
-    } else {
-        set anchor [lindex $used 0]
-        set first [expr {int(ceil(($lo - $anchor) / $pitch - 1e-6))}]
-        set last [expr {int(floor(($hi - $anchor) / $pitch + 1e-6))}]
-        set candidates {}
-        for {set k $first} {$k <= $last} {incr k} { lappend candidates [expr {$anchor + $k * $pitch}] }
-    }
-    foreach x $candidates {
+    for {set x $lo} {$x <= $hi + 1e-6} {set x [expr {$x + 0.01}]} {
         set free 1
         foreach u $used {
             if {abs($u - $x) < $pitch - 1e-6} { set free 0; break }
@@ -266,8 +258,7 @@ proc mos_params {name fingers} {
     global mos
     lassign $mos($name) model w l nf
     set finger [expr {double($w) / $nf}]
-    return [list sky130_fd_pr__$model [list w $finger l $l nf $fingers topc 1 botc 0 \
-        viagt 100 viagl 100 viagr 100]]
+    return [list sky130_fd_pr__$model [list w $finger l $l nf $fingers topc 1 botc 0]]
 }
 
 # Magic extracts a snake a little shorter or longer than its segments add up to,
@@ -278,7 +269,7 @@ proc snake_params {device l segments} {
     if {[info exists snakes($device,$l,$segments)]} { return $snakes($device,$l,$segments) }
     set segment [expr {double($l) / $segments}]
     for {set attempt 0} {$attempt < 5} {incr attempt} {
-        set params [list l [format %.3f $segment] nx $segments snake 1 viagt 100]
+        set params [list l [format %.2f $segment] nx $segments snake 1]
         lassign [make_def $device $params] def
         load $def
         extract do local
@@ -290,7 +281,7 @@ proc snake_params {device l segments} {
         close $file
         load ola_opamp
         if {![regexp { l=([0-9.]+)} $text -> extracted]} { error "no length extracted from $def" }
-        if {abs($extracted - $l) < 0.001 * $l} break
+        if {abs($extracted - $l) < 0.002 * $l} break
         set segment [expr {$segment * $l / $extracted}]
     }
     set snakes($device,$l,$segments) $params
@@ -305,7 +296,7 @@ proc entry_params {entry} {
     } elseif {[info exists res($name)]} {
         lassign $res($name) width l segments
         set device sky130_fd_pr__res_high_po_$width
-        set params [list l [expr {double($l) / $segments}] viagt 100]
+        set params [list l [expr {double($l) / $segments}]]
         if {$segments > 1} { set params [snake_params $device $l $segments] }
         return [list $device $params]
     } else {
@@ -315,7 +306,7 @@ proc entry_params {entry} {
 }
 
 # one MOS instance: straps and stub starts, in local coordinates then mirrored
-proc wire_mos {row name entry rects ox oy mirror slot abut} {
+proc wire_mos {row name entry rects ox oy mirror slot} {
     global mos stub_pitch power_width
     lassign $mos($name) model w l nf dnet gnet snet bnet
     set dummy [expr {"d" in $entry}]
@@ -359,20 +350,17 @@ proc wire_mos {row name entry rects ox oy mirror slot abut} {
     set tie_source [expr {$dummy || $snet eq $bnet}]
 
     # stub positions
-    if {$abut} {
-        set lo [expr {$ring_left + 0.45}]
-        set hi [expr {$ring_right - 0.45}]
-    } else {
-        lassign $slot lo hi
-        set lo [expr {$lo + 0.3}]
-        set hi [expr {$hi - 0.3}]
-    }
+    lassign $slot lo hi
+    set lo [expr {$lo + 0.3}]
+    set hi [expr {$hi - 0.3}]
+    set ring_lo [expr {max($lo, $ring_left + 0.4)}]
+    set ring_hi [expr {min($hi, $ring_right - 0.4)}]
     set gate_lo [expr {$ring_left + 0.55}]
     set gate_hi [expr {$ring_right - 0.55}]
     set used {}
     set plan {}
-    if {$dummy && !$mirror} {
-        set x [pick $used $ring_left $ring_right 0.0 $stub_pitch]
+    if {$dummy} {
+        set x [pick $used $ring_lo $ring_hi 0.0 $stub_pitch]
         lappend used $x
         lappend plan [list bulk $x]
     }
@@ -383,20 +371,23 @@ proc wire_mos {row name entry rects ox oy mirror slot abut} {
             lappend used $x
             lappend plan [list gate $x [lindex $group 0 1] [lsort -real [lmap p $group {lindex $p 0}]]]
         }
-        if {!$tie_source && !$abut} {
-            set x [pick $used [expr {max($lo, $ring_left)}] [expr {min($hi, $ring_right)}] $ring_left $stub_pitch]
+        if {!$tie_source} {
+            # on the ring's top, or on its left side between the straps of a narrow device
+            if {[catch {pick $used $ring_lo $ring_hi $ring_left $stub_pitch} x]} {
+                set x [grid $ring_left]
+                lappend plan [list side $x]
+            } else {
+                lappend plan [list bulk $x]
+            }
             lappend used $x
-            lappend plan [list bulk $x]
         }
         if {$split} {
             set x [pick $used $lo $hi [expr {($lo + $hi) / 2 - 0.8}] $stub_pitch]
             lappend used $x
             lappend plan [list drain $x]
-            if {!($tie_source && $abut)} {
-                set x [pick $used $lo $hi [expr {($lo + $hi) / 2 + 0.8}] $stub_pitch]
-                lappend used $x
-                lappend plan [list source $x]
-            }
+            set x [pick $used $lo $hi [expr {($lo + $hi) / 2 + 0.8}] $stub_pitch]
+            lappend used $x
+            lappend plan [list source $x]
         } else {
             # drain strap to the left, source strap to the right, on one line
             set x [pick $used $lo [expr {[lindex $columns end] - 0.6}] -100 $stub_pitch]
@@ -431,31 +422,42 @@ proc wire_mos {row name entry rects ox oy mirror slot abut} {
                 via2 $tx [expr {$oy + $ys}]
                 add_stub $row $snet m3 $tx [expr {$oy + $ys}]
             }
+            side {
+                set yb [expr {($yd + $ys) / 2}]
+                ring_contact $tx [expr {$oy + $yb}]
+                via2 $tx [expr {$oy + $yb}]
+                add_stub $row $bnet m3 $tx [expr {$oy + $yb}]
+            }
             bulk {
-                via1 $tx [expr {$oy + $ring_top}]
+                ring_contact $tx [expr {$oy + $ring_top}]
                 via2 $tx [expr {$oy + $ring_top}]
                 add_stub $row $bnet m3 $tx [expr {$oy + $ring_top}]
             }
         }
     }
 
-    # ties to the guard ring, whose sides carry metal1
+    # ties to the guard ring
+    set ring_sides [list $ring_left $ring_right]
     if {$tie_source} {
-        if {$split} {
-            strap $ox $oy $sx [concat $sources [list $ring_left $ring_right]] $ring_left $ys $width
-        } else {
-            strap $ox $oy $sx [concat $sources [list $ring_right]] $ring_right $ys $width
-        }
+        if {!$split} { set ring_sides [list $ring_right] }
+        strap $ox $oy $sx $sources [lindex $ring_sides 0] $ys $width
+        strap $ox $oy $sx $sources [lindex $ring_sides end] $ys $width
+        foreach side $ring_sides { ring_contact [expr {$ox + $sx * $side}] [expr {$oy + $ys}] }
     }
     if {$dummy} {
-        strap $ox $oy $sx [concat $drains [list $ring_left $ring_right]] $ring_left $yd $width
+        strap $ox $oy $sx $drains $ring_left $yd $width
+        strap $ox $oy $sx $drains $ring_right $yd $width
         set yg [lindex $gates_top 0 1]
         rect m1 [expr {$ox + $sx * $ring_left}] [expr {$oy + $yg - 0.115}] \
             [expr {$ox + $sx * $ring_right}] [expr {$oy + $yg + 0.115}]
+        foreach side [list $ring_left $ring_right] {
+            ring_contact [expr {$ox + $sx * $side}] [expr {$oy + $yd}]
+            mcon [expr {$ox + $sx * $side}] [expr {$oy + $yg}]
+        }
     }
 }
 
-# metal2 strap over columns at y, reaching the stub at x
+# metal2 strap over columns at y, reaching x, with a via at each column and at x
 proc strap {ox oy sx columns x y width} {
     set xs [lsort -real [concat $columns [list $x]]]
     set half [expr {$width / 2}]
@@ -480,17 +482,25 @@ proc wire_res {row name rects ox oy mirror slot} {
         lassign $end x y
         set s [pick $used $lo $hi $x $stub_pitch]
         lappend used $s
-        # the generator leaves the ends on local interconnect
-        foreach dy {-0.6 0 0.6} { mcon [expr {$ox + $sx * $x}] [expr {$oy + $y + $dy}] }
-        rect m1 [expr {$ox + $sx * $x - 0.115}] [expr {$oy + $y - 0.745}] [expr {$ox + $sx * $x + 0.115}] [expr {$oy + $y + 0.745}]
+        # the generator leaves narrow ends on local interconnect
+        set covered 0
+        foreach r [layer_rects $rects viali] {
+            lassign $r x0 y0 x1 y1
+            if {$x0 <= $x && $x <= $x1 && $y0 <= $y && $y <= $y1} { set covered 1 }
+        }
+        if {!$covered} {
+            foreach dy {-0.6 0 0.6} { mcon [expr {$ox + $sx * $x}] [expr {$oy + $y + $dy}] }
+            rect m1 [expr {$ox + $sx * $x - 0.115}] [expr {$oy + $y - 0.745}] \
+                [expr {$ox + $sx * $x + 0.115}] [expr {$oy + $y + 0.745}]
+        }
         via1 [expr {$ox + $sx * $x}] [expr {$oy + $y}]
         rect m2 [expr {$ox + $sx * (min($x, $s) - 0.16)}] [expr {$oy + $y - 0.15}] \
             [expr {$ox + $sx * (max($x, $s) + 0.16)}] [expr {$oy + $y + 0.15}]
         via2 [expr {$ox + $sx * $s}] [expr {$oy + $y}]
         add_stub $row $net m3 [expr {$ox + $sx * $s}] [expr {$oy + $y}]
     }
-    set s [pick $used [expr {max($lo, $ring_left)}] [expr {min($hi, $ring_right)}] 0 $stub_pitch]
-    via1 [expr {$ox + $sx * $s}] [expr {$oy + $ring_top}]
+    set s [pick $used [expr {max($lo, $ring_left + 0.4)}] [expr {min($hi, $ring_right - 0.4)}] 0 $stub_pitch]
+    ring_contact [expr {$ox + $sx * $s}] [expr {$oy + $ring_top}]
     via2 [expr {$ox + $sx * $s}] [expr {$oy + $ring_top}]
     add_stub $row vss m3 [expr {$ox + $sx * $s}] [expr {$oy + $ring_top}]
 }
@@ -532,7 +542,7 @@ set row_index 0
 set half_width 0.0
 foreach row $rows {
     lassign $row options entries
-    set abut [expr {"abut" in $options}]
+    set well [expr {"well" in $options}]
 
     # channel tracks
     set nets {}
@@ -564,27 +574,15 @@ foreach row $rows {
         foreach word [lrange $entry 1 end] {
             if {[string index $word 0] eq "+"} { set extra [string range $word 1 end] }
         }
-        if {$abut} {
-            lassign [ring_of $rects] ring_left ring_right
-            set pitch [expr {$ring_right - $ring_left}]
-        } else {
-            # room for four stubs side by side
-            set extra [expr {max($extra, 4 * $stub_pitch + 0.6 - ($bx1 - $bx0))}]
-            set pitch [expr {$bx1 - $bx0 + $extra + $gap}]
-        }
+        # room for five stubs side by side
+        set extra [expr {max($extra, 5 * $stub_pitch + 0.6 - ($bx1 - $bx0))}]
+        set pitch [expr {$bx1 - $bx0 + $extra + $gap}]
         lappend items [list $entry $def $rects $pitch]
         set total [expr {$total + $pitch}]
         set height [expr {max($height, $by1 - $by0)}]
     }
-    if {$abut} {
-        lassign [ring_of [lindex $items 0 2]] ring_left ring_right
-        lassign [lindex [dict get [lindex $items 0 2] bbox] 0] bx0 by0 bx1 by1
-        set margin [expr {($bx1 - $bx0) - ($ring_right - $ring_left)}]
-        set half_width [expr {max($half_width, ($total + $margin) / 2.0)}]
-    } else {
-        set total [expr {$total - $gap}]
-        set half_width [expr {max($half_width, $total / 2.0)}]
-    }
+    set total [expr {$total - $gap}]
+    set half_width [expr {max($half_width, $total / 2.0)}]
 
     # place, centred on x = 0, mirrored halves flipped about their own centre
     set x [expr {-$total / 2.0}]
@@ -593,19 +591,14 @@ foreach row $rows {
         lassign [lindex [dict get $rects bbox] 0] bx0 by0 bx1 by1
         set mirror [expr {"m" in [lrange $entry 1 end]}]
         set sx [expr {$mirror ? -1 : 1}]
-        set room [expr {$abut ? $pitch : $pitch - $gap}]
+        set room [expr {$pitch - $gap}]
         set cx [expr {$x + $room / 2.0}]
-        if {$abut} {
-            lassign [ring_of $rects] ring_left ring_right
-            set local_centre [expr {($ring_left + $ring_right) / 2.0}]
-        } else {
-            set local_centre [expr {($bx0 + $bx1) / 2.0}]
-        }
+        set local_centre [expr {($bx0 + $bx1) / 2.0}]
         set slot [list [expr {$local_centre - $room / 2.0}] [expr {$local_centre + $room / 2.0}]]
         lassign [place $def [expr {$cx - $sx * $local_centre}] [expr {$row_top - $by1}] $mirror] ox oy
         set name [lindex $entry 0]
         if {[info exists mos($name)]} {
-            set wiring [list wire_mos $row_index $name $entry $rects $ox $oy $mirror $slot $abut]
+            set wiring [list wire_mos $row_index $name $entry $rects $ox $oy $mirror $slot]
         } elseif {[info exists res($name)]} {
             set wiring [list wire_res $row_index $name $rects $ox $oy $mirror $slot]
         } else {
@@ -613,6 +606,13 @@ foreach row $rows {
         }
         if {[catch $wiring message]} { error "row $row_index, $entry: $message" }
         set x [expr {$x + $pitch}]
+    }
+
+    # one n-well under a matched group, bridging the wells of its instances
+    if {$well} {
+        lassign [lindex [layer_rects [lindex $items 0 2] nwell] 0] wx0 wy0 wx1 wy1
+        rect nwell [expr {-$total / 2.0}] [expr {$row_top - $by1 + $wy0}] \
+            [expr {$total / 2.0}] [expr {$row_top - $by1 + $wy1}]
     }
     set y_top [expr {$row_top - $height}]
     incr row_index
