@@ -76,3 +76,7 @@ $(BUILD)/layout/ola_opamp.gds: layout/ola_opamp.tcl
 	@if grep -q "^Error" $(BUILD)/layout/magic.log || [ ! -f $@ ]; then \
 		grep "^Error" $(BUILD)/layout/magic.log; echo "layout script failed, see $(BUILD)/layout/magic.log"; \
 		rm -f $@; exit 1; fi
+
+# picture of the drawn op-amp for the docs
+layout-plot: $(BUILD)/layout/ola_opamp.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< --output doc/ola_opamp_layout.png --width 900

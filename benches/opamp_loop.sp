@@ -1,8 +1,9 @@
 ola_opamp loop gain in place, integrator 3 and output integrator loads
 xdut inp inn outp outn vcm ibias vdd 0 ola_opamp
 
-* heavy case, switched to the output integrator in the second pass
-.param cint=4.53p rlead=150 rext=1e12 cext=1e-18
+* integrator 3 (three 26.92 um units, 109 Ohm lead) first, then the output
+* integrator 5 (three 20.47 um units, 189 Ohm lead) with the filter's load
+.param cint=4.40p rlead=109 rext=1e12 cext=1e-18
 
 * supplies and references
 vsup vdd 0 {vdd}
@@ -65,7 +66,8 @@ foreach case 0 1
   set tag = heavy
   if $case = 1
     set tag = light
-    alterparam cint=2.63p
+    alterparam cint=2.55p
+    alterparam rlead=189
     alterparam rext=10k
     alterparam cext=1p
     reset
