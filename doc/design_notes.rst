@@ -154,3 +154,72 @@ Two-tone and recovery benches drove the inputs at 0 V
    transients. The common mode now comes from a source of its own, and IM3
    is -86.0, -65.9 and -91.5 dBc at tt, slow_cold and fast_hot (signoff sim
    of the im3 bench, schematic).
+
+Op-amp layout
+-------------
+
+Devices placed over each other
+   The first script placed the generated cells with ``getcell ... parent X Y``
+   after ``snap internal``, which also switches Magic's units, so every
+   position was read in half-lambda and the devices landed on top of each
+   other (extraction found varactors and fingers of 0.05 um). Positions are
+   now given in microns, on the 5 nm grid.
+
+Capacitors overlapped their neighbours
+   The MIM generator's fixed bounding box leaves out the bottom plate's via
+   strip, so the capacitor row packed each strip onto the next plate and
+   LVS found cmr shorted to vss. Placement now uses the extent of everything
+   a generated cell draws.
+
+Narrow resistor ends left open
+   The res_high_po generator draws no metal1 on the 0.35 um ends (the
+   1.41 um ends get a row of mcon), so the first LVS found the ends of
+   xrsnp, xrsnn and xrref unconnected. The script adds three mcon on each
+   end that has none.
+
+Snaked resistors extracted off length
+   Magic extracts a generated snake a little shorter or longer than its
+   segments add up to: 212.45 um for the 215 um sense resistor in eight
+   segments, 103.63 for 107.4 in four, 86.61 for 88.2 and 52.87 for 52.6,
+   and LVS holds sizes to 1%. The script extracts each snake on its own and
+   scales the segment length until the extracted length is within 0.2% of
+   the table's (214.99, 107.46, 88.21 and 52.67 um now).
+
+Guard-ring contacts on two sides clash
+   With the generator's ring vias on the top and on the sides
+   (``viagt``, ``viagl``, ``viagr``), the mcon rows meet at the corners
+   0.09 um apart and KLayout reports ct.2 inside the generated cell. The
+   rings stay on local interconnect, and the script puts its own mcon and
+   via where a net reaches a ring.
+
+Shared guard rings left slivers
+   Abutting the input-pair instances so that neighbours share one ring side
+   gave metal1 slivers under 0.14 um and mcon spacing errors at every shared
+   corner. The instances of each matched pair now keep their own rings 1.6 um
+   apart, and one painted n-well under the row joins their wells (tail for
+   the input pair, ctail for the CMFB pair).
+
+Two gate-contact rows on short nfets
+   For nf above 1 and L under 0.26 um the generator alternates the gate
+   contacts between top and bottom, so each such device gets two gate
+   straps. xmdb (nf 2) is too narrow for two gate stubs and is drawn as two
+   single-finger instances.
+
+Transient of the extracted op-amp stopped at tt
+   With the extracted netlist, gmin stepping failed at every operating point
+   of the opamp_loop bench at tt and the first transient step collapsed
+   (timestep too small at 5e-18 s), although the operating point found by
+   source stepping equals the schematic's within 5 mV. The same deck without
+   the wiring capacitors or without the dummies failed the same way, and
+   with KLU it runs. The op-amp's configuration sets ``options = "klu"``,
+   which is safe there because it has no noise analysis.
+
+Phase margin lost to wiring
+   Extraction adds 2.76 pF of wiring capacitance, most of it inside the
+   devices (source and drain metal1 columns of the 1000 um output PMOS give
+   outp about 250 fF). In the opamp_loop bench the worst differential phase
+   margin falls from 66.4, 57.6 and 59.3 degrees on the schematic to 57.5,
+   48.7 and 51.9 on the extracted layout at tt, slow_cold and fast_hot
+   (signoff run of the op-amp's configuration). In place in the filter at tt
+   it falls from 60.4 to 51.2 degrees (signoff sim of the stability bench with
+   the extracted op-amp). Routing was not rearranged for this yet.

@@ -560,7 +560,8 @@ foreach row $rows {
             set y [expr {$y - $track_pitch}]
         }
     }
-    set row_top [expr {$y - 0.4}]
+    # keep metal3 pads 1.34 um from a MIM plate
+    set row_top [expr {$y - ([info exists cap([lindex $entries 0 0])] ? 1.6 : 0.4)}]
 
     # generate and measure
     set items {}
@@ -636,6 +637,41 @@ foreach stub $stubs {
     if {![info exists net_rows($net)] || $row ni $net_rows($net)} { lappend net_rows($net) $row }
 }
 
+# Nets that stay among the transistor rows get a metal4 trunk beside their own
+# stubs instead of a run out to the margin, which keeps the fold, Miller and bias
+# nodes short.
+array set channel_xs {}
+array set net_xs {}
+foreach stub $stubs {
+    lassign $stub row net layer x y
+    lappend channel_xs($row) $x
+    lappend net_xs($net) $x
+}
+array set local_x {}
+set local_spans {}
+foreach net [lsort [array names net_rows]] {
+    if {$net in $ports || [llength $net_rows($net)] < 2} continue
+    set ys [lmap row $net_rows($net) {set track($row,$net)}]
+    set ylo [tcl::mathfunc::min {*}$ys]
+    set yhi [tcl::mathfunc::max {*}$ys]
+    set mean [expr {[tcl::mathop::+ {*}$net_xs($net)] / [llength $net_xs($net)]}]
+    for {set k 0} {$k < 4000} {incr k} {
+        set x [grid [expr {$mean + ($k % 2 ? 1 : -1) * ($k / 2) * 0.05}]]
+        set free 1
+        foreach row $net_rows($net) {
+            foreach u $channel_xs($row) { if {abs($u - $x) < 0.8} { set free 0; break } }
+        }
+        foreach span $local_spans {
+            lassign $span x2 lo2 hi2
+            if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < 1.0} { set free 0 }
+        }
+        if {$free} break
+    }
+    if {!$free} { error "no room for a local trunk of $net" }
+    set local_x($net) $x
+    lappend local_spans [list $x $ylo $yhi]
+}
+
 # trunks in the side margins: mirrored pairs at equal distance, shared nets outside them
 set pairs {{inp inn} {fp fn} {xp xn} {up un} {spp spn} {ssp ssn} {zp zn} {outp outn}
     {sca scb} {cma cmg} {sda sdb} {cmr cms} {ibias vbp} {vcm vcp} {tail vbn} {ctail vcn} {snp spd}}
@@ -646,7 +682,8 @@ set k 0
 foreach pair $pairs {
     lassign $pair left right
     foreach net [list $left $right] side {-1 1} {
-        if {[info exists net_rows($net)] && ([llength $net_rows($net)] > 1 || $net in $ports)} {
+        if {[info exists net_rows($net)] && ![info exists local_x($net)] \
+                && ([llength $net_rows($net)] > 1 || $net in $ports)} {
             set trunk_x($net) [list [expr {$side * ($half_width + 1.5 + $k * $trunk_pitch)}]]
         }
     }
@@ -658,7 +695,7 @@ foreach net {vdd vss} {
     set outer [expr {$outer + 2.5}]
 }
 foreach net [array names net_rows] {
-    if {![info exists trunk_x($net)] && [llength $net_rows($net)] > 1} {
+    if {![info exists trunk_x($net)] && ![info exists local_x($net)] && [llength $net_rows($net)] > 1} {
         error "net $net spans rows and has no trunk"
     }
 }
@@ -675,6 +712,12 @@ foreach key [array names track_xs] {
             lappend trunk_ys($net) $ty
         }
     }
+    if {[info exists local_x($net)]} {
+        set tx $local_x($net)
+        lappend xs $tx
+        via2 $tx $ty
+        via3 $tx $ty
+    }
     set xs [lsort -real $xs]
     set half [expr {$net in {vdd vss} ? $power_width / 2 : 0.15}]
     rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + $half}]
@@ -685,6 +728,12 @@ foreach net [array names trunk_x] {
     foreach tx $trunk_x($net) {
         rect m3 [expr {$tx - $half}] [expr {[lindex $ys 0] - 0.25}] [expr {$tx + $half}] [expr {[lindex $ys end] + 0.25}]
     }
+}
+
+foreach net [array names local_x] {
+    set ys [lsort -real [lmap row $net_rows($net) {set track($row,$net)}]]
+    rect m4 [expr {$local_x($net) - 0.2}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$local_x($net) + 0.2}] [expr {[lindex $ys end] + 0.2}]
 }
 
 # port labels on the trunks
