@@ -76,13 +76,11 @@ set rows {
     {well {{xmca 3 d} {xmca 3} {xmcb 3} {xmcb 3 m} {xmca 3 m} {xmca 3 d}}}
     {{} {{xmsp 8} {xmdb 1} {xmdb 1} {xmda 4 m} {xmsn 8 m}}}
     {{} {{xmncp 8} {xm9p 8} {xmzp 1} {xmnb 1} {xmcps 1} {xmcn 1} {xmnf 1} {xmnp 1} {xmzn 1 m} {xm9n 8 m} {xmncn 8 m}}}
-    {{} {{xrsnp} {xrpp} {xrsp} {xrnp} {xrca} {xrda} {xrref} {xrdb} {xrcb} {xrpd} {xrsn} {xrpn} {xrsnn}}}
+    {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrdb} {xrcb} {xrsn} {xrpn} {xrsnn}}}
     {{} {{xccp} {xcsp} {xcrp} {xcsg} {xcrg} {xcrn m} {xcsn m} {xccn m}}}
 }
 
-# trunk side of each net, the rest on the left; ports get a trunk and a label
-set right_nets {inn fn xn un spn ssn zn outn scb cmg sdb vbp vcp vbn cms}
-set both_nets {vdd vss}
+# ports get a trunk in the margin and a label
 set ports {inp inn outp outn vcm ibias vdd vss}
 
 # wiring pitches in um
@@ -675,8 +673,6 @@ foreach net [lsort [array names net_rows]] {
 # trunks in the side margins: mirrored pairs at equal distance, shared nets outside them
 set pairs {{inp inn} {fp fn} {xp xn} {up un} {spp spn} {ssp ssn} {zp zn} {outp outn}
     {sca scb} {cma cmg} {sda sdb} {cmr cms} {ibias vbp} {vcm vcp} {tail vbn} {ctail vcn} {snp spd}}
-set left_edge [expr {-$half_width - 1.5}]
-set right_edge [expr {$half_width + 1.5}]
 array set trunk_x {}
 set k 0
 foreach pair $pairs {

@@ -30,7 +30,7 @@ settings, test register and the tester's procedure.
 
 ## Results
 
-Every figure below is from the schematic, simulated by the full `signoff run signoff/ola_leapfrog.toml` of this revision (the table it leaves is `build/signoff/ola_leapfrog/spec/table.md`). None is from the model or from an extracted layout, because the op-amp is not drawn yet. Rows marked project are the project's own, from the design review; the others are the specification's.
+Every figure below is from the schematic, simulated by the full `signoff run signoff/ola_leapfrog.toml` of the revision before the op-amp was drawn (the table it leaves is `build/signoff/ola_leapfrog/spec/table.md`). None is from the model. The filter's configuration now simulates the extracted op-amp in all five positions, and the full run has not been repeated since, so the figures measured so far with the extracted op-amp are given apart under Drawn op-amp. Rows marked project are the project's own, from the design review; the others are the specification's.
 
 | Figure | Corner | Value | Limit | From |
 |---|---|---|---|---|
@@ -56,7 +56,55 @@ Every figure below is from the schematic, simulated by the full `signoff run sig
 | Test-pin ratio to the input tap | slow_cold (worst) | 0.005 dB | 0.2 dB (project) | schematic |
 | Headroom, saturation margin and switch overdrive | fast_hot (worst) | 56 mV | 50 mV (project) | schematic |
 
-The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners have not been run. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
+The model agreement and the register's flow (slack and routing) are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners have not been run. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
+
+## Drawn op-amp
+
+The op-amp with its CMFB is drawn by `layout/ola_opamp.tcl`, a Magic script
+that places the kit's device generators and wires them with explicit paint and
+vias. `make layout` writes `build/layout/ola_opamp.gds`, 209 by 203 um, and
+`make layout-plot` redraws `doc/ola_opamp_layout.png` from it. The device
+sizes sit in one table at the top of the script, equal to
+`spice/ola_opamp.spice`, and the script splits large devices into several
+generator instances, which LVS merges again.
+
+![ola_opamp layout](doc/ola_opamp_layout.png)
+
+The devices are placed in rows, each half a mirror image of the other about
+the vertical centre line. From the top, two rows hold the output PMOS loads and
+the tail source, then the bias mirrors with the fold loads and PMOS cascodes,
+the input pair, the CMFB pair, the folding sinks with the CMFB diodes, the NMOS
+cascodes with the output devices, nulling devices and NMOS bias, the resistors
+and the MIM capacitors. The input pair is ten instances of four fingers in the
+order D P N P N N P N P D (P for xm1p, N for xm1n, D a dummy with gate, drain and
+source on tail), so both halves share one centroid, on one n-well tied to tail
+and kept apart from the vdd wells. The CMFB pair is D A B B A D on its own well
+on ctail. Every device has the generator's guard ring tied to its bulk, and only
+vss taps the substrate.
+
+Each row has a channel of metal2 tracks above it, one track a net, which the
+devices reach by metal3 stubs (metal4 from the capacitors). Ports and the supplies
+run on metal3 trunks in the side margins, where the ports are labelled, and the
+other nets that span rows have metal4 trunks beside their own stubs.
+
+`signoff/ola_opamp.toml` (kind analog) signs the block off on its own. It passes
+DRC in both decks, LVS and extraction (2.39 pF of wiring, capacitance only), and
+holds one project row, the worst differential phase margin in the opamp_loop
+bench with the loads of integrators 3 and 5 and the test tap on. The budget's
+45 degrees at the worst corner was chosen because wiring capacitance takes the
+layout's margin first, while DC gain keeps more than 16 dB above its budget.
+The figures come from `signoff run signoff/ola_opamp.toml`, where the deck
+simulates the extracted layout, and from `signoff sim ... --schematic` for the
+schematic column.
+
+| Figure (opamp_loop bench) | Corner | Extracted layout | Schematic | Limit |
+|---|---|---|---|---|
+| Worst differential phase margin | tt / slow_cold / fast_hot | 58.4 / 51.1 / 52.5 deg | 66.4 / 57.6 / 59.3 deg | 45 deg at least (project) |
+| DC gain in place, integrator 3 | tt / slow_cold / fast_hot | 82.1 / 86.7 / 76.1 dB | 82.1 / 86.7 / 76.2 dB | not a row |
+| Worst common-mode phase margin | tt / slow_cold / fast_hot | 60.1 / 66.6 / 54.8 deg | 63.3 / 70.1 / 58.0 deg | not a row |
+
+A planted layout fault (`tests/faults/layout_pair_finger.patch`) draws one
+input-pair instance as xm1n in place of xm1p, and LVS catches it.
 
 ## Tools
 
@@ -88,6 +136,7 @@ make test     # the project's own tests (pytest)
 |---|---|
 | `spice/` | One subcircuit a file: `ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg` |
 | `rtl/`, `tb/`, `syn/` | Test register in SystemVerilog, its Icarus benches, the Yosys script |
+| `layout/` | Magic script that draws the op-amp on the kit's device generators |
 | `benches/` | ngspice decks, one a bench, and the fixtures they include |
 | `ola/` | Measurements from the benches' data, the filter model, the stability command bench |
 | `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/` |
