@@ -11,9 +11,9 @@ set mos_table {
     xm11p  pfet_01v8     1000 1    100 outp  ibias vdd   vdd
     xm11n  pfet_01v8     1000 1    100 outn  ibias vdd   vdd
     xmnb   nfet_01v8     4    1    1   vbn   vbn   vss   vss
-    xmcn   nfet_01v8     1    4    1   vcn   vcn   vss   vss
+    xmcn   nfet_01v8     1.25 4    1   vcn   vcn   vss   vss
     xmcps  nfet_01v8     1.6  1    1   vcp   vbn   vss   vss
-    xmcpd  pfet_01v8_lvt 1    3    1   vcp   vcp   vdd   vdd
+    xmcpd  pfet_01v8_lvt 0.5  1    1   vcp   vcp   vdd   vdd
     xmnf   nfet_01v8     2.4  1    1   vbp   vbn   vss   vss
     xmnp   nfet_01v8_lvt 2    0.25 1   vbp   cma   snp   vss
     xmpd   pfet_01v8_lvt 8    1    1   vbp   vbp   spd   vdd
@@ -27,8 +27,8 @@ set mos_table {
     xmpcn  pfet_01v8_lvt 40   0.5  4   xn    vcp   un    vdd
     xmplp  pfet_01v8_lvt 22   1    2   up    vbp   spp   vdd
     xmpln  pfet_01v8_lvt 22   1    2   un    vbp   spn   vdd
-    xmzp   nfet_01v8_lvt 2    0.15 1   zp    vdd   outp  vss
-    xmzn   nfet_01v8_lvt 2    0.15 1   zn    vdd   outn  vss
+    xmzp   nfet_01v8_lvt 4.8  0.5  1   zp    vdd   outp  vss
+    xmzn   nfet_01v8_lvt 4.8  0.5  1   zn    vdd   outn  vss
     xm9p   nfet_01v8     80   0.3  8   outp  xp    vss   vss
     xm9n   nfet_01v8     80   0.3  8   outn  xn    vss   vss
     xmcb   pfet_01v8_lvt 48   0.35 6   cmg   cms   scb   ctail

@@ -89,20 +89,4 @@ xmda cma cma sda vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.25 nf=4 ad=3.248 as=
 xrdb sdb vss vss sky130_fd_pr__res_high_po_1p41 l=12.7 ; 3.75x the sink resistor
 xrda sda vss vss sky130_fd_pr__res_high_po_1p41 l=6.73 ; about half of xrdb for the wider diode
 
-* estimated wire loads of the op-amp's own nets
-* Metal 1 and 2 at 0.5 um over field, about 0.1 fF/um with fringe, and the length
-* each net needs to reach its devices' fingers. The drawn op-amp's extraction
-* replaces this group.
-cw_xp xp vss 10f ; Miller node, cascode drains to capacitor and output gate, about 100 um
-cw_xn xn vss 10f
-cw_fp fp vss 8f ; fold node, pair, sink and cascode fingers, about 80 um
-cw_fn fn vss 8f
-cw_zp zp vss 3f ; nulling node, capacitor plate to device, about 30 um
-cw_zn zn vss 3f
-cw_outp outp vss 15f ; output across the 100-finger load and the sense network, about 150 um
-cw_outn outn vss 15f
-cw_tail tail vss 8f
-cw_cms cms vss 3f
-cw_cmr cmr vss 3f
-
 .ends ola_opamp
