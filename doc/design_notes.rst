@@ -215,11 +215,23 @@ Transient of the extracted op-amp stopped at tt
    which is safe there because it has no noise analysis.
 
 Phase margin lost to wiring
-   Extraction adds 2.76 pF of wiring capacitance, most of it inside the
-   devices (source and drain metal1 columns of the 1000 um output PMOS give
-   outp about 250 fF). In the opamp_loop bench the worst differential phase
-   margin falls from 66.4, 57.6 and 59.3 degrees on the schematic to 57.5,
-   48.7 and 51.9 on the extracted layout at tt, slow_cold and fast_hot
-   (signoff run of the op-amp's configuration). In place in the filter at tt
-   it falls from 60.4 to 51.2 degrees (signoff sim of the stability bench with
-   the extracted op-amp). Routing was not rearranged for this yet.
+   The first routed layout carried 2.76 pF of wiring capacitance, and in the
+   opamp_loop bench its worst differential phase margin fell from 66.4, 57.6
+   and 59.3 degrees on the schematic to 57.5, 48.7 and 51.9 on the extracted
+   layout at tt, slow_cold and fast_hot. Every net then ran out to a trunk in
+   the side margins, so the fold nodes fp and fn (96 fF), the Miller nodes xp
+   and xn (88 fF) and the nulling nodes zp and zn (58 fF) carried long tracks.
+   Nets that are not ports now get a metal4 trunk beside their own stubs,
+   which brought the wiring to 2.39 pF (fp 74 fF, xp 67 fF, zp 39 fF) and the
+   margin to 58.4, 51.1 and 52.5 degrees (signoff run of the op-amp's
+   configuration). Most of what is left sits inside the devices, for example
+   the source and drain metal1 of the 1000 um output PMOS give outp about
+   240 fF. In place in the filter the margin at tt falls from 60.4 degrees on
+   the schematic to 52.1, and at fast_hot from 53.9 to 46.5 against the
+   limit of 45 (signoff sim of the stability bench with the extracted
+   op-amp).
+
+Metal3 pads too close to the MIM plates
+   The first metal4 trunks landed in the capacitor channel 0.4 um above the
+   plates, under the 1.34 um that capm.11 asks between a MIM plate and
+   unrelated metal3. The capacitor row now starts 1.6 um below its channel.

@@ -103,6 +103,22 @@ schematic column.
 | DC gain in place, integrator 3 | tt / slow_cold / fast_hot | 82.1 / 86.7 / 76.1 dB | 82.1 / 86.7 / 76.2 dB | not a row |
 | Worst common-mode phase margin | tt / slow_cold / fast_hot | 60.1 / 66.6 / 54.8 deg | 63.3 / 70.1 / 58.0 deg | not a row |
 
+The filter's configuration puts the extracted op-amp in all five positions,
+with everything else on the schematic. The figures below come from
+`signoff sim signoff/ola_leapfrog.toml ac --corner C --samples 0` and
+`signoff sim signoff/ola_leapfrog.toml stability --corner C` on this layout,
+next to the schematic figures of the Results table. Ripple grows by up to
+0.12 dB and the in-place margin drops by 7 to 8 degrees, and every row still
+holds.
+
+| Figure | Corner | Extracted op-amp | Schematic | Limit |
+|---|---|---|---|---|
+| -3 dB corner, 10 MHz | tt / slow_cold / fast_hot | 9.84 / 8.15 / 12.27 MHz | 9.82 / 8.14 / 12.24 MHz | 8.0 to 12.5 MHz |
+| Passband ripple | tt / slow_cold / fast_hot | 0.21 / 0.17 / 0.32 dB | 0.15 / 0.18 / 0.20 dB | 0.5 dB at most |
+| Rejection at 25 MHz | fast_hot (worst) | 42.4 dB | 42.4 dB | 30 dB at least |
+| Differential phase margin in place, bus on | tt / fast_hot | 52.1 / 46.5 deg | 60.4 / 53.9 deg | 45 deg at least |
+| Common-mode phase margin in place | tt / fast_hot | 54.4 / 54.5 deg | not listed / 61.2 deg | 45 deg at least |
+
 A planted layout fault (`tests/faults/layout_pair_finger.patch`) draws one
 input-pair instance as xm1n in place of xm1p, and LVS catches it.
 
