@@ -91,6 +91,15 @@ class Filter:
         return string / (string + self.driver)
 
 
+def pins_correction_db(gain_code, resistor=8e3, driver=25.0):
+    """How far the gain referred to the input pins reads above the gain from the source, for one code."""
+    total = resistor / 2 ** (gain_code + 1)
+    string = total - driver
+    if string <= 0:
+        raise ValueError("the string must be longer than the driver's resistance")
+    return 20 * math.log10(total / string)
+
+
 def ideal_filter(**settings):
     """The leapfrog with op-amps of 1e6 gain and 1 THz bandwidth, for reference figures."""
     return Filter(**settings)

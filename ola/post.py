@@ -40,6 +40,25 @@ def figures_gains(folder):
     return figures
 
 
+def figures_gains_bus(folder):
+    """Gain steps read through the bus: node 5 over node 6 at each code, less the pins-referred correction."""
+    corrected, raw = [], []
+    for code in range(4):
+        readings = []
+        for node in (5, 6):
+            _, values = response(folder, f"bus{code}_{node}.dat")
+            if values.size != 1 or values[0] == 0:
+                raise measure.MeasureError(f"bus{code}_{node}.dat should hold one nonzero point")
+            readings.append(values[0])
+        pins_db = 20 * math.log10(abs(readings[0] / readings[1]))
+        raw.append(pins_db)
+        corrected.append(pins_db - model.pins_correction_db(code))
+    figures = {f"gain{code}_bus_db": gain for code, gain in enumerate(corrected)}
+    figures["raw_step_error_db"] = measure.step_error(raw)
+    figures["step_error_db"] = measure.step_error(corrected)
+    return figures
+
+
 def figures_noise(folder):
     table = measure.read_table(os.path.join(folder, "noise.dat"), ["frequency", "onoise_spectrum"])
     return measure.dynamic_range(table["frequency"], table["onoise_spectrum"])
@@ -78,14 +97,24 @@ def figures_function(folder):
     }
 
 
+def ramp_end(time, supply):
+    """First time at which the supply reaches its final value."""
+    final = supply[-1]
+    if final <= 0 or supply[0] >= 0.5 * final:
+        raise measure.MeasureError("the supply does not ramp up from 0 V")
+    return float(time[np.argmax(supply >= final * (1 - 1e-6))])
+
+
 def figures_testmode(folder):
-    table = measure.read_table(os.path.join(folder, "testmode.dat"), ["time", "drive", "out", "test"])
+    table = measure.read_table(os.path.join(folder, "testmode.dat"), ["time", "supply", "drive", "out", "test"])
     window = 2e-6
+    # the tester loads its word from 4 us after the ramp, and the tone windows end 4 us and 8 us after it
+    ready = ramp_end(table["time"], table["supply"])
     amplitude = lambda name, end: measure.tone_amplitudes(table["time"], table[name], [1e6], window, end)[0]
-    before = amplitude("out", 5e-6) / amplitude("drive", 5e-6)
-    after = amplitude("out", 9e-6) / amplitude("drive", 9e-6)
-    test = amplitude("test", 9e-6) / amplitude("drive", 9e-6)
-    idle = amplitude("test", 5e-6) / amplitude("drive", 5e-6)
+    before = amplitude("out", ready + 4e-6) / amplitude("drive", ready + 4e-6)
+    after = amplitude("out", ready + 8e-6) / amplitude("drive", ready + 8e-6)
+    test = amplitude("test", ready + 8e-6) / amplitude("drive", ready + 8e-6)
+    idle = amplitude("test", ready + 4e-6) / amplitude("drive", ready + 4e-6)
     predicted = abs(model.test_pin_transfer([1e6], 3, model.ideal_filter(gain_code=1))[0])
     return {
         "main_step_db": 20 * math.log10(after / before),
@@ -104,15 +133,25 @@ def at_points(name, frequency, values, frequencies):
     return values[indices]
 
 
-def figures_taps(folder):
-    frequencies = [100e3, 1e6]
+def tap_sweeps(folder):
+    """Node transfers read at the nodes, and each node's test-pin reading, over one sweep."""
     columns = [f"{part}(n{node})" for node in range(1, 7) for part in ("real", "imag")]
     direct = measure.read_table(os.path.join(folder, "direct.dat"), ["frequency"] + columns)
-    node_transfer = {node: at_points("direct.dat", direct["frequency"],
-                                     direct[f"real(n{node})"] + 1j * direct[f"imag(n{node})"], frequencies)
-                     for node in range(1, 7)}
-    measured = {node: at_points(f"tap{node}.dat", *response(folder, f"tap{node}.dat"), frequencies)
-                for node in range(1, 7)}
+    frequency = direct["frequency"]
+    nodes = {node: direct[f"real(n{node})"] + 1j * direct[f"imag(n{node})"] for node in range(1, 7)}
+    pins = {}
+    for node in range(1, 7):
+        tap_frequency, pins[node] = response(folder, f"tap{node}.dat")
+        if tap_frequency.size != frequency.size or np.any(np.abs(tap_frequency / frequency - 1) > 1e-9):
+            raise measure.MeasureError(f"tap{node}.dat has another sweep than direct.dat")
+    return frequency, nodes, pins
+
+
+def figures_taps(folder):
+    frequencies = [100e3, 1e6]
+    frequency, nodes, pins = tap_sweeps(folder)
+    node_transfer = {node: at_points("direct.dat", frequency, nodes[node], frequencies) for node in range(1, 7)}
+    measured = {node: at_points(f"tap{node}.dat", frequency, pins[node], frequencies) for node in range(1, 7)}
 
     figures = {}
     tap_error = ratio_error = 0.0
@@ -131,15 +170,33 @@ def figures_taps(folder):
     return figures
 
 
+def figures_taps_edge(folder, edge_share=0.88):
+    """Each node's reading over the input tap's at the band edge, against the node's own transfer."""
+    frequency, nodes, pins = tap_sweeps(folder)
+    f3db = measure.corner_frequency(frequency, 20 * np.log10(np.abs(nodes[5])))
+    edge = edge_share * f3db
+    figures = {"edge_mhz": edge / 1e6}
+    worst = 0.0
+    for node in range(1, 6):
+        error_db = 20 * np.log10(np.abs((pins[node] / pins[6]) / (nodes[node] / nodes[6])))
+        error = measure.gain_at(frequency, error_db, edge)
+        figures[f"edge_ratio{node}_db"] = error
+        worst = max(worst, abs(error))
+    figures["edge_ratio_error_db"] = worst
+    return figures
+
+
 FIGURES = {
     "response": figures_response,
     "gains": figures_gains,
+    "gains_bus": figures_gains_bus,
     "noise": figures_noise,
     "im3": figures_im3,
     "bus": figures_bus,
     "function": figures_function,
     "testmode": figures_testmode,
     "taps": figures_taps,
+    "taps_edge": figures_taps_edge,
 }
 
 
