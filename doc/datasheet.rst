@@ -178,6 +178,18 @@ What remains in the ratio with the common mode driven from vcm is about
 0.13 dB at three sigma near the band edge, from the review of the input tap).
 These two are the guard band on a ripple reading.
 
+When the input common mode is not driven from vcm, the input tap's gate works at
+another DC level than the integrator taps. With the common mode 0.1 V above vcm,
+each node's ratio at 0.88 f3db reads at most 0.10 dB away from the node's own
+transfer at tt, slow_cold and fast_hot, and at most 0.19 dB over eight mismatch
+samples at each of those corners (``taps_edge`` bench, schematic). The gain steps
+read as in step 5, node 5 over node 6 at 1 MHz less the pins-referred correction,
+stay within 0.024 dB of 6 dB at the same corners and within 0.058 dB with
+mismatch (``gains_bus`` bench, schematic). Without the correction the 12 to
+18 dB step reads 0.23 dB long. Both figures come from ``signoff sim
+signoff/ola_leapfrog.toml taps_edge gains_bus --corner tt,slow_cold,fast_hot
+--samples 8`` at commit 9321cbe.
+
 Electrical characteristics
 --------------------------
 

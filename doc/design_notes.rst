@@ -154,3 +154,47 @@ Two-tone and recovery benches drove the inputs at 0 V
    transients. The common mode now comes from a source of its own, and IM3
    is -86.0, -65.9 and -91.5 dBc at tt, slow_cold and fast_hot (signoff sim
    of the im3 bench, schematic).
+
+Corner crossings
+----------------
+
+The notes below come from the crossings run recorded in the corner crossings
+record (``make crossings`` at commit 190bc1c, schematic). None of them is fixed
+yet, because the op-amp is being resized, and each stands in the pending list
+under ``crossings``.
+
+Corner outside the window at the RC extremes
+   The untrimmed corner follows one filter unit's RC product to within 0.3% at
+   every crossing, so it reaches 7.20 MHz with ff devices, R and C high at 85 C
+   (RC factor 1.37) and 13.83 MHz with ss devices, R and C low at -40 C
+   (0.71). Note that ss lowers res_high_po and ff raises it, through the poly
+   width, so these two are the extremes and not ss_hot and ff_cold. No sizing
+   holds 8.0 to 12.5 MHz over a 1.93 spread, and the replica-RC loop is the
+   fix.
+
+Cascode bias source out of saturation at ss and 1.62 V
+   xmcps, the nfet_01v8 that draws 10 uA through the vcp diode, is the
+   smallest margin at ss_hot_1v62 (-11 mV), ss_rclow_cold_1v62 (24 mV) and
+   ss_rclow_hot_1v62 (-101 mV). The vcp diode's gate-source voltage grows at
+   ss and the reference current rises with low R (29 uA at ss_rclow_hot_1v62
+   against 24.9 uA at tt), while 1.62 V leaves little above it. A wider vcp
+   diode, or xmcps made longer and wider, would give back the margin.
+
+Fold-load cascodes out of saturation at ff, 85 C and 1.62 V
+   xmpcp and xmpcn lose 154 mV at ff_hot_1v62, where ripple reaches 0.35 dB
+   against 0.20 dB at fast_hot. The lower first-stage gain with the cascodes in
+   triode is the likely link, which a rerun with the cascode gate lowered would
+   confirm.
+
+Phase margin of 32.6 degrees at ss with R and C low, 85 C and 1.62 V
+   Every op-amp falls to 32.6 to 41.9 degrees at ss_rclow_hot_1v62, with
+   in-place crossovers of 543 to 855 MHz against 322 to 375 MHz at tt. Low R
+   raises the reference's gm as 1/R and low C shrinks the Miller capacitors, so
+   the crossover rises by 1/RC (1.33 here), but it rose 2.3 times, which points
+   at the collapsed cascode bias above (xmcps at -101 mV at the same corner).
+   The same crossing at 1.98 V keeps 51.9 degrees.
+
+CMFB pair at ff with R and C high, 85 C and 1.62 V
+   xmcb, the CMFB error amplifier's device on the sense side, is 52 mV out of
+   saturation at ff_rchigh_hot_1v62. The common-mode margin there is still
+   67.9 degrees.

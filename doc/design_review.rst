@@ -58,8 +58,8 @@ Review of the plan
        VCM +/- 0.4 V at slow_cold.
      - ``tap_block`` row ``tap_ron``, ``taps`` row ``tap_transfer`` (each node
        within 0.5 dB of the datasheet at 100 kHz and 1 MHz), ``testmode`` row
-       ``testmode_pin``. The planted fault that inverts one tap's enable is not
-       built yet and is listed in ``signoff/pending``.
+       ``testmode_pin``. The planted fault ``fault_tap_enable`` swaps the
+       gates of the input tap, and ``tap_transfer`` must fail with it.
    * - The logic never acts in the whole-circuit run if sources drive the
        switch enables.
      - high
@@ -68,8 +68,9 @@ Review of the plan
        the tester's word for node 3 with gain override 01 through tck, tdi and
        tld.
      - ``function`` and ``testmode`` benches, rows ``function_typical``,
-       ``function``, ``testmode_step`` and ``testmode_pin``. The testmode bench
-       runs one supply ramp of 1 us, not two.
+       ``function``, ``testmode_step`` and ``testmode_pin``, and the
+       ``testmode_slow`` bench after a 100 us supply ramp, rows
+       ``testmode_slow_step`` and ``testmode_slow_pin``.
    * - trst_n floats at power-up with the tester absent.
      - medium
      - Weak pull-downs on trst_n, tck, tld and tdi.
@@ -137,9 +138,11 @@ alone, with a nodal model of the leapfrog and ngspice runs of the lvt gate.
      - The tester's procedure drives the input common mode from the vcm pin,
        which leaves the 0.03 dB of the input tap's own loading. The datasheet
        states the residual as a guard band.
-     - ``taps`` bench, row ``tap_ratio`` at 100 kHz and 1 MHz. The band-edge
-       case at slow_cold with input CM +0.1 V and the interleaved isolation
-       units of taps 5 and 6 are not built yet and are listed.
+     - ``taps`` bench, row ``tap_ratio`` at 100 kHz and 1 MHz. ``taps_edge``
+       bench, row ``input_tap_band_edge`` at 0.88 f3db with input CM +0.1 V at
+       every corner, and row ``input_tap_band_edge_mismatch`` (eight samples),
+       which stands in for the interleaved isolation units of taps 5 and 6
+       until the filter core is drawn.
    * - The ratio is referred to the input pins, but the gain strings absorb
        the driver's 25 Ohm, so a perfect die reads its 12 to 18 dB step
        0.22 dB off from the pins, and the pin level itself moves by 0.39 dB
@@ -148,8 +151,9 @@ alone, with a nodal model of the leapfrog and ngspice runs of the lvt gate.
      - The datasheet gives the pins-referred correction
        20 log((s_k + 25)/s_k) for each code, and the procedure takes a fresh
        input-tap reading at every gain code.
-     - Datasheet, test procedure. No bench reads the steps through the bus
-       yet, which is listed.
+     - Datasheet, test procedure. ``gains_bus`` bench, row
+       ``gain_steps_through_bus`` (node 5 over node 6 at 1 MHz with the
+       correction, within 0.15 dB of 6 dB).
    * - The plan's register table and port lists still describe five taps.
      - low
      - The project's register, decode, bench and datasheet use six.

@@ -56,7 +56,7 @@ Every figure below is from the schematic, simulated by the full `signoff run sig
 | Test-pin ratio to the input tap | slow_cold (worst) | 0.005 dB | 0.2 dB (project) | schematic |
 | Headroom, saturation margin and switch overdrive | fast_hot (worst) | 56 mV | 50 mV (project) | schematic |
 
-The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners have not been run. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
+The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners are run outside CI by `make crossings` and recorded in `doc/crossings.rst`, misses included (the untrimmed corner leaves 8.0 to 12.5 MHz at the RC extremes, and some op-amp devices lose headroom at 1.62 V). A longer mismatch run with seeds that CI does not use is `make mismatch`, recorded in `doc/mismatch.rst`. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
 
 ## Tools
 
@@ -82,6 +82,13 @@ make test     # the project's own tests (pytest)
 (`.ci/run`). While designing, one bench at one corner is
 `signoff sim signoff/ola_leapfrog.toml BENCH --corner tt`.
 
+Two longer runs stay outside CI and rewrite their records in `doc/` when rerun:
+
+```
+make crossings   # block benches at the thirteen corner crossings, about 20 minutes with JOBS=2
+make mismatch    # 30 samples at tt, 50 at slow_cold and fast_hot, about 40 minutes with JOBS=4
+```
+
 ## Layout
 
 | Path | Contents |
@@ -90,6 +97,6 @@ make test     # the project's own tests (pytest)
 | `rtl/`, `tb/`, `syn/` | Test register in SystemVerilog, its Icarus benches, the Yosys script |
 | `benches/` | ngspice decks, one a bench, and the fixtures they include |
 | `ola/` | Measurements from the benches' data, the filter model, the stability command bench |
-| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, design notes, attempt records |
+| `doc/` | Datasheet, design review, design notes, attempt records, the crossings and mismatch records |
