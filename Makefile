@@ -80,30 +80,31 @@ crossings: setup
 	$(PYTHON) scripts/crossings.py table --output doc/crossings.rst
 
 # Longer mismatch run. The counts fit about 40 minutes on 4 cores: one sample of
-# ac, stability, gains and noise takes about 70 s of one core at tt. Each corner is
-# a file target, so `make -j2 mismatch JOBS=1` runs two corners at once, and a
-# corner reruns when the circuit, a bench or the counts change.
+# ac, stability, gains and noise took 80 s of one core at tt. Each corner is a file
+# target, so `make -j2 mismatch JOBS=1` runs two corners at once, and a corner
+# reruns when the circuit, a bench or its count changes.
 MISMATCH_tt ?= 30
-MISMATCH_slow_cold ?= 50
-MISMATCH_fast_hot ?= 50
+MISMATCH_slow_cold ?= 45
+MISMATCH_fast_hot ?= 45
 MISMATCH_BENCHES := ac stability gains noise
 MISMATCH := $(BUILD)/mismatch
 DESIGN := $(wildcard spice/*.spice benches/fixture_*.spice benches/ac*.sp* benches/response.spice benches/gains.sp benches/noise.sp ola/*.py)
 
-$(MISMATCH)/counts: FORCE
+$(MISMATCH)/%.count: FORCE
 	@mkdir -p $(MISMATCH)
-	@echo "$(MISMATCH_tt) $(MISMATCH_slow_cold) $(MISMATCH_fast_hot)" | cmp -s - $@ || \
-		echo "$(MISMATCH_tt) $(MISMATCH_slow_cold) $(MISMATCH_fast_hot)" > $@
+	@echo "$(MISMATCH_$*)" | cmp -s - $@ || echo "$(MISMATCH_$*)" > $@
 
-$(MISMATCH)/ola_leapfrog_mismatch.toml: scripts/mismatch.py $(DESIGN) $(MISMATCH)/counts | setup
+$(MISMATCH)/ola_leapfrog_mismatch.toml: scripts/mismatch.py $(DESIGN) | setup
 	$(PYTHON) scripts/mismatch.py config
 
-$(MISMATCH)/%.time: $(MISMATCH)/ola_leapfrog_mismatch.toml
+$(MISMATCH)/%.time: $(MISMATCH)/ola_leapfrog_mismatch.toml $(MISMATCH)/%.count
 	start=$$(date +%s); \
 	signoff sim $< $(MISMATCH_BENCHES) --corner $* --samples $(MISMATCH_$*) \
 		--seed $$($(PYTHON) scripts/mismatch.py seed) -j $(JOBS) --out $(MISMATCH)/$* \
 		> $(MISMATCH)/$*.log 2>&1 || echo "signoff sim ended with status $$?" >> $(MISMATCH)/$*.log; \
 	echo $$(( $$(date +%s) - start )) $(JOBS) > $@
+
+.PRECIOUS: $(MISMATCH)/%.count
 
 mismatch: $(MISMATCH)/tt.time $(MISMATCH)/slow_cold.time $(MISMATCH)/fast_hot.time
 	$(PYTHON) scripts/mismatch.py table --output doc/mismatch.rst --tt $(MISMATCH_tt) \

@@ -1,13 +1,15 @@
 OLA Leapfrog tester sequence after a 100 us supply ramp: node 3 on the bus with gain override 01, 1 MHz tone
-* The max step is 5 ns over the whole run, ten times the 1 us bench's, so the slow
-* ramp costs about as many steps as the fast one. The time-step control still
-* takes short steps at the 1 ns tester edges.
+* The max step is 10 ns, so the 100 us ramp costs about 10k steps, and trtol=1
+* makes the step control follow the register's flip-flops at the tester's edges.
+* With the default trtol and a 5 ns max step the update register missed its edge
+* at fast_hot, which a 0.5 ns max step over the whole run would cost 216k steps to avoid.
 .param tramp=100u
 .include $ROOT/benches/tester.spice
 
 .control
 save vdd drvp drvn outp outn tp tn
-tran 5n 108u 0 5n
+option trtol=1
+tran 0.5n 108u 0 10n
 let supply = v(vdd)
 let drive = v(drvp)-v(drvn)
 let out = v(outp)-v(outn)

@@ -17,6 +17,15 @@ Yosys refused the mapped netlist
    were black boxes. The liberty file is read with ``read_liberty -lib``
    before synthesis, so the cells' pin directions are known.
 
+Tester's load missed after a slow supply ramp
+   The first slow-ramp bench ran the whole 108 us with a 5 ns max step, and at
+   fast_hot the update register never took the word (main step 0.0 dB, test
+   pins at -141 dB), while tt and slow_cold passed. The 1 us bench failed the
+   same way with a 5 ns max step, so the step control had stepped over the
+   flip-flops' internal edges. The slow-ramp bench now runs with trtol=1 and a
+   10 ns max step, which gives 6.01 dB and 0.110 dB at fast_hot, as a run paced
+   at 0.5 ns did, in about 11k steps.
+
 Op-amp
 ------
 

@@ -41,9 +41,9 @@ UNTRIMMED = "untrimmed RC spread, closed by the replica-RC loop"
 # figure, heading, format; rows of the project's configuration give the limits
 FILTER = [("ac.f3db_mhz", "f3db (MHz)", "{:.2f}"), ("ac.ripple_db", "Ripple (dB)", "{:.3f}"),
           ("ac.rejection_db", "Rejection (dB)", "{:.1f}"), ("function.gain_db", "Gain, 2 MHz (dB)", "{:.2f}"),
-          ("function.gain7_db", "Gain, 7 MHz (dB)", "{:.2f}"), ("function.bus_db", "Test pins (dB)", "{:.0f}")]
+          ("function.gain7_db", "Gain, 7 MHz (dB)", "{:.2f}"), ("function.bus_db", "Test pins, bus off (dB)", "{:.0f}")]
 LOOPS = [("stability.pm_deg", "PM (deg)", "{:.1f}"), ("stability.cm_pm_deg", "CM PM (deg)", "{:.1f}"),
-         ("stability.gbw_mhz", "Crossover (MHz)", "{:.0f}"),
+         ("stability.gbw_mhz", "Least crossover (MHz)", "{:.0f}"),
          ("stability.crossover_shift_pct", "Crossover shift (%)", "{:.1f}"),
          ("startup.iref_ua", "Iref (uA)", "{:.1f}"), ("headroom.margin_mv", "Headroom (mV)", "{:.0f}")]
 BLOCKS = [("tap_block.tap_ron_ohm", "Tap gate (Ohm)", "{:.0f}"),
