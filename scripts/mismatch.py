@@ -72,10 +72,15 @@ def sample_values(spec_folder, corner):
     return values
 
 
+def expected_samples(count):
+    """Sample names of a run with SEED: signoff names each sample by its seed."""
+    return [SEED * 10000 + k for k in range(1, count + 1)]
+
+
 def seeds(spec_folder, corner, count):
     """Seeds of the first and last sample, read from the ac decks of the run."""
     found = []
-    for sample in (1, count):
+    for sample in (expected_samples(count)[0], expected_samples(count)[-1]):
         path = os.path.join(spec_folder, "ac", f"{corner}_sample_{sample}", "run.sp")
         try:
             with open(path) as handle:
@@ -118,7 +123,10 @@ def write_table(output, counts):
             drawn = values[name]
             centre = nominal[(bench, corner)]
             centre = f"{centre[figure]:.4g}" if isinstance(centre, dict) and figure in centre else "no figure"
-            missing = [sample for sample in range(1, count + 1) if sample not in drawn]
+            missing = [sample for sample in expected_samples(count) if sample not in drawn]
+            extra = sorted(set(drawn) - set(expected_samples(count)))
+            if extra:
+                raise RecordError(f"{corner} has samples {extra[0]} and on, beyond the count given")
             missed = sorted(sample for sample, value in drawn.items() if not judge(value, row))
             for sample in missing:
                 failures.append(f"- {corner} sample {sample}, row {name}: no figure.")
@@ -153,6 +161,12 @@ def write_table(output, counts):
         "Nothing here comes from the model or from an extracted layout. The stability, gain-step and",
         "dynamic-range rows are rows of this run's own configuration with the locked rows' bounds,",
         "because the locked rows on those figures have no samples.",
+        "",
+        "Sample k of ``signoff sim --seed S`` uses seed S * 10000 + k (the decks' ``.option seed`` line),",
+        "while CI's run uses 1 to 8, so this run takes ``--seed 1`` and never repeats a draw of CI.",
+        "signoff sets no upper limit on the number of samples, so the counts are set by CPU time. One",
+        "sample of the four benches takes about 80 s of one core, and the make target's default counts",
+        "(30, 45 and 45) fit about 40 minutes on 4 cores. The table gives the counts of this run.",
         "",
         list_table(["Corner", "Samples", "Seeds", "Wall time (min)", "Simulations at once"], runs),
         "Results",

@@ -86,7 +86,7 @@ Two longer runs stay outside CI and rewrite their records in `doc/` when rerun:
 
 ```
 make crossings   # block benches at the thirteen corner crossings, about 20 minutes with JOBS=2
-make mismatch    # 30 samples at tt, 50 at slow_cold and fast_hot, about 40 minutes with JOBS=4
+make mismatch    # 30 samples at tt, 45 at slow_cold and fast_hot, about 40 minutes with JOBS=4
 ```
 
 ## Layout
