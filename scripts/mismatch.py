@@ -104,14 +104,19 @@ def run_time(corner):
         raise RecordError(f"cannot read {path}: {error}") from error
 
 
-def write_table(output, counts):
+def write_table(output, counts, partial=False):
     limits = {row["name"]: row for row in runrecord.rows(CONFIG)}
     date, commit = runrecord.load_identity(FOLDER)
     summary, failures, runs = [], [], []
     kinds = set()
+    unfinished = []
     for corner in CORNERS:
         count = counts[corner]
         spec_folder = os.path.join(runrecord.ROOT, FOLDER, corner, "spec")
+        if partial and not os.path.exists(os.path.join(runrecord.ROOT, FOLDER, f"{corner}.time")):
+            runs.append([corner, count, "not finished", "", ""])
+            unfinished.append(corner)
+            continue
         nominal = runrecord.read_figures(os.path.join(runrecord.ROOT, FOLDER, f"{corner}.log"), BENCHES, [corner])
         kinds.update(runrecord.netlist_kinds(spec_folder))
         values = sample_values(spec_folder, corner)
@@ -157,7 +162,7 @@ def write_table(output, counts):
         "gain step and the dynamic range. Each sample draws the kit's device mismatch (every MOS, every",
         "res_high_po unit and every MIM unit on its own) at the corner's process, supply and temperature.",
         "",
-        f"Run: ``make mismatch`` on {date}, commit {commit}, netlists: {', '.join(sorted(kinds))}.",
+        f"Run: ``make mismatch``, started on {date} at commit {commit}, netlists: {', '.join(sorted(kinds))}.",
         "Nothing here comes from the model or from an extracted layout. The stability, gain-step and",
         "dynamic-range rows are rows of this run's own configuration with the locked rows' bounds,",
         "because the locked rows on those figures have no samples.",
@@ -181,6 +186,9 @@ def write_table(output, counts):
         "",
     ]
     text += failures or ["Every sample met its row."]
+    if unfinished:
+        text += ["", f"The run at {', '.join(unfinished)} had not finished when this record was written, so it "
+                 "holds no figure from there. Rerun ``make mismatch`` to complete it."]
     with open(os.path.join(runrecord.ROOT, output), "w") as handle:
         handle.write("\n".join(text).rstrip() + "\n")
     print(f"{output}: {len(failures)} misses")
@@ -189,6 +197,7 @@ def write_table(output, counts):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("action", choices=["config", "seed", "table"])
+    parser.add_argument("--partial", action="store_true", help="write the corners that finished")
     parser.add_argument("--output", default="doc/mismatch.rst")
     for corner in CORNERS:
         parser.add_argument(f"--{corner.replace('_', '-')}", type=int, default=0, dest=corner,
@@ -203,7 +212,7 @@ def main():
             counts = {corner: getattr(arguments, corner) for corner in CORNERS}
             if min(counts.values()) < 1:
                 raise RecordError("give the sample count of every corner")
-            write_table(arguments.output, counts)
+            write_table(arguments.output, counts, arguments.partial)
     except RecordError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
