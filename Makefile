@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot crossings mismatch FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -80,3 +80,51 @@ $(BUILD)/layout/ola_opamp.gds: layout/ola_opamp.tcl
 # picture of the drawn op-amp for the docs
 layout-plot: $(BUILD)/layout/ola_opamp.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< --output doc/ola_opamp_layout.png --width 900
+
+# Runs outside CI, each recorded in doc/ by its own script. JOBS is the number of
+# simulations at once.
+JOBS ?= 2
+CROSSING_BENCHES := ac stability startup headroom tap_block gainbank_block capbank_block function rc_unit
+
+crossings: setup
+	$(PYTHON) scripts/crossings.py config
+	signoff sim $(BUILD)/crossings/ola_leapfrog_crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+		--corner $$($(PYTHON) scripts/crossings.py corners) --out $(BUILD)/crossings/run \
+		> $(BUILD)/crossings/run.log 2>&1 || echo "signoff sim ended with status $$?" >> $(BUILD)/crossings/run.log
+	signoff sim $(BUILD)/crossings/ola_leapfrog_crossings.toml ac rc_unit --samples 0 -j $(JOBS) \
+		--corner tt,slow_cold,fast_hot --out $(BUILD)/crossings/locked \
+		> $(BUILD)/crossings/locked.log 2>&1 || echo "signoff sim ended with status $$?" >> $(BUILD)/crossings/locked.log
+	$(PYTHON) scripts/crossings.py table --output doc/crossings.rst
+
+# Longer mismatch run. The counts fit about 40 minutes on 4 cores: one sample of
+# ac, stability, gains and noise took 80 s of one core at tt. Each corner is a file
+# target, so `make -j2 mismatch JOBS=1` runs two corners at once, and a corner
+# reruns when the circuit, a bench or its count changes.
+MISMATCH_tt ?= 30
+MISMATCH_slow_cold ?= 45
+MISMATCH_fast_hot ?= 45
+MISMATCH_BENCHES := ac stability gains noise
+MISMATCH := $(BUILD)/mismatch
+DESIGN := $(wildcard spice/*.spice benches/fixture_*.spice benches/ac*.sp* benches/response.spice benches/gains.sp benches/noise.sp ola/*.py)
+
+$(MISMATCH)/%.count: FORCE
+	@mkdir -p $(MISMATCH)
+	@echo "$(MISMATCH_$*)" | cmp -s - $@ || echo "$(MISMATCH_$*)" > $@
+
+$(MISMATCH)/ola_leapfrog_mismatch.toml: scripts/mismatch.py $(DESIGN) | setup
+	$(PYTHON) scripts/mismatch.py config
+
+$(MISMATCH)/%.time: $(MISMATCH)/ola_leapfrog_mismatch.toml $(MISMATCH)/%.count
+	start=$$(date +%s); \
+	signoff sim $< $(MISMATCH_BENCHES) --corner $* --samples $(MISMATCH_$*) \
+		--seed $$($(PYTHON) scripts/mismatch.py seed) -j $(JOBS) --out $(MISMATCH)/$* \
+		> $(MISMATCH)/$*.log 2>&1 || echo "signoff sim ended with status $$?" >> $(MISMATCH)/$*.log; \
+	echo $$(( $$(date +%s) - start )) $(JOBS) > $@
+
+.PRECIOUS: $(MISMATCH)/%.count
+
+mismatch: $(MISMATCH)/tt.time $(MISMATCH)/slow_cold.time $(MISMATCH)/fast_hot.time
+	$(PYTHON) scripts/mismatch.py table --output doc/mismatch.rst --tt $(MISMATCH_tt) \
+		--slow-cold $(MISMATCH_slow_cold) --fast-hot $(MISMATCH_fast_hot)
+
+FORCE:

@@ -125,6 +125,8 @@ holds.
 A planted layout fault (`tests/faults/layout_pair_finger.patch`) draws one
 input-pair instance as xm1n in place of xm1p, and LVS catches it.
 
+The model agreement, the register's flow (slack and routing) and the drawn op-amp are not built yet, so `signoff run` ends SIGNOFF OPEN with those rows in `signoff/pending`. The corner crossings outside the specification's three corners are run outside CI by `make crossings` and recorded in `doc/crossings.rst`, misses included (the untrimmed corner leaves 8.0 to 12.5 MHz at the RC extremes, and some op-amp devices lose headroom at 1.62 V). A longer mismatch run with seeds that CI does not use is `make mismatch`, recorded in `doc/mismatch.rst`. The noise bench at fast_hot reaches its operating point through ngspice's transient fallback (see `doc/design_notes.rst`).
+
 ## Tools
 
 The project needs the chip machine's tools: ngspice 45, Yosys with read_slang,
@@ -149,6 +151,13 @@ make test     # the project's own tests (pytest)
 (`.ci/run`). While designing, one bench at one corner is
 `signoff sim signoff/ola_leapfrog.toml BENCH --corner tt`.
 
+Two longer runs stay outside CI and rewrite their records in `doc/` when rerun:
+
+```
+make crossings   # block benches at the thirteen corner crossings, about 20 minutes with JOBS=2
+make mismatch    # 30 samples at tt, 45 at slow_cold and fast_hot, about 40 minutes with JOBS=4
+```
+
 ## Layout
 
 | Path | Contents |
@@ -158,6 +167,6 @@ make test     # the project's own tests (pytest)
 | `layout/` | Magic script that draws the op-amp on the kit's device generators |
 | `benches/` | ngspice decks, one a bench, and the fixtures they include |
 | `ola/` | Measurements from the benches' data, the filter model, the stability command bench |
-| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/` |
+| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, design notes, attempt records |
+| `doc/` | Datasheet, design review, design notes, attempt records, the crossings and mismatch records |
