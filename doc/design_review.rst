@@ -254,3 +254,28 @@ the configuration outside CI.
        vds above cmg at fast_hot. The bank's defaults are integrator 1's. The
        lead-resistor range is stated once, in the design notes.
      - None, documentation only.
+   * - The noise bench at fast_hot reached its operating point only through
+       ngspice's transient fallback, and row ``dynamic_range`` was shown as
+       met on it. The cause is the gate-level register: .op and .ac of the
+       same deck converge, but .noise fails gmin and source stepping even
+       from nodesets at the converged solution, and converges at once
+       without the register.
+     - medium
+     - The noise bench runs the filter core with its controls at the cleared
+       register's levels, as the bus and taps benches do. DR at fast_hot is
+       67.41 dB on the converged point, as through the fallback.
+     - ``noise`` bench at every corner, row ``dynamic_range``. Its log shows
+       gmin stepping completed at all three corners.
+   * - Estimated wire loads were missing inside the op-amp (Miller, fold and
+       nulling nodes) and on nets between cells (the C_k joints, ib1 to ib5,
+       vcm, the tap mid nodes).
+     - medium
+     - Labelled estimates at about 0.1 fF/um were added between cells (3 fF
+       at each C_k joint, 40 fF on each bias line, 60 fF on vcm) and in
+       ``ola_tap`` (2 fF on each mid node). The op-amp's own estimates
+       (about 0.1 pF in all) were run once on the schematic (stability
+       59.0, 63.7 and 52.6 deg at tt, slow_cold and fast_hot) and then
+       replaced by the drawn op-amp's extraction, which found 2.39 pF, most
+       of it inside the large devices.
+     - ``stability`` and ``ac`` benches with the extracted op-amp in all five
+       positions at every corner.

@@ -12,7 +12,7 @@
 
 * Filter resistors are two 16 kOhm res_high_po_0p35 units (l = 15.11 um) in parallel, 8 kOhm.
 * Lead resistors are two res_high_po_5p73 units in parallel, because the narrow unit
-* cannot be made as low as 110 to 250 Ohm.
+* cannot be made as low as the 109 to 189 Ohm that lead3 to lead1 need.
 
 * bias and common mode
 xbias ib1 ib2 ib3 ib4 ib5 vcm vdd vss ola_bias
