@@ -305,7 +305,18 @@ Phase margin lost to wiring
    240 fF. In place in the filter the margin at tt falls from 60.4 degrees on
    the schematic to 52.1, and at fast_hot from 53.9 to 46.5 against the
    limit of 45 (signoff sim of the stability bench with the extracted
-   op-amp).
+   op-amp). After the nulling devices went to L = 0.5 um the in-place margin
+   with the extracted op-amp is 52.0, 55.2 and 47.0 degrees at tt, slow_cold
+   and fast_hot (signoff sim of the stability bench, extracted op-amp).
+
+Transients of the whole filter are eight times slower when extracted
+   The extracted op-amp has 424 MOS devices against 47 in the schematic,
+   because every finger of a generated device is written as a device of its
+   own, and 370 wiring capacitors. Five of them made the function transient at
+   tt take 11.7 minutes of one core against about 1.5 on the schematic
+   (signoff sim of the function bench), so a whole sign-off run now takes
+   well over the 30 minutes that CI aims at. The fingers must stay apart for
+   mismatch, since each carries its own draw.
 
 Metal3 pads too close to the MIM plates
    The first metal4 trunks landed in the capacitor channel 0.4 um above the
