@@ -30,6 +30,8 @@ settings, test register and the tester's procedure.
 
 ## Results
 
+The last full sign-off run (`.ci/run` on a clean clone, extracted op-amp in all five positions, the rest on the schematic) met every built row except two project rows, `headroom_margin` (-59.5 mV at fast_hot) and `input_tap_band_edge_mismatch` (0.223 dB at tt), which stand in `signoff/pending` with their figures. It took about 70 minutes on 8 cores, over the 30 minutes that CI aims at, because the extracted op-amp writes every finger as a device. The tables below are older: the first is from the schematic before the op-amp was drawn, and the Drawn op-amp section gives the first extracted figures.
+
 Every figure below is from the schematic. After the last full `signoff run signoff/ola_leapfrog.toml`, the op-amp's nulling devices and two of its bias diodes changed, so every transistor row was rerun with `signoff sim signoff/ola_leapfrog.toml BENCH --corner CORNER` at each corner, the mismatch rows with their 8 samples at tt. None is from the model or from an extracted layout, because the op-amp is not drawn yet. Rows marked project are the project's own, from the design review; the others are the specification's.
 
 | Figure | Corner | Value | Limit | From |
