@@ -28,11 +28,17 @@ SWITCHES = [f"xdut.xgain.xsw{side}3" for side in "pn"] + \
 
 
 def devices(text, cell):
-    """MOS instances of a subcircuit as (name, model, gate), in netlist order."""
+    """MOS instances of a subcircuit as (name, model, gate), in netlist order.
+
+    A drawn dummy (drain, gate and source on one net) carries no current and has
+    no saturation to keep, so it is left out; the schematic has none.
+    """
     found = []
     for line in subcircuit(text, cell).splitlines()[1:-1]:
         words = line.split()
         if len(words) > 5 and words[0].lower().startswith("x") and re.match(r"sky130_fd_pr__[np]fet_", words[5]):
+            if words[1] == words[2] == words[3]:
+                continue
             found.append((words[0], words[5], words[2]))
     if not found:
         raise measure.MeasureError(f"{cell} has no MOS devices")
