@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot crossings mismatch FORCE
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract crossings mismatch FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -76,6 +76,14 @@ $(BUILD)/layout/ola_opamp.gds: layout/ola_opamp.tcl
 	@if grep -q "^Error" $(BUILD)/layout/magic.log || [ ! -f $@ ]; then \
 		grep "^Error" $(BUILD)/layout/magic.log; echo "layout script failed, see $(BUILD)/layout/magic.log"; \
 		rm -f $@; exit 1; fi
+
+# Netlist that the whole-filter benches simulate: signoff's extraction of the drawn
+# op-amp (capacitance only), with its parallel fingers merged into devices with m
+extract: $(BUILD)/extracted/ola_opamp_merged.spice
+
+$(BUILD)/extracted/ola_opamp_merged.spice: $(BUILD)/layout/ola_opamp.gds scripts/merge_fingers.py spice/ola_opamp.spice
+	signoff extract signoff/ola_leapfrog.toml ola_opamp
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/ola_opamp.spice --output $@
 
 # picture of the drawn op-amp for the docs
 layout-plot: $(BUILD)/layout/ola_opamp.gds

@@ -1,0 +1,51 @@
+"""Merging the parallel fingers of an extracted netlist."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import merge_fingers  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "fingers.spice")
+
+
+def merged_devices(tmp_path):
+    output = tmp_path / "merged.spice"
+    assert merge_fingers.main([CASE, "--output", str(output)]) == 0
+    lines = output.read_text().splitlines()
+    return lines, {line.split()[0]: line.split() for line in lines if "m=" in line}
+
+
+def areas(words):
+    return {word.split("=")[0]: float(word.split("=")[1]) for word in words[6:]}
+
+
+def test_fingers_become_one_device_with_their_total_area(tmp_path):
+    _, devices = merged_devices(tmp_path)
+    assert sorted(devices) == ["X0", "X3", "X4"]
+    first = areas(devices["X0"])
+    assert first["m"] == 3 and first["w"] == 10 and first["l"] == 1
+    # drain on a: 1.45 + 1.45 (the turned finger's source) + 1.45, source on vdd: 2.9 + 0 + 0
+    assert abs(3 * first["ad"] - 4.35) < 1e-6
+    assert abs(3 * first["as"] - 2.9) < 1e-6
+    assert abs(3 * first["ps"] - 20.58) < 1e-6
+    assert areas(devices["X3"])["m"] == 1
+
+
+def test_passives_and_capacitors_stay(tmp_path):
+    lines, _ = merged_devices(tmp_path)
+    assert "X5 a b vss sky130_fd_pr__res_high_po_1p41 l=4.2" in lines
+    assert "C0 a vss 1.5f" in lines and "C1 b g 0.25f" in lines
+    assert lines[-1] == ".ends pair"
+
+
+def test_a_multiplied_device_is_refused(tmp_path):
+    case = tmp_path / "m.spice"
+    case.write_text(".subckt x a g s\nX0 a g s s sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n.ends\n")
+    assert merge_fingers.main([str(case), "--output", str(tmp_path / "out.spice")]) == 1
+
+
+def test_a_netlist_without_mos_is_refused(tmp_path):
+    case = tmp_path / "r.spice"
+    case.write_text(".subckt x a b\nX0 a b b sky130_fd_pr__res_high_po_1p41 l=4\n.ends\n")
+    assert merge_fingers.main([str(case), "--output", str(tmp_path / "out.spice")]) == 1
