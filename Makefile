@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract crossings mismatch FORCE
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract register-cells crossings mismatch FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -78,7 +78,7 @@ $(BUILD)/layout/ola_opamp.gds: layout/ola_opamp.tcl
 		rm -f $@; exit 1; fi
 
 # Netlist that the whole-filter benches simulate: signoff's extraction of the drawn
-# op-amp (capacitance only), with its parallel fingers merged into devices with m
+# op-amp (capacitance only), with the parallel fingers of each device merged into one
 extract: $(BUILD)/extracted/ola_opamp_merged.spice
 
 $(BUILD)/extracted/ola_opamp_merged.spice: $(BUILD)/layout/ola_opamp.gds scripts/merge_fingers.py spice/ola_opamp.spice
@@ -103,6 +103,19 @@ crossings: setup
 		--corner tt,slow_cold,fast_hot --out $(BUILD)/crossings/locked \
 		> $(BUILD)/crossings/locked.log 2>&1 || echo "signoff sim ended with status $$?" >> $(BUILD)/crossings/locked.log
 	$(PYTHON) scripts/crossings.py table --output doc/crossings.rst
+
+# The testmode bench with the register's kit cells taken from the kit's layout
+# (junction areas and wiring), which signoff does not simulate; see
+# scripts/register_cells.py. Not part of CI; its figures are in doc/design_notes.rst.
+REGISTER_CELLS = $(shell grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' spice/ola_testreg.spice | sort -u)
+
+register-cells: setup extract
+	for cell in $(REGISTER_CELLS); do signoff extract signoff/ola_leapfrog.toml $$cell || exit 1; done
+	signoff sim signoff/ola_leapfrog.toml testmode --corner tt,slow_cold,fast_hot -j 3 \
+		--out $(BUILD)/register_cells > $(BUILD)/register_cells.log 2>&1
+	$(PYTHON) scripts/register_cells.py $(BUILD)/register_cells/spec/testmode/tt \
+		$(BUILD)/register_cells/spec/testmode/slow_cold $(BUILD)/register_cells/spec/testmode/fast_hot \
+		| tee -a $(BUILD)/register_cells.log
 
 # Longer mismatch run. The counts fit about 40 minutes on 4 cores: one sample of
 # ac, stability, gains and noise took 80 s of one core at tt. Each corner is a file

@@ -163,6 +163,19 @@ Test tap dead zone at slow_cold
    VCM + 0.27 V, where both halves are weak. Both widths were tripled,
    giving 423 Ohm at worst.
 
+Band-edge reading of the input tap spread by the isolation resistors
+   With mismatch the band-edge ratio of each node to the input tap spread by
+   0.05 to 0.07 dB (one sigma, 16 schematic samples at tt) around 0.05 dB at
+   the driver's VCM and 0.10 dB at VCM + 0.1 V, and the first full run with the
+   drawn op-amp read 0.223 dB on node 5 against the 0.2 dB row. Beyond the
+   pin pole the reading goes as 1/R of the tap's isolation resistor, so two
+   taps differ by the mismatch of their three narrow 0p35 units (5.3 um2
+   each). The units are now res_high_po_1p41, l = 74.11 um (104 um2, the
+   same 17.3 kOhm), and the spread fell to 0.014 dB: worst 0.113 dB on the
+   schematic and 0.116 dB with the extracted op-amp (signoff sim of the
+   taps_edge bench at tt, VCM + 0.1 V, 8 samples). The systematic 0.05 dB
+   from the input tap's gate working 0.1 V higher stays.
+
 Plain NMOS virtual-ground switches lacked overdrive
    nfet_01v8 had 44 mV of overdrive at slow_cold with the summing node at
    VCM + 0.1 V, because its threshold with body effect is 0.89 V there. The
@@ -315,8 +328,31 @@ Transients of the whole filter are eight times slower when extracted
    own, and 370 wiring capacitors. Five of them made the function transient at
    tt take 11.7 minutes of one core against about 1.5 on the schematic
    (signoff sim of the function bench), so a whole sign-off run now takes
-   well over the 30 minutes that CI aims at. The fingers must stay apart for
-   mismatch, since each carries its own draw.
+   well over the 30 minutes that CI aims at. The fingers must not be merged
+   with ngspice's m, since the kit's mismatch term scales with
+   1/sqrt(w l mult) of one instance, and m would give sixteen fingers one draw
+   of a single finger's spread. ``make extract`` now writes the filter's
+   netlist from signoff's extraction with the parallel fingers of each device
+   merged into one instance in the schematic's form (w the fingers' total, nf
+   their count, ad, as, pd and ps their totals), keeping every extracted
+   capacitor (scripts/merge_fingers.py); signoff matches it against the
+   schematic before the benches use it. At tt the function transient took
+   144 s against 11.7 minutes and gave -0.0743 dB against -0.074; the ac bench
+   gave 9.838 MHz and 0.201 dB against 9.84 MHz and 0.20 dB finger by finger,
+   and the stability bench 51.8 and 54.7 degrees against 52.0 and 54.9 (signoff
+   sim of each bench at tt; the tap resistors had changed between the two
+   stability runs).
+
+Headroom read on the layout's dummies
+   The first full run with the drawn op-amp read -59.5 mV of saturation margin
+   at fast_hot and -33 to -60 mV at every corner. The worst devices were the
+   input pair's dummies (gate, drain and source on tail), which the headroom
+   bench took from the extracted netlist as op-amp devices; they carry no
+   current and sit at vds = 0. The bench now leaves out a device with drain,
+   gate and source on one net, which the schematic never has. With the
+   extracted op-amp the margin is then 69.2, 63.4 and 53.8 mV at tt, slow_cold
+   and fast_hot (signoff sim of the headroom bench, op-amp extracted finger by
+   finger), the worst device the CMFB pair's sensing half xmcb.
 
 Metal3 pads too close to the MIM plates
    The first metal4 trunks landed in the capacitor channel 0.4 um above the

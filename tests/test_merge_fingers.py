@@ -13,7 +13,7 @@ def merged_devices(tmp_path):
     output = tmp_path / "merged.spice"
     assert merge_fingers.main([CASE, "--output", str(output)]) == 0
     lines = output.read_text().splitlines()
-    return lines, {line.split()[0]: line.split() for line in lines if "m=" in line}
+    return lines, {line.split()[0]: line.split() for line in lines if "nf=" in line}
 
 
 def areas(words):
@@ -24,12 +24,12 @@ def test_fingers_become_one_device_with_their_total_area(tmp_path):
     _, devices = merged_devices(tmp_path)
     assert sorted(devices) == ["X0", "X3", "X4"]
     first = areas(devices["X0"])
-    assert first["m"] == 3 and first["w"] == 10 and first["l"] == 1
+    assert first["nf"] == 3 and first["w"] == 30 and first["l"] == 1
     # drain on a: 1.45 + 1.45 (the turned finger's source) + 1.45, source on vdd: 2.9 + 0 + 0
-    assert abs(3 * first["ad"] - 4.35) < 1e-6
-    assert abs(3 * first["as"] - 2.9) < 1e-6
-    assert abs(3 * first["ps"] - 20.58) < 1e-6
-    assert areas(devices["X3"])["m"] == 1
+    assert abs(first["ad"] - 4.35) < 1e-9
+    assert abs(first["as"] - 2.9) < 1e-9
+    assert abs(first["ps"] - 20.58) < 1e-9
+    assert areas(devices["X3"])["nf"] == 1
 
 
 def test_passives_and_capacitors_stay(tmp_path):
