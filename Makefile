@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract register-cells crossings mismatch FORCE
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -55,6 +55,10 @@ signoff: setup
 main: setup
 	signoff sim signoff/ola_leapfrog.toml function --corner tt
 	signoff sim signoff/ola_leapfrog.toml ac --corner tt
+
+# results tables of README.md and doc/datasheet.rst from the last full signoff runs
+tables: setup
+	$(PYTHON) scripts/results_tables.py
 
 # datasheet plot from the last signoff run (not part of CI)
 plots: setup
@@ -115,7 +119,8 @@ register-cells: setup extract
 		--out $(BUILD)/register_cells > $(BUILD)/register_cells.log 2>&1
 	$(PYTHON) scripts/register_cells.py $(BUILD)/register_cells/spec/testmode/tt \
 		$(BUILD)/register_cells/spec/testmode/slow_cold $(BUILD)/register_cells/spec/testmode/fast_hot \
-		| tee -a $(BUILD)/register_cells.log
+		> $(BUILD)/register_cells.txt
+	cat $(BUILD)/register_cells.txt
 
 # Longer mismatch run. The counts fit about 40 minutes on 4 cores: one sample of
 # ac, stability, gains and noise took 80 s of one core at tt. Each corner is a file

@@ -170,11 +170,16 @@ Band-edge reading of the input tap spread by the isolation resistors
    drawn op-amp read 0.223 dB on node 5 against the 0.2 dB row. Beyond the
    pin pole the reading goes as 1/R of the tap's isolation resistor, so two
    taps differ by the mismatch of their three narrow 0p35 units (5.3 um2
-   each). The units are now res_high_po_1p41, l = 74.11 um (104 um2, the
-   same 17.3 kOhm), and the spread fell to 0.014 dB: worst 0.113 dB on the
-   schematic and 0.116 dB with the extracted op-amp (signoff sim of the
-   taps_edge bench at tt, VCM + 0.1 V, 8 samples). The systematic 0.05 dB
-   from the input tap's gate working 0.1 V higher stays.
+   each). The units are now res_high_po_1p41, l = 68.25 um (96 um2, the
+   same 16 kOhm at tt), and the spread fell to 0.006 to 0.014 dB, worst
+   0.120 dB with the extracted op-amp (signoff sim of the taps_edge bench at
+   tt, VCM + 0.1 V, 8 samples). The systematic 0.05 dB
+   from the input tap's gate working 0.1 V higher stays. The length was
+   first set from the kit's sky130.lib.spice tt section, which gives the
+   0p35 unit 17.3 kOhm; the continuous models that signoff's decks include
+   give it 16.0 kOhm and the 1p41 unit 8% more than the first length meant,
+   which moved node 3 on the test pins from 0.23 to 0.36 dB off the datasheet
+   at slow_cold. The length is set in the signoff header's models.
 
 Plain NMOS virtual-ground switches lacked overdrive
    nfet_01v8 had 44 mV of overdrive at slow_cold with the summing node at

@@ -69,7 +69,7 @@ def rerun(folder):
         text, replaced = swap_cells(handle.read())
     with open(os.path.join(copy, "cells.spice"), "w") as handle:
         handle.write(text)
-    deck = os.path.join(copy, "run.sp")
+    deck = os.path.abspath(os.path.join(copy, "run.sp"))
     with open(deck) as handle:
         text = handle.read().replace(os.path.abspath(folder), os.path.abspath(copy))
     with open(deck, "w") as handle:

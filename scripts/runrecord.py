@@ -107,6 +107,17 @@ def netlist_kinds(spec_folder):
     return sorted(kinds)
 
 
+def netlist_sentence(run_folder):
+    """Which blocks a run simulated from an extracted layout, from the cells/ folder signoff left."""
+    cells_folder = os.path.join(run_folder, "cells")
+    extracted = sorted(os.listdir(cells_folder)) if os.path.isdir(cells_folder) else []
+    if not extracted:
+        return "Every block is simulated from its schematic; nothing here comes from the model or a layout."
+    return (f"{', '.join(extracted)} from the drawn layout, extracted (capacitance only, parallel fingers "
+            "merged by ``make extract``), the other blocks from their schematics; nothing here comes from "
+            "the model.")
+
+
 def identity():
     """Date and commit of this run, with a flag when the worktree has changes."""
     def git(*arguments):
