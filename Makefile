@@ -82,12 +82,13 @@ $(BUILD)/layout/ola_opamp.gds: layout/ola_opamp.tcl
 		rm -f $@; exit 1; fi
 
 # Netlist that the whole-filter benches simulate: signoff's extraction of the drawn
-# op-amp (capacitance only), with the parallel fingers of each device merged into one
+# op-amp (capacitance only), with the parallel fingers of each device merged into one.
+# The op-amp's own configuration extracts it, since the filter's names this file.
 extract: $(BUILD)/extracted/ola_opamp_merged.spice
 
 $(BUILD)/extracted/ola_opamp_merged.spice: $(BUILD)/layout/ola_opamp.gds scripts/merge_fingers.py spice/ola_opamp.spice
-	signoff extract signoff/ola_leapfrog.toml ola_opamp
-	python3 scripts/merge_fingers.py $(BUILD)/extracted/ola_opamp.spice --output $@
+	signoff extract signoff/ola_opamp.toml ola_opamp
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/ola_opamp.spice --schematic spice/ola_opamp.spice --output $@
 
 # picture of the drawn op-amp for the docs
 layout-plot: $(BUILD)/layout/ola_opamp.gds

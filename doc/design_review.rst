@@ -279,3 +279,56 @@ the configuration outside CI.
        of it inside the large devices.
      - ``stability`` and ``ac`` benches with the extracted op-amp in all five
        positions at every corner.
+
+Full run with the drawn op-amp
+------------------------------
+
+The first full sign-off run with the extracted op-amp in all five integrators
+(``.ci/run`` on a clean clone) missed two project rows and took about 70
+minutes. Figures are from ``signoff sim`` of the named bench with the extracted
+op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``headroom_margin`` read -59.5 mV at fast_hot and -33 to -60 mV at every
+       corner. The bench judged every MOS of the extracted netlist, and the
+       worst were the input pair's dummies, with gate, drain and source on
+       tail, which carry no current.
+     - medium
+     - The headroom bench leaves out a device whose drain, gate and source
+       are one net; the schematic has none. The margin is then 69.2, 63.4
+       and 53.8 mV at tt, slow_cold and fast_hot, the worst device the CMFB
+       pair's xmcb.
+     - ``headroom`` bench at every corner, row ``headroom_margin``;
+       ``tests/test_headroom.py`` holds the dummy rule.
+   * - ``input_tap_band_edge_mismatch`` read 0.223 dB against 0.2 dB on node 5
+       at tt. The spread was the mismatch of the taps' narrow 0p35 isolation
+       units (one sigma 0.05 to 0.07 dB a node on the schematic).
+     - medium
+     - Each tap's isolation is three res_high_po_1p41 units of l = 68.25 um,
+       the same 16 kOhm, with 18 times the area. The spread fell to
+       0.006 to 0.014 dB and the worst of 8 samples to 0.120 dB.
+     - ``taps_edge`` bench, rows ``input_tap_band_edge`` and
+       ``input_tap_band_edge_mismatch`` (8 samples at tt).
+   * - Magic writes every finger of the drawn op-amp as a device (424 MOS
+       against the schematic's 37), which made the filter's transients
+       about five times slower and the run about 70 minutes long.
+       Merging fingers with ngspice's m would give a device one mismatch
+       draw of a single finger's spread, since the kit's mismatch term
+       scales with 1/sqrt(w l mult) of an instance.
+     - medium
+     - ``make extract`` merges each device's parallel fingers into one
+       instance in the schematic's form (w the total, nf the count, the
+       junction areas and perimeters summed) and keeps every extracted
+       capacitor; signoff matches that netlist against the schematic and
+       Magic's capacitance before it simulates it.
+     - ``tests/test_merge_fingers.py``; the ac, stability and function
+       benches at tt read the same within 0.3 degrees and 0.001 dB
+       finger by finger and merged (design notes).
+

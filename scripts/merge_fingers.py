@@ -12,7 +12,12 @@ separate fingers, where ngspice's m would give every finger one draw of a single
 finger's spread. A finger whose drain is the other's source is turned round
 before its areas are added.
 
-Usage: python3 scripts/merge_fingers.py EXTRACTED.spice --output MERGED.spice
+With --schematic, a merged device takes the name of the schematic device with the
+same model, gate, bulk and drain and source nets (the extraction keeps the
+schematic's net names), so that benches which print device names show xm1p in
+place of X14; a device with no such match, a dummy, keeps its extracted name.
+
+Usage: python3 scripts/merge_fingers.py EXTRACTED.spice --output MERGED.spice [--schematic CELL.spice]
 The output is generated; it lives under build/ and is not committed.
 """
 
@@ -37,8 +42,26 @@ def parameters(words):
     return values
 
 
-def merge(lines):
+def schematic_names(path):
+    """Schematic MOS names by (model, gate, bulk, low net, high net); a key two devices share is left out."""
+    names, shared = {}, set()
+    with open(path) as handle:
+        for line in handle:
+            words = line.split(";")[0].split()
+            if not is_mos(words):
+                continue
+            drain, gate, source, bulk, model = words[1:6]
+            key = (model, gate, bulk) + tuple(sorted((drain, source)))
+            if key in names:
+                shared.add(key)
+            names[key] = words[0]
+    return {key: name for key, name in names.items() if key not in shared}
+
+
+def merge(lines, names=None):
     """Lines of one netlist, with the MOS of each subcircuit merged; returns (lines, before, after)."""
+    names = names or {}
+    used = set()
     out, groups, order = [], {}, []
     before = 0
 
@@ -70,6 +93,10 @@ def merge(lines):
         low, high = sorted((drain, source))
         key = (model, gate, bulk, low, high, values["w"], values["l"])
         if key not in groups:
+            given = names.get((model, gate, bulk, low, high))
+            if given and given not in used:
+                name = given
+                used.add(given)
             groups[key] = [name, drain, gate, source, bulk, model, values["w"], values["l"], 0,
                            {g: 0.0 for g in GEOMETRY}]
             order.append(key)
@@ -89,6 +116,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--schematic")
     options = parser.parse_args(arguments)
     with open(options.netlist) as handle:
         lines = handle.read().splitlines()
@@ -96,7 +124,8 @@ def main(arguments):
         print("merge_fingers: continuation lines are not read", file=sys.stderr)
         return 1
     try:
-        merged, before, after = merge(lines)
+        names = schematic_names(options.schematic) if options.schematic else {}
+        merged, before, after = merge(lines, names)
     except ValueError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

@@ -62,6 +62,16 @@ def bounds(row):
     return f"at most {row['max']:g}"
 
 
+def number(text):
+    """A printed figure; signoff prints a value that a bench gave twice as LOW..HIGH, taken when both agree."""
+    low, dots, high = text.partition("..")
+    if dots:
+        if float(low) != float(high):
+            raise ValueError(f"a range, not one value: {text}")
+        return float(low)
+    return float(text)
+
+
 def read_figures(log_path, benches, corners):
     """Nominal figures by (bench, corner) from the log of one signoff sim.
 
@@ -83,7 +93,7 @@ def read_figures(log_path, benches, corners):
         items = [ITEM.match(item.strip()) for item in found.group(4).split(", ")]
         if all(items):
             try:
-                figures[(found.group(1), found.group(2))] = {item.group(1): float(item.group(2)) for item in items}
+                figures[(found.group(1), found.group(2))] = {item.group(1): number(item.group(2)) for item in items}
                 continue
             except ValueError:
                 pass

@@ -7,6 +7,7 @@ from ola import headroom, measure
 NETLIST = """.subckt ola_opamp inp inn outp outn vcm ibias vdd vss
 xm1p fp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35
 xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+X167 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8
 xrsp outp cms vss sky130_fd_pr__res_high_po_0p35 l=215
 .ends ola_opamp
 .subckt ola_bias ib1 ib2 ib3 ib4 ib5 vcm vdd vss
@@ -29,6 +30,8 @@ def test_devices_chosen():
     paths = [path for path, _, _ in chosen]
     assert "xdut.xamp3.xm1p" in paths
     assert not any(path.endswith("xmzp") for path in paths)
+    # a drawn dummy, gate, drain and source on tail, carries no current
+    assert not any(path.endswith("X167") for path in paths)
     assert "xdut.xbias.xmo1" in paths
     assert "xdut.xbias.xmst" not in paths
     assert sum(kind == "switch" for _, _, kind in chosen) == 12

@@ -49,3 +49,12 @@ def test_a_netlist_without_mos_is_refused(tmp_path):
     case = tmp_path / "r.spice"
     case.write_text(".subckt x a b\nX0 a b b sky130_fd_pr__res_high_po_1p41 l=4\n.ends\n")
     assert merge_fingers.main([str(case), "--output", str(tmp_path / "out.spice")]) == 1
+
+
+def test_merged_devices_take_the_schematic_names(tmp_path):
+    output = tmp_path / "named.spice"
+    schematic = os.path.join(os.path.dirname(__file__), "cases", "fingers_schematic.spice")
+    assert merge_fingers.main([CASE, "--output", str(output), "--schematic", schematic]) == 0
+    names = [line.split()[0] for line in output.read_text().splitlines() if "nf=" in line]
+    # the dummy has no schematic device and keeps its extracted name
+    assert sorted(names) == ["X4", "xmload", "xmside"]

@@ -46,3 +46,12 @@ def test_judge_either_bound():
     assert not runrecord.judge(7.2, {"min": 8.0, "max": 12.5})
     assert not runrecord.judge(13.8, {"min": 8.0, "max": 12.5})
     assert not runrecord.judge(None, {"max": 0.5})
+
+
+def test_a_value_printed_twice_is_read_when_both_agree(tmp_path):
+    log = write(tmp_path, "startup tt: iref_ua=23.2, vcm_v=0.5832..0.5832\n"
+                          "startup fast_hot: iref_ua=25.1, vcm_v=0.58..0.59\n"
+                          "Not a sign-off. Schematic of ola_bias; runs in build/x\n")
+    figures = runrecord.read_figures(log, ["startup"], ["tt", "fast_hot"])
+    assert figures[("startup", "tt")] == {"iref_ua": 23.2, "vcm_v": 0.5832}
+    assert isinstance(figures[("startup", "fast_hot")], str)
