@@ -29,7 +29,18 @@ Register cells without junction areas
    register took 0x89 instead of 0x9B. The same bench passed with the kit's
    cells as they are (5.96 dB). The rule overstates the flip-flops' inner
    diffusions, which the cells' layouts share, so true areas need the cells
-   extracted from their layouts. This is listed in ``signoff/pending``.
+   extracted from their layouts. signoff extracts a kit cell from the kit's
+   GDS (``signoff extract``), but its benches take every kit cell from the
+   kit's netlist, also when the configuration lists the cell with a layout or
+   an extracted netlist, so this stays in ``signoff/pending`` as a tool row.
+   ``make register-cells`` stands in: it reruns the testmode bench with the
+   twelve kit cells replaced by their extraction from the kit's layout
+   (junction areas and wiring). The word loads at every corner: main step
+   5.93, 5.93 and 5.90 dB and node 3 on the pins 0.001, 0.198 and 0.128 dB off
+   the datasheet at tt, slow_cold and fast_hot, against 5.95, 5.88 and 5.98 dB
+   and 0.013, 0.259 and 0.137 dB with the kit's netlists (make register-cells
+   at commit 1045de4, extracted op-amp). So the race seen with the 0.29 um
+   rule came from the rule, not from the register.
 
 Tester's load missed after a slow supply ramp
    The first slow-ramp bench ran the whole 108 us with a 5 ns max step, and at
@@ -368,42 +379,42 @@ Corner crossings
 ----------------
 
 The notes below come from the crossings run recorded in the corner crossings
-record (``make crossings`` at commit 190bc1c, schematic). None of them is fixed
-yet, because the op-amp is being resized, and each stands in the pending list
-under ``crossings``.
+record (``make crossings`` at commit 1045de4, with the extracted op-amp in all
+five positions). None of the op-amp's misses
+is fixed yet; each stands in the pending list under ``crossings``.
 
 Corner outside the window at the RC extremes
    The untrimmed corner follows one filter unit's RC product to within 0.3% at
-   every crossing, so it reaches 7.20 MHz with ff devices, R and C high at 85 C
-   (RC factor 1.37) and 13.83 MHz with ss devices, R and C low at -40 C
-   (0.71). Note that ss lowers res_high_po and ff raises it, through the poly
-   width, so these two are the extremes and not ss_hot and ff_cold. No sizing
-   holds 8.0 to 12.5 MHz over a 1.93 spread, and the replica-RC loop is the
-   fix.
+   every crossing, so it reaches 7.21 MHz with ff devices, R and C high at 85 C
+   and 13.87 MHz with ss devices, R and C low at -40 C. Note that ss lowers
+   res_high_po and ff raises it, through the poly width, so these two are the
+   extremes and not ss_hot and ff_cold. No sizing holds 8.0 to 12.5 MHz over
+   that spread, and the replica-RC loop is the fix.
 
-Cascode bias source out of saturation at ss and 1.62 V
-   xmcps, the nfet_01v8 that draws 10 uA through the vcp diode, is the
-   smallest margin at ss_hot_1v62 (-11 mV), ss_rclow_cold_1v62 (24 mV) and
-   ss_rclow_hot_1v62 (-101 mV). The vcp diode's gate-source voltage grows at
-   ss and the reference current rises with low R (29 uA at ss_rclow_hot_1v62
-   against 24.9 uA at tt), while 1.62 V leaves little above it. A wider vcp
-   diode, or xmcps made longer and wider, would give back the margin.
+Phase margin of 30.3 degrees at ss with R and C low, 85 C and 1.62 V
+   Op-amp 5 in the 5 MHz setting falls to 30.3 degrees at ss_rclow_hot_1v62
+   and to 41 to 44 degrees at ss_rclow_cold, ss_rclow_hot_1v98 and
+   ff_cold_1v98, with in-place crossovers of 360 to 452 MHz against about
+   300 MHz at tt. The constant-gm bias follows the low R and the Miller
+   capacitors the low C, so the crossover rises as 1/RC by design, but the
+   second stage's pole (its gm over the output load) does not rise with it,
+   least of all with ss devices at 1.62 V. On the schematic the same case
+   read 35.1 degrees, so the drawn op-amp's wiring takes about 5 degrees
+   there. A Miller capacitor that follows C less, or more second-stage
+   current, would give the margin back at the cost of GBW at the slow end.
 
-Fold-load cascodes out of saturation at ff, 85 C and 1.62 V
-   xmpcp and xmpcn lose 154 mV at ff_hot_1v62, where ripple reaches 0.35 dB
-   against 0.20 dB at fast_hot. The lower first-stage gain with the cascodes in
-   triode is the likely link, which a rerun with the cascode gate lowered would
-   confirm.
+CMFB pair out of saturation at ff, 85 C and 1.62 V
+   xmcb, the CMFB error amplifier's device on the sense side, is 68 mV out of
+   saturation at ff_hot_1v62 and 55 mV at ff_rchigh_hot_1v62, with the input
+   common mode 0.1 V above VCM. It costs common-mode loop gain; the
+   common-mode margin there stays 58.7 and 63.5 degrees.
 
-Phase margin of 32.6 degrees at ss with R and C low, 85 C and 1.62 V
-   Every op-amp falls to 32.6 to 41.9 degrees at ss_rclow_hot_1v62, with
-   in-place crossovers of 543 to 855 MHz against 322 to 375 MHz at tt. Low R
-   raises the reference's gm as 1/R and low C shrinks the Miller capacitors, so
-   the crossover rises by 1/RC (1.33 here), but it rose 2.3 times, which points
-   at the collapsed cascode bias above (xmcps at -101 mV at the same corner).
-   The same crossing at 1.98 V keeps 51.9 degrees.
+Cascode bias source at ss with R and C low, 85 C and 1.62 V
+   xmcps, the nfet_01v8 that draws the vcp diode's current, keeps 12 mV at
+   ss_rclow_hot_1v62, where the reference current is highest. A wider vcp
+   diode, or xmcps longer and wider, would give back the margin.
 
-CMFB pair at ff with R and C high, 85 C and 1.62 V
-   xmcb, the CMFB error amplifier's device on the sense side, is 52 mV out of
-   saturation at ff_rchigh_hot_1v62. The common-mode margin there is still
-   67.9 degrees.
+Fold loads at ff with R and C high
+   xmplp and xmpln keep 35 to 44 mV at ff_rchigh_cold (both supplies) and
+   ff_rchigh_hot_1v98, where the high R lowers the bias current and with it
+   the loads' degeneration drop less than their vsg.

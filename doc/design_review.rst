@@ -204,12 +204,14 @@ the configuration outside CI.
      - Every bench that holds the bias. No row checks the areas themselves.
    * - The register's kit cells carried no junction areas.
      - low
-     - Not fixed. A copy with one 0.29 um diffusion each side of every MOS
-       made the testmode load fail at fast_hot, because that rule overstates
-       the flip-flops' inner diffusions. True areas need the cells' layouts
-       extracted, and the gate-level writer and the design notes say so.
-     - Listed in ``signoff/pending`` (register junction areas). The
-       ``function`` and ``testmode`` benches run the register as it is.
+     - Not fixed in the sign-off benches. A copy with one 0.29 um diffusion
+       each side of every MOS made the testmode load fail at fast_hot,
+       because that rule overstates the flip-flops' inner diffusions.
+       signoff extracts the kit cells from the kit's layout but simulates
+       them from the kit's netlists whatever the configuration says.
+     - Listed in ``signoff/pending`` as a tool row. ``make register-cells``
+       reruns the testmode bench with the cells extracted from the kit's
+       layout; the word loads at all three corners (design notes).
    * - The im3 bench drove 0.1 V a tone a side, so at slow_cold each output
        tone was 191 to 199 mV instead of 200 mV and IM3 read up to 0.8 dB
        better than it is.
