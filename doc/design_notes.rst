@@ -260,6 +260,20 @@ Two-tone level set by a fixed drive
    before the transient. Note that ngspice's ``ac lin 2`` gives one point, so
    the sweep has three.
 
+Corner margin after extraction, and the 18 dB setting
+   With the extracted op-amp the corner is 9.84, 8.16 and 12.26 MHz at tt,
+   slow_cold and fast_hot, 2.0% and 1.9% inside 8.0 and 12.5 MHz, and the
+   18 dB setting reads 8.03 MHz and 0.41 dB of ripple at slow_cold and
+   0.47 dB at fast_hot (the full sign-off run on a clean clone of commit
+   dc31faf). Extraction moved the corner by less than 0.2%, so C_k and the
+   lead resistors were not re-centred. The aim of 3% at both ends cannot be
+   met by centring: the two locked extremes are 1.503 apart, and 3% at both
+   ends needs 12.13 / 8.24 = 1.472. The 18 dB setting is tighter because its
+   low input resistance raises op-amp 1's noise gain, which lowers that
+   loop's bandwidth and adds excess phase; a part of C1 switched with
+   the gain code would give it back, but that is a change of the
+   architecture and has not been reviewed, so it is not built.
+
 Op-amp layout
 -------------
 

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the filter's AC response at each corner from a signoff run's folders."""
+"""Plot the filter's AC response at each corner from a signoff run's folders.
+
+It generates doc/response.png; the title names the netlists of the run.
+"""
 
 import argparse
 import os
@@ -38,7 +41,8 @@ def main():
         axis.set_xlabel("frequency (MHz)")
         axis.set_ylabel("gain (dB)")
         axis.grid(True, which="both", alpha=0.3)
-    whole.set_title("response, schematic")
+    extracted = os.path.isdir(os.path.join(arguments.run, "..", "cells", "ola_opamp"))
+    whole.set_title("response, extracted op-amp" if extracted else "response, schematic")
     band.set_title("passband")
     band.legend(fontsize=7)
     figure.tight_layout()

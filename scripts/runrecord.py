@@ -117,15 +117,25 @@ def netlist_kinds(spec_folder):
     return sorted(kinds)
 
 
-def netlist_sentence(run_folder):
+def given_netlists(config=CONFIG):
+    """Cells to which a configuration gives its own extracted netlist (the merged fingers)."""
+    with open(os.path.join(ROOT, config), "rb") as handle:
+        data = tomllib.load(handle)
+    return {cell["name"] for cell in data.get("cell", []) if cell.get("extracted")}
+
+
+def netlist_sentence(run_folder, config=CONFIG):
     """Which blocks a run simulated from an extracted layout, from the cells/ folder signoff left."""
     cells_folder = os.path.join(run_folder, "cells")
     extracted = sorted(os.listdir(cells_folder)) if os.path.isdir(cells_folder) else []
     if not extracted:
         return "Every block is simulated from its schematic; nothing here comes from the model or a layout."
-    return (f"{', '.join(extracted)} from the drawn layout, extracted (capacitance only, parallel fingers "
-            "merged by ``make extract``), the other blocks from their schematics; nothing here comes from "
-            "the model.")
+    merged = given_netlists(config)
+    parts = [f"{cell} from the drawn layout, extracted (capacitance only, parallel fingers merged by "
+             "``make extract``)" if cell in merged else
+             f"{cell} from the drawn layout as Magic extracts it, finger by finger (capacitance only)"
+             for cell in extracted]
+    return "; ".join(parts) + ", any other block from its schematic; nothing here comes from the model."
 
 
 def identity():

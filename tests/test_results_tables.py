@@ -1,0 +1,50 @@
+"""Writing the results tables from a run's values."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import results_tables  # noqa: E402
+
+ROWS = [
+    {"name": "f3db", "about": "-3 dB corner", "min": 8.0, "max": 12.5, "unit": "MHz"},
+    {"name": "f3db_mismatch", "about": "-3 dB corner, mismatch", "min": 8.0, "max": 12.5, "unit": "MHz",
+     "samples": 8},
+    {"name": "ripple", "about": "ripple", "max": 0.5, "unit": "dB"},
+    {"name": "model_agreement", "about": "model against transistors", "max": 3, "unit": "%"},
+]
+VALUES = {
+    "f3db": [("tt", 9.84, "MHz"), ("slow_cold", 7.9, "MHz"), ("fast_hot", 12.3, "MHz")],
+    "f3db_mismatch": [("tt sample 1", 9.8, "MHz"), ("tt sample 2", 9.7, "MHz")],
+    "ripple": [("tt", 0.2, "dB"), ("tt cmoffset=0.1", 0.3, "dB")],
+}
+
+
+def test_rows_give_corners_worst_sample_and_status():
+    lines = {line[0]: line for line in results_tables.table_rows(VALUES, ROWS)}
+    assert lines["-3 dB corner"][1:] == ["tt / slow_cold / fast_hot", "9.84 / 7.9 / 12.3 MHz", "8 to 12.5 MHz",
+                                         "missed"]
+    assert lines["-3 dB corner, mismatch"][2].startswith("9.7 MHz worst of 2 samples (tt sample 2)")
+    assert lines["ripple"][1:3] == ["2 cases", "0.3 dB worst (tt cmoffset=0.1)"]
+    assert lines["model against transistors"][1] == "not measured"
+    assert lines["model against transistors"][4] == "open"
+
+
+def test_text_between_the_markers_is_replaced(tmp_path):
+    path = tmp_path / "README.md"
+    start, end = results_tables.readme_markers("ola_leapfrog")
+    path.write_text(f"before\n{start}\nold table\n{end}\nafter\n")
+    results_tables.replace_between(str(path), (start, end), ["| new |"])
+    assert path.read_text() == f"before\n{start}\n\n| new |\n\n{end}\nafter\n"
+    results_tables.replace_between(str(path), (start, end), ["| newer |"])
+    assert "| new |" not in path.read_text() and "| newer |" in path.read_text()
+
+
+def test_a_file_without_markers_fails(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("no markers\n")
+    try:
+        results_tables.replace_between(str(path), results_tables.readme_markers("ola_opamp"), ["x"])
+    except results_tables.TableError:
+        return
+    raise AssertionError("a file without markers was accepted")
