@@ -149,7 +149,8 @@ differential source (behind 25 Ohm per side) to the test pins at the 0 dB,
 The model columns come from ``ola.model.test_pin_transfer`` with ideal
 op-amps and a nominal path of 5.45 kOhm into 10.3 pF. The schematic column is
 the ``taps`` bench at tt (``signoff sim signoff/ola_leapfrog.toml taps
---corner tt``) on the schematic op-amp, before the op-amp was drawn and the
+--corner tt``) on the schematic op-amp of the first cut of the whole filter
+(commit e05c970), before the op-amp was drawn and the
 taps' isolation units went to the wide 1p41 unit; the same bench with the
 extracted op-amp is the ``tap_transfer`` row of the characteristics table,
 which holds every node within 0.5 dB of the model at 100 kHz and 1 MHz at
@@ -191,8 +192,9 @@ input_tap_band_edge_mismatch of the characteristics table give the ratio's
 distance from each node's own transfer at 0.88 f3db in that case, and
 gain_steps_through_bus the gain steps read as in step 5, node 5 over node 6 at
 1 MHz less the pins-referred correction. Without the correction the 12 to
-18 dB step reads 0.23 dB long (schematic, ``gains_bus`` bench before the
-op-amp was drawn).
+18 dB step reads 0.23 dB long (schematic, before the op-amp was drawn:
+``signoff sim signoff/ola_leapfrog.toml gains_bus --corner
+tt,slow_cold,fast_hot --samples 8`` at commit 9321cbe).
 
 Electrical characteristics
 --------------------------

@@ -88,10 +88,6 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def meets(value, row):
-    return runrecord.judge(value, row)
-
-
 def worst(entries, row):
     """The entry furthest on the wrong side of the row's bound (the nearest to it when all meet)."""
     def badness(entry):
@@ -114,7 +110,7 @@ def table_rows(values, rows):
                           f"{limit(row)} {row.get('unit', '')}".strip(), "open"])
             continue
         unit = entries[0][2]
-        status = "met" if all(meets(value, row) for _, value, _ in entries) else "missed"
+        status = "met" if all(runrecord.judge(value, row) for _, value, _ in entries) else "missed"
         if row.get("samples"):
             where, value, _ = worst(entries, row)
             shown = f"{number(value)} {unit} worst of {len(entries)} samples ({where})"
