@@ -6,7 +6,7 @@ vcmsrc cm 0 {vcm}
 
 * on state, output driven, summing nodes held at VCM
 vouton outon cm 0 ac 1
-xon outon outon sumonp sumonn vdd vdd 0 ola_capbank rz=150
+xon outon outon sumonp sumonn vdd vdd 0 ola_capbank lead=150
 vsumonp sumonp cm 0
 vsumonn sumonn cm 0
 
@@ -18,22 +18,22 @@ xref3 ref cm sky130_fd_pr__cap_mim_m3_1 w=20.79 l=20.79
 
 * off state, load on the output and on the summing node
 voutoff outoff cm 0 ac 1
-xoffout outoff outoff sumoffp sumoffn 0 vdd 0 ola_capbank rz=150
+xoffout outoff outoff sumoffp sumoffn 0 vdd 0 ola_capbank lead=150
 vsumoffp sumoffp cm 0
 vsumoffn sumoffn cm 0
 vsumac sumac cm 0 ac 1
-xoffsum cm cm sumac sumac 0 vdd 0 ola_capbank rz=150
+xoffsum cm cm sumac sumac 0 vdd 0 ola_capbank lead=150
 
 * off state with the output 0.4 V either side of VCM
 vswingp swingp cm 0.4
 vswingn swingn cm -0.4
-xswing swingp swingn swsump swsumn 0 vdd 0 ola_capbank rz=150
+xswing swingp swingn swsump swsumn 0 vdd 0 ola_capbank lead=150
 vswsump swsump cm 0
 vswsumn swsumn cm 0
 
 * on state, summing node 0.1 V above VCM
 vhigh high cm 0.1
-xhigh high high high high vdd vdd 0 ola_capbank rz=150
+xhigh high high high high vdd vdd 0 ola_capbank lead=150
 
 .control
 op
@@ -45,11 +45,11 @@ echo "cap_off_charge_mv = $&held_mv"
 echo "cap_off_leak_na = $&leak_na"
 
 ac dec 20 1meg 100meg
-let rz = 150
+let lead = 150
 let z = v(outon) / i(vsumonp)
 let zn = v(outon) / i(vsumonn)
 let cref = imag(-i(vref)) / (2 * pi * frequency)
-let zideal = rz + 1 / j(2 * pi * frequency * cref)
+let zideal = lead + 1 / j(2 * pi * frequency * cref)
 let err = 100 * abs(z - zideal) / abs(zideal)
 let errn = 100 * abs(zn - zideal) / abs(zideal)
 let err_worst = max(vecmax(err), vecmax(errn))

@@ -1,16 +1,9 @@
 * OLA Leapfrog core in its test fixture, controls from the bench
+.include $ROOT/spice/ola_integrator.spice
 .include $ROOT/spice/ola_filter.spice
 xdut inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd 0 ola_filter
 
-rdrvp drvp inp 25
-rdrvn drvn inn 25
-
-cloadp outp 0 1p
-cloadn outn 0 1p
-rload outp outn 20k
-
-ctp tp 0 10p
-ctn tn 0 10p
+.include $ROOT/benches/fixture_loads.spice
 
 * controls, each set by a parameter of 0 or 1
 vbw5 bw5 0 {vdd*bw5}

@@ -2,10 +2,7 @@ OLA Leapfrog gain codes read through the test bus at 1 MHz, as the tester does
 * At each code the tester reads node 5 and then node 6 (the input pins) on the test
 * pins, and takes their ratio.
 .param bw5=0 gaincode=0 node=0
-.include $ROOT/benches/fixture_filter.spice
-vsupply vdd 0 {vdd}
-vdrvp drvp 0 dc {0.36*vdd} ac 0.5
-vdrvn drvn 0 dc {0.36*vdd} ac 0.5 180
+.include $ROOT/benches/filter_drive.spice
 
 .control
 set wr_singlescale

@@ -1,9 +1,7 @@
 OLA Leapfrog idle supply power after power-up
 .include $ROOT/benches/fixture_leapfrog.spice
 vsupply vdd 0 pwl(0 0 10u {vdd})
-vbw bw_sel 0 0
-vgain1 gain1 0 0
-vgain0 gain0 0 0
+.include $ROOT/benches/pins_default.spice
 vdrvp drvp 0 pwl(0 0 10u {0.36*vdd})
 vdrvn drvn 0 pwl(0 0 10u {0.36*vdd})
 

@@ -55,40 +55,14 @@ foreach case 1 2 3
   set isupply_$case = "$&isupply_ua"
 
   * sink saturation, xmo1 to xmo5
-  let vdsat = @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran sinkvds avg v(ib1) from=$from to=$to
-  meas tran sinkvdsat avg vdsat from=$from to=$to
-  let sink = 1e3*(sinkvds - sinkvdsat)
-  if sink < $margin
-    set margin = "$&sink"
-  end
-  let vdsat = @m.xbias.xmo2.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran sinkvds avg v(ib2) from=$from to=$to
-  meas tran sinkvdsat avg vdsat from=$from to=$to
-  let sink = 1e3*(sinkvds - sinkvdsat)
-  if sink < $margin
-    set margin = "$&sink"
-  end
-  let vdsat = @m.xbias.xmo3.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran sinkvds avg v(ib3) from=$from to=$to
-  meas tran sinkvdsat avg vdsat from=$from to=$to
-  let sink = 1e3*(sinkvds - sinkvdsat)
-  if sink < $margin
-    set margin = "$&sink"
-  end
-  let vdsat = @m.xbias.xmo4.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran sinkvds avg v(ib4) from=$from to=$to
-  meas tran sinkvdsat avg vdsat from=$from to=$to
-  let sink = 1e3*(sinkvds - sinkvdsat)
-  if sink < $margin
-    set margin = "$&sink"
-  end
-  let vdsat = @m.xbias.xmo5.msky130_fd_pr__nfet_01v8[vdsat]
-  meas tran sinkvds avg v(ib5) from=$from to=$to
-  meas tran sinkvdsat avg vdsat from=$from to=$to
-  let sink = 1e3*(sinkvds - sinkvdsat)
-  if sink < $margin
-    set margin = "$&sink"
+  foreach sink 1 2 3 4 5
+    let vdsat = @m.xbias.xmo{$sink}.msky130_fd_pr__nfet_01v8[vdsat]
+    meas tran sinkvds avg v(ib{$sink}) from=$from to=$to
+    meas tran sinkvdsat avg vdsat from=$from to=$to
+    let sink_mv = 1e3*(sinkvds - sinkvdsat)
+    if sink_mv < $margin
+      set margin = "$&sink_mv"
+    end
   end
 end
 

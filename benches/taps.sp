@@ -1,9 +1,6 @@
 OLA Leapfrog test-pin transfer of each bus node at the tester's frequencies
 .param bw5=0 gaincode=0 node=0
-.include $ROOT/benches/fixture_filter.spice
-vsupply vdd 0 {vdd}
-vdrvp drvp 0 dc {0.36*vdd} ac 0.5
-vdrvn drvn 0 dc {0.36*vdd} ac 0.5 180
+.include $ROOT/benches/filter_drive.spice
 
 .control
 set wr_singlescale

@@ -3,9 +3,7 @@
 .include $ROOT/benches/fixture_leapfrog.spice
 .param shift={tramp-1u}
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
-vbw bw_sel 0 0
-vgain1 gain1 0 0
-vgain0 gain0 0 0
+.include $ROOT/benches/pins_default.spice
 
 * driver common mode follows the supply, then 50 mV differential peak at 1 MHz
 vcmdrive cmdrive 0 pwl(0 0 {tramp} {0.36*vdd})

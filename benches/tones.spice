@@ -1,8 +1,6 @@
 * 10 MHz and 0 dB pins, 2 and 7 MHz tones of 50 mV differential peak each on the
 * driver common mode cmdrive from 2 us, and the 8 us transient that records them
-vbw bw_sel 0 0
-vgain1 gain1 0 0
-vgain0 gain0 0 0
+.include $ROOT/benches/pins_default.spice
 
 vdrvp drvp tonep sin(0 0.025 2meg 2u)
 vtonep tonep cmdrive sin(0 0.025 7meg 2u)

@@ -164,7 +164,7 @@ Reference current moves with supply
 
 A subcircuit parameter named K
    ngspice stopped with a fatal error on a subcircuit parameter named K. It
-   is called kgm.
+   is called gm_ratio.
 
 Switch cells
 ------------

@@ -24,7 +24,7 @@ NOT_SATURATED = {
 }
 
 SWITCHES = [f"xdut.xgain.xsw{side}3" for side in "pn"] + \
-    [f"xdut.xbank{k}.xsw{side}" for k in range(1, 6) for side in "pn"]
+    [f"xdut.xint{k}.xbank.xsw{side}" for k in range(1, 6) for side in "pn"]
 
 
 def devices(text, cell):
@@ -53,7 +53,7 @@ def checked_devices(text):
         if gate in ("vdd", "vss"):
             continue
         for position in range(1, 6):
-            chosen.append((f"xdut.xamp{position}.{name}", model, "saturation"))
+            chosen.append((f"xdut.xint{position}.xamp.{name}", model, "saturation"))
     for name, model, _ in devices(text, "ola_bias"):
         if name not in NOT_SATURATED["ola_bias"]:
             chosen.append((f"xdut.xbias.{name}", model, "saturation"))

@@ -54,14 +54,25 @@ def probed_opamp(text):
     return "\n".join([lines[0].replace("ola_opamp", "ola_opamp_probed", 1)] + body + probes + [".ends ola_opamp_probed"])
 
 
+def probed_integrator(text):
+    """A copy of ola_integrator whose op-amp is the probed one."""
+    lines = subcircuit(text, "ola_integrator").splitlines()
+    pattern = re.compile(r"^(xamp\s.*\s)ola_opamp(\s*)$")
+    body = [pattern.sub(r"\1ola_opamp_probed\2", line) for line in lines[1:-1]]
+    if body == lines[1:-1]:
+        raise measure.MeasureError("ola_integrator has no op-amp xamp")
+    return "\n".join([lines[0].replace("ola_integrator", "ola_integrator_probed", 1)] + body
+                     + [".ends ola_integrator_probed"])
+
+
 def probed_filter(text, position):
-    """The ola_filter subcircuit with op-amp `position` replaced by the probed copy."""
-    pattern = re.compile(rf"^(xamp{position}\s+(\S+\s+){{4}}.*\s)ola_opamp(\s*)$", re.MULTILINE)
+    """The ola_filter subcircuit with integrator `position` replaced by the probed copy."""
+    pattern = re.compile(rf"^(xint{position}\s+(\S+\s+){{4}}.*\s)ola_integrator(\s.*)?$", re.MULTILINE)
     found = pattern.search(text)
     if not found:
-        raise measure.MeasureError(f"ola_filter has no op-amp xamp{position}")
+        raise measure.MeasureError(f"ola_filter has no integrator xint{position}")
     words = found.group(1).split()
-    text = text[:found.start()] + found.group(1) + "ola_opamp_probed" + found.group(3) + text[found.end():]
+    text = text[:found.start()] + found.group(1) + "ola_integrator_probed" + (found.group(3) or "") + text[found.end():]
     return text, words[3], words[4]
 
 
@@ -69,15 +80,17 @@ def node(name):
     return name if name in ("outp", "outn") else f"xdut.{name}"
 
 
-def deck(header, netlist, opamp_text, filter_text, fixture, position, setting):
+def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, position, setting):
     text, positive, negative = probed_filter(filter_text, position)
     vp, vn = node(positive), node(negative)
-    probe = f"v.xdut.xamp{position}"
+    probe = f"v.xdut.xint{position}.xamp"
     lines = [
         f"loop gain of op-amp {position}, bandwidth setting {setting}",
         f".include {header}",
         f".include {netlist}",
         opamp_text,
+        integrator_text,
+        probed_integrator(integrator_text),
         text,
         f".param bw5={setting} gaincode=0 node={position} vdm=0 idm=0 vcmi=0 icm=0",
         fixture,
@@ -134,16 +147,20 @@ def main():
         header, netlist, folder = environment()
         with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
             filter_text = handle.read()
+        with open(os.path.join(root, "spice", "ola_integrator.spice")) as handle:
+            integrator_text = subcircuit(handle.read(), "ola_integrator")
         with open(netlist) as handle:
             opamp_text = probed_opamp(handle.read())
-        # the fixture without its include of ola_filter, which the probed copy replaces
+        # the fixture without its circuit includes, which the deck replaces with the probed copies
         with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
-            fixture = "".join(line for line in handle if not line.lower().startswith(".include"))
+            fixture = "".join(line for line in handle
+                              if not (line.lower().startswith(".include") and "/spice/" in line))
 
         for position in POSITIONS:
             for setting in SETTINGS:
                 run = os.path.join(folder, f"amp{position}_bw{setting}")
-                simulate(run, "loop", deck(header, netlist, opamp_text, filter_text, fixture, position, setting))
+                simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, fixture,
+                                                position, setting))
                 where = f"op-amp {position}, setting {setting}"
                 frequency, loop = loop_gain(run, "dm")
                 margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")

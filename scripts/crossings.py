@@ -105,7 +105,7 @@ def temperature_line(number):
 
 
 def describe_margin(line):
-    """'high: xdut.xamp1.xmcps (saturation) -11 mV' as words."""
+    """'high: xdut.xint1.xamp.xmcps (saturation) -11 mV' as words."""
     case, rest = line.split(":", 1)
     words = rest.split()
     kind = "saturation margin" if words[1] == "(saturation)" else "switch overdrive"

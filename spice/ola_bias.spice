@@ -3,27 +3,27 @@
 
 * gm device width in um: the op-amp pair carries 3.9 times the reference current on
 * 160 um, so 42 um puts this device at the pair's current density (0.6 uA/um)
-.param wgm = 42 kgm = 8
+.param gm_width = 42 gm_ratio = 8
 
 * finger widths of the gm pair
 * Each diffusion is 0.29 um long and counts its whole perimeter. The drain takes
 * nf/2 diffusions and the source nf/2 + 1, with the inner ones shared.
-.param wf1 = {wgm/2} wf2 = {kgm*wgm/16}
+.param finger1 = {gm_width/2} finger2 = {gm_ratio*gm_width/16}
 
 * gm pair
-xmp1 np np vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wgm} l=0.35 nf=2
-+ ad={0.29*wf1} as={2*0.29*wf1} pd={2*(wf1+0.29)} ps={4*(wf1+0.29)} $ input pair device and density
-xmp2 a2 np ns ns sky130_fd_pr__pfet_01v8_lvt w={kgm*wgm} l=0.35 nf=16
-+ ad={8*0.29*wf2} as={9*0.29*wf2} pd={16*(wf2+0.29)} ps={18*(wf2+0.29)} $ K = 8 sets 25 uA with 5.33 kOhm
+xmp1 np np vdd vdd sky130_fd_pr__pfet_01v8_lvt w={gm_width} l=0.35 nf=2
++ ad={0.29*finger1} as={2*0.29*finger1} pd={2*(finger1+0.29)} ps={4*(finger1+0.29)} $ input pair device and density
+xmp2 a2 np ns ns sky130_fd_pr__pfet_01v8_lvt w={gm_ratio*gm_width} l=0.35 nf=16
++ ad={8*0.29*finger2} as={9*0.29*finger2} pd={16*(finger2+0.29)} ps={18*(finger2+0.29)} $ K = 8 sets 25 uA with 5.33 kOhm
 
 * drain matching
 * At L = 0.35 the gm pair has strong DIBL, and with xmp2's drain left at the nmos diode
 * the reference current followed vdd. xmc1 and xmc2 are copies of xmp1 and xmp2, so
 * their sources step by the same I*R as the pair and xmp2 sits at the diode's vds.
-xmc1 ncb ncb np np sky130_fd_pr__pfet_01v8_lvt w={wgm} l=0.35 nf=2
-+ ad={0.29*wf1} as={2*0.29*wf1} pd={2*(wf1+0.29)} ps={4*(wf1+0.29)} $ copy of xmp1, well on its source
-xmc2 nn ncb a2 a2 sky130_fd_pr__pfet_01v8_lvt w={kgm*wgm} l=0.35 nf=16
-+ ad={8*0.29*wf2} as={9*0.29*wf2} pd={16*(wf2+0.29)} ps={18*(wf2+0.29)} $ copy of xmp2, well on its source
+xmc1 ncb ncb np np sky130_fd_pr__pfet_01v8_lvt w={gm_width} l=0.35 nf=2
++ ad={0.29*finger1} as={2*0.29*finger1} pd={2*(finger1+0.29)} ps={4*(finger1+0.29)} $ copy of xmp1, well on its source
+xmc2 nn ncb a2 a2 sky130_fd_pr__pfet_01v8_lvt w={gm_ratio*gm_width} l=0.35 nf=16
++ ad={8*0.29*finger2} as={9*0.29*finger2} pd={16*(finger2+0.29)} ps={18*(finger2+0.29)} $ copy of xmp2, well on its source
 
 * degeneration, three filter units in parallel
 xrs1 vdd ns vss sky130_fd_pr__res_high_po_0p35 l=15.11 $ filter unit, 5.33 kOhm with two more

@@ -11,8 +11,6 @@
 .param side5=20.47 lead5=189 $ 2.55 pF, L5
 
 * Filter resistors are two 16 kOhm res_high_po_0p35 units (l = 15.11 um) in parallel, 8 kOhm.
-* Lead resistors are two res_high_po_5p73 units in parallel, because the narrow unit
-* cannot be made as low as the 109 to 189 Ohm that lead3 to lead1 need.
 
 * bias and common mode
 xbias ib1 ib2 ib3 ib4 ib5 vcm vdd vss ola_bias
@@ -21,18 +19,7 @@ xbias ib1 ib2 ib3 ib4 ib5 vcm vdd vss ola_bias
 xgain inp inn s1p s1n g0 g1 g2 g3 vdd vss ola_gainbank
 
 * integrator 1 (L1 = 1.14681, lossy)
-xamp1 s1p s1n o1p o1n vcm ib1 vdd vss ola_opamp
-xrz1pa s1p c1p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
-xrz1pb s1p c1p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
-xc1p1 c1p o1n sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xc1p2 c1p o1n sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xc1p3 c1p o1n sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xrz1na s1n c1n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
-xrz1nb s1n c1n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead1-72.76)/56.64}
-xc1n1 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xc1n2 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xc1n3 c1n o1p sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xbank1 o1n o1p s1p s1n bw5 vdd vss ola_capbank cw={side1} cl={side1} rz={lead1}
+xint1 s1p s1n o1p o1n vcm ib1 bw5 vdd vss ola_integrator side={side1} lead={lead1}
 xr12pa o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr12pb o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr12na o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -43,18 +30,7 @@ xr11na o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr11nb o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 2 (C2 = 1.37121)
-xamp2 s2p s2n o2p o2n vcm ib2 vdd vss ola_opamp
-xrz2pa s2p c2p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
-xrz2pb s2p c2p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
-xc2p1 c2p o2n sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xc2p2 c2p o2n sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xc2p3 c2p o2n sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xrz2na s2n c2n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
-xrz2nb s2n c2n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead2-72.76)/56.64}
-xc2n1 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xc2n2 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xc2n3 c2n o2p sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xbank2 o2n o2p s2p s2n bw5 vdd vss ola_capbank cw={side2} cl={side2} rz={lead2}
+xint2 s2p s2n o2p o2n vcm ib2 bw5 vdd vss ola_integrator side={side2} lead={lead2}
 xr21pa o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr21pb o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr21na o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -65,18 +41,7 @@ xr23na o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr23nb o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 3 (L3 = 1.975)
-xamp3 s3p s3n o3p o3n vcm ib3 vdd vss ola_opamp
-xrz3pa s3p c3p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
-xrz3pb s3p c3p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
-xc3p1 c3p o3n sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
-xc3p2 c3p o3n sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
-xc3p3 c3p o3n sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
-xrz3na s3n c3n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
-xrz3nb s3n c3n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead3-72.76)/56.64}
-xc3n1 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
-xc3n2 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
-xc3n3 c3n o3p sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
-xbank3 o3n o3p s3p s3n bw5 vdd vss ola_capbank cw={side3} cl={side3} rz={lead3}
+xint3 s3p s3n o3p o3n vcm ib3 bw5 vdd vss ola_integrator side={side3} lead={lead3}
 xr32pa o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr32pb o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr32na o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -87,18 +52,7 @@ xr34na o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr34nb o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 4 (C4 = 1.37121)
-xamp4 s4p s4n o4p o4n vcm ib4 vdd vss ola_opamp
-xrz4pa s4p c4p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
-xrz4pb s4p c4p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
-xc4p1 c4p o4n sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xc4p2 c4p o4n sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xc4p3 c4p o4n sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xrz4na s4n c4n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
-xrz4nb s4n c4n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead4-72.76)/56.64}
-xc4n1 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xc4n2 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xc4n3 c4n o4p sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xbank4 o4n o4p s4p s4n bw5 vdd vss ola_capbank cw={side4} cl={side4} rz={lead4}
+xint4 s4p s4n o4p o4n vcm ib4 bw5 vdd vss ola_integrator side={side4} lead={lead4}
 xr43pa o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr43pb o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr43na o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -109,18 +63,7 @@ xr45na outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr45nb outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 5 (L5 = 1.14681, lossy)
-xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp
-xrz5pa s5p c5p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
-xrz5pb s5p c5p vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
-xc5p1 c5p outn sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
-xc5p2 c5p outn sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
-xc5p3 c5p outn sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
-xrz5na s5n c5n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
-xrz5nb s5n c5n vss sky130_fd_pr__res_high_po_5p73 l={(2*lead5-72.76)/56.64}
-xc5n1 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
-xc5n2 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
-xc5n3 c5n outp sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5}
-xbank5 outn outp s5p s5n bw5 vdd vss ola_capbank cw={side5} cl={side5} rz={lead5}
+xint5 s5p s5n outp outn vcm ib5 bw5 vdd vss ola_integrator side={side5} lead={lead5}
 xr54pa o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr54pb o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr54na o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -163,18 +106,7 @@ cw_o5n outn vss 30f
 cw_tp tp vss 100f
 cw_tn tn vss 100f
 
-* Lead-resistor to capacitor joints are short (about 30 um). The bias currents and
-* vcm run to all five op-amps, about 400 and 600 um of metal 2.
-cw_c1p c1p vss 3f
-cw_c1n c1n vss 3f
-cw_c2p c2p vss 3f
-cw_c2n c2n vss 3f
-cw_c3p c3p vss 3f
-cw_c3n c3n vss 3f
-cw_c4p c4p vss 3f
-cw_c4n c4n vss 3f
-cw_c5p c5p vss 3f
-cw_c5n c5n vss 3f
+* The bias currents and vcm run to all five op-amps, about 400 and 600 um of metal 2.
 cw_ib1 ib1 vss 40f
 cw_ib2 ib2 vss 40f
 cw_ib3 ib3 vss 40f

@@ -28,7 +28,7 @@ xswn sumn en leadn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
 def test_devices_chosen():
     chosen = headroom.checked_devices(NETLIST)
     paths = [path for path, _, _ in chosen]
-    assert "xdut.xamp3.xm1p" in paths
+    assert "xdut.xint3.xamp.xm1p" in paths
     assert not any(path.endswith("xmzp") for path in paths)
     # a drawn dummy, gate, drain and source on tail, carries no current
     assert not any(path.endswith("X167") for path in paths)
@@ -51,17 +51,17 @@ def test_margins_pick_the_worst_device_and_sign():
     chosen = headroom.checked_devices(NETLIST)
 
     def values(path, kind):
-        if path == "xdut.xamp4.xm1p":
+        if path == "xdut.xint4.xamp.xm1p":
             return -0.30, -0.27        # PMOS, 30 mV past Vdsat
-        if path == "xdut.xbank2.xswn":
+        if path == "xdut.xint2.xbank.xswn":
             return 0.70, 0.66          # 40 mV of overdrive
         return (0.5, 0.2) if kind == "saturation" else (1.0, 0.5)
 
     margin, path, kind = min(headroom.margins(log_for(chosen, values), chosen))
-    assert path == "xdut.xamp4.xm1p"
+    assert path == "xdut.xint4.xamp.xm1p"
     assert margin == pytest.approx(0.030)
     found = {item[1]: item[0] for item in headroom.margins(log_for(chosen, values), chosen)}
-    assert found["xdut.xbank2.xswn"] == pytest.approx(0.040)
+    assert found["xdut.xint2.xbank.xswn"] == pytest.approx(0.040)
 
 
 def test_missing_value_fails():

@@ -15,9 +15,15 @@ xcs outn cms sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 .ends ola_opamp
 """
 
+INTEGRATOR = """.subckt ola_integrator sump sumn outp outn vcm ibias bw5 vdd vss side=20 lead=189
+xamp sump sumn outp outn vcm ibias vdd vss ola_opamp
+xcp1 capp outn sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+.ends ola_integrator
+"""
+
 FILTER = """.subckt ola_filter inp inn outp outn vdd vss
-xamp1 s1p s1n o1p o1n vcm ib1 vdd vss ola_opamp
-xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp
+xint1 s1p s1n o1p o1n vcm ib1 bw5 vdd vss ola_integrator side={side1} lead={lead1}
+xint5 s5p s5n outp outn vcm ib5 bw5 vdd vss ola_integrator side={side5} lead={lead5}
 .ends ola_filter
 """
 
@@ -38,10 +44,23 @@ def test_output_transistors_drive_the_probe():
 def test_only_the_chosen_position_is_probed():
     text, positive, negative = stability.probed_filter(FILTER, 5)
     assert (positive, negative) == ("outp", "outn")
-    assert "xamp5 s5p s5n outp outn vcm ib5 vdd vss ola_opamp_probed" in text
-    assert "xamp1 s1p s1n o1p o1n vcm ib1 vdd vss ola_opamp\n" in text
+    assert "xint5 s5p s5n outp outn vcm ib5 bw5 vdd vss ola_integrator_probed side={side5} lead={lead5}" in text
+    assert "xint1 s1p s1n o1p o1n vcm ib1 bw5 vdd vss ola_integrator side={side1} lead={lead1}\n" in text
     assert stability.node(positive) == "outp"
     assert stability.node("o1p") == "xdut.o1p"
+
+
+def test_probed_integrator_uses_the_probed_opamp():
+    text = stability.probed_integrator(INTEGRATOR)
+    assert text.splitlines()[0].split()[1] == "ola_integrator_probed"
+    assert "xamp sump sumn outp outn vcm ibias vdd vss ola_opamp_probed" in text
+    assert text.splitlines()[-1] == ".ends ola_integrator_probed"
+
+
+def test_integrator_without_opamp_fails():
+    passive = "\n".join(line for line in INTEGRATOR.splitlines() if not line.startswith("xamp"))
+    with pytest.raises(measure.MeasureError):
+        stability.probed_integrator(passive)
 
 
 def test_missing_position_fails():
