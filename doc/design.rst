@@ -1,0 +1,350 @@
+Design description
+==================
+
+OLA Leapfrog is the channel filter of a 2.4 GHz receiver's baseband. We built it
+as an active-RC leapfrog of the doubly terminated fifth-order 0.1 dB Chebyshev
+ladder, on the kit's 1.8 V devices, with a 10 MHz corner that is not trimmed, a
+5 MHz setting, four gains and a test bus that puts any integrator on two test
+pins while the filter runs. This note explains why the circuit looks the way it
+does. The pins, settings and the tester's procedure are in the datasheet, and
+the failures met on the way are in the design notes.
+
+Unless a figure says otherwise, it comes from the last full sign-off run
+(``.ci/run`` on a clean clone of commit dc31faf), with the drawn op-amp
+extracted in all five integrators and every other block on its schematic.
+
+Leapfrog synthesis
+------------------
+
+The prototype is the ladder of Wang, Wu and Huang, "A 3rd/5th Order Active RC
+Chebyshev Analog Baseband Low-Pass Filter With Reconfigurable Bandwidth and
+Gain", Section III.B: a source resistance, series L1, shunt C2, series L3, shunt
+C4, series L5 and a load resistance, with g = 1.14681, 1.37121, 1.975, 1.37121
+and 1.14681 and both terminations equal. We take one state variable for each
+reactive element, the current of each inductor and the voltage of each
+capacitor. Multiplying the currents by a scaling resistance R turns all five
+into voltages v1 to v5, and the ladder's equations become five integrations,
+
+.. math::
+
+   s g_1 v_1 = \omega_p (u - v_1 - v_2), \quad
+   s g_2 v_2 = \omega_p (v_1 - v_3), \quad
+   s g_3 v_3 = \omega_p (v_2 - v_4),
+
+   s g_4 v_4 = \omega_p (v_3 - v_5), \quad
+   s g_5 v_5 = \omega_p (v_4 - v_5),
+
+where u is the source voltage and the output is v5. Each reactive element is now
+one integrator with a time constant g_k / omega_p, and each term on the right is
+a resistor R into that integrator's summing node. The two terminations are the
+-v1 and -v5 terms, a resistor R from each end integrator's own output back to
+its input. They damp integrators 1 and 5, and the middle three are lossless.
+
+Every integrator is fully differential, with each integrating capacitor taken
+from a summing node to the opposite output. A resistor from the positive output
+of integrator j to the positive summing node of integrator k then adds +v_j, and
+the same resistor from the negative output adds -v_j. So each sign in the
+equations is a choice of wire, and no inverting stage is needed. For example,
+the -v2 input of integrator 1 is ``xr12pa`` from ``o2n`` to ``s1p``, and its
+damping is ``xr11pa`` from ``o1n`` to ``s1p``.
+
+========== ============== ================= ======================
+Integrator Element        Inputs (each R)   Damping
+========== ============== ================= ======================
+1          L1 = 1.14681   gain bank, -v2    R from its own output
+2          C2 = 1.37121   v1, -v3           none
+3          L3 = 1.975     v2, -v4           none
+4          C4 = 1.37121   v3, -v5           none
+5          L5 = 1.14681   v4                R from its own output
+========== ============== ================= ======================
+
+At DC the equations give v5 = u / 2, the 6 dB loss of a doubly terminated
+ladder. The source resistance appears twice in the first equation: as the
+damping of integrator 1 and as the input branch that carries u. We keep the
+damping at R and build the input branch as the gain bank, whose string of R/2
+gives back the 6 dB, so the 0 dB setting has unit gain.
+
+Scaling R and C
+---------------
+
+Every filter resistor is R = 8 kOhm, two 16 kOhm res_high_po_0p35 units (l =
+15.11 um) in parallel, each a separate instance so that each draws its mismatch
+separately. The time constants then come from the capacitors alone, C_k = g_k /
+(omega_p R), where omega_p is the ripple-band edge, the -3 dB corner divided by
+1.1347 for this ladder. For a corner of 9.84 MHz the ideal ladder wants 2.63,
+3.15 and 4.53 pF per side for the 1.14681, 1.37121 and 1.975 elements.
+
+The op-amps and lead resistors move the corner away from the ideal ladder's, and
+the target is the simulated corner at tt. So we scaled all five capacitors once,
+by about 0.97, which brought the schematic's corner at tt to 9.82 MHz (as the
+filter netlist records). The extracted op-amp later moved it by less than 0.2%
+(9.838 MHz in the sign-off run), and we did not re-centre again. Each C_k is
+three square MIM units a side, which keeps the plates under 30 um and carries
+the perimeter term in the unit count. A 20.47 um unit is 850 fF at tt
+(``rc_unit`` bench of the corner crossings record).
+
+========== =============== ============== =================
+Integrator Unit side (um)  C_k per side   Lead Rz_k (Ohm)
+========== =============== ============== =================
+1 and 5    20.47           2.55 pF        189
+2 and 4    22.41           3.05 pF        158
+3          26.92           4.40 pF        109
+========== =============== ============== =================
+
+Why the narrow unit
+~~~~~~~~~~~~~~~~~~~
+
+The -3 dB frequency must stay between 8.0 and 12.5 MHz at every process corner
+with no trim, which is a window of 1.5625. The RC product of one resistor unit
+and one MIM unit is 1.205 times its tt value at slow_cold and 0.803 at fast_hot
+(corner crossings record), a spread of 1.50, so there is only about 2% left at
+each end. res_high_po moves by about +14% and -15% with its sheet corner, but
+the ss and ff models also widen and narrow the poly by 11 nm, and at the locked
+corners this works against the sheet term. On a 0.35 um body it is worth about
+3%, three times as much as on a 1 um body, which spreads 1.56 and fails the
+window. So the filter resistors all use the narrow unit. The sign-off run reads
+9.838, 8.156 and 12.26 MHz at tt, slow_cold and fast_hot.
+
+The integrator
+--------------
+
+Each integrator is one subcircuit, ``ola_integrator``, placed five times in
+``ola_filter``. It contains the op-amp, two lead resistors and three MIM units
+on each side, and the capacitor bank for the 5 MHz setting. Its size parameters
+are the MIM unit's side and the lead resistance from the table above. The input
+and damping resistors stay in ``ola_filter``, because they are the wiring of the
+leapfrog.
+
+Lead resistors
+~~~~~~~~~~~~~~
+
+An op-amp of finite bandwidth gives its integrator excess phase. If the loop
+gain of the op-amp in place falls as omega_c / s, the closed integrator is the
+ideal one times 1 / (1 + s / omega_c), a lag of about omega / omega_c. A lag in
+an integrator acts as negative damping, so it raises the Q of the leapfrog's
+loops and peaks the passband near the band edge. The rule that the
+gain-bandwidth should be ten times the filter's bandwidth (Park, Kim and Ahn,
+"An 880 / 1760 MHz Dual Bandwidth Active RC Filter for 60 GHz Applications",
+Section II.B) is not enough for a fifth-order Chebyshev. With op-amps of
+300 MHz, thirty times the corner, the model gives 1.7 dB of ripple for the plain
+leapfrog (design notes, ripple without lead resistors).
+
+A resistor Rz_k in series with C_k turns the feedback impedance into (1 + s Rz_k
+C_k) / (s C_k), a zero that leads by omega Rz_k C_k. With Rz_k = 1 / (2 pi f_c
+C_k) the lead and the lag cancel to first order. The same model run gives
+0.17 dB of ripple with the lead resistors. Note that f_c is the crossover of
+each op-amp's loop in place, with the filter's resistors and capacitors around
+it, not the op-amp's open-loop GBW. We used 330 MHz, the in-place crossover at
+tt, which the ``stability`` bench reads as 333 MHz on the schematic after the
+last change to the nulling devices (design notes, commit 23bce0b).
+
+As an example, take integrator 1 with C_1 = 2.55 pF. Then Rz_1 = 1 / (2 pi x
+330 MHz x 2.55 pF) = 189 Ohm. At the 9.84 MHz band edge the op-amp's lag is
+about 9.84 / 330 = 0.030 rad, or 1.7 degrees, and the zero of 189 Ohm with
+2.55 pF leads by 2 pi x 9.84 MHz x 189 Ohm x 2.55 pF, the same 0.030 rad.
+Integrator 3 has the largest capacitor and the smallest lead, 109 Ohm.
+
+The leads are 109 to 189 Ohm, which the narrow unit cannot reach (its contact
+heads alone are about 0.9 kOhm). Each lead is therefore two res_high_po_5p73
+units in parallel. They are the same poly as R, so to first order Rz_k C_k moves
+with RC over corners, as 1 / f_c does (next section).
+
+Bias and bandwidth tracking
+---------------------------
+
+The lead resistors only cancel the lag if f_c moves with the filter's RC. A
+fixed GBW against an RC that spreads 1.5 times would leave either the fast or
+the slow end uncompensated. We get the tracking from a constant-gm reference in
+``ola_bias``.
+
+The reference's gm device ``xmp1`` is the input pair's lvt PMOS at L = 0.35 um,
+42 um wide so that it runs at the pair's current density (0.6 uA/um). Its K = 8
+partner ``xmp2`` is degenerated by three filter units in parallel (5.33 kOhm).
+The loop settles where gm of ``xmp1`` times that resistance is a constant, so gm
+goes as 1/R. Five 1:1 NMOS sinks hand the current (25 uA at tt) to the five
+op-amps, whose reference diodes mirror it into the input pair's tail. The input
+pair then has gm1 ~ 1/R as well, and with MIM Miller capacitors GBW = gm1 / C_c
+goes as 1 / (R C), the same product as the filter's time constants.
+
+Two details carry most of the accuracy. At L = 0.35 um the lvt device has strong
+DIBL, so ``xmc1`` and ``xmc2``, copies of the gm pair, hold both of its devices
+at the same Vds, and the op-amp's mirrors are regular pfet_01v8 at L = 1 um,
+which keep their ratio within 2% where lvt copies at 0.5 um lost a quarter of
+it. With both, gm1 R stays within -1.7% and +2.2% of tt, and the in-place
+crossover is 333, 282 and 404 MHz at tt, slow_cold and fast_hot, so GBW times
+the RC factor stays within 4% of tt (design notes, stability bench on the
+schematic). A weak start-up device kicks the reference from the all-off state,
+and the ``startup`` bench reads 25.27, 18.5 and 34.17 uA after both ramps.
+
+The tracking has a limit. The second stage's pole, its gm over the output load,
+does not follow RC. Where R and C are low and the transistors slow, the
+crossover rises as designed but the second pole does not, and the phase margin
+shrinks. The corner crossings record (``make crossings`` at commit 1045de4,
+extracted op-amp) shows op-amp 5 in the 5 MHz setting at 30.3 degrees at
+ss_rclow_hot_1v62 and at 41.0 to 43.5 degrees at four other crossings with R and
+C low, against the stability row's 45 degrees. These misses are listed as open.
+A Miller capacitor that follows C less, or more second-stage current, would give
+the margin back at some cost in GBW at the slow end.
+
+Op-amp and common-mode feedback
+-------------------------------
+
+``ola_opamp`` is a two-stage Miller op-amp. The first stage folds the lvt PMOS
+input pair (160/0.35 um, 200 uA tail) into NMOS sinks, with NMOS and PMOS
+cascodes over lvt PMOS fold loads. We folded because a plain two-stage with this
+pair reached only about 47 dB (gm/gds of the pair is about 10), and a telescopic
+stage did not fit at fast_hot. The folded stage gives 78 dB in place at tt
+(design notes, schematic). The second stage is an NMOS common source (80/0.3 um)
+on a 1000 um PMOS load of about 0.5 mA per side. Each 0.47 pF MIM Miller
+capacitor runs from the cascode node through an lvt NMOS in triode (4.8/0.5 um,
+gate at VDD, 740 to 790 Ohm over corners) placed on the output side, where its
+gate drive follows VCM. Source degeneration on the sinks and loads keeps the
+input noise near 6.1 nV/rtHz at 10 MHz with a 1/f corner near 250 kHz (design
+notes, schematic).
+
+The common-mode loop senses the outputs with two 200 kOhm res_high_po_0p35
+resistors, each bypassed by 80 fF, into ``cms``, with 160 fF to ground. The VCM
+pin goes through a copy of that network into ``cmr``, so both inputs of the
+error amplifier see the same transfer and the pin carries no DC current. The
+error amplifier is an lvt PMOS pair with NMOS diode loads. Its sense side
+(``cmg``) sets the folding sinks alone, and its other side (``cma``) steers part
+of the fold loads' current, which then rises when the outputs sit high and falls
+when they sit low. Together with the sinks this brings the outputs back to VCM
+from either rail, even with the input pair cut off, which the ``recovery`` bench
+shows from all op-amps at VDD. The common-mode margin is 54.78, 54.88 and
+55.38 degrees and the differential margin 51.99, 55.07 and 47.13 degrees at tt,
+slow_cold and fast_hot, test bus on.
+
+VCM is 0.36 VDD (0.58 V at 1.62 V, 0.65 V at 1.8 V), tapped from a divider of 25
+filter units and decoupled by 7.2 pF of MIM. It answers the first row of the
+design review. An integrator holds its op-amp's inputs near its output level, so
+one VCM must suit both. At ss, 1.62 V and -40 C the regular 1.8 V PMOS has
+\|Vth\| = 1.10 V, which leaves a pair and its tail no room at any VCM. The lvt
+pair (\|Vth\| = 0.65 V there), with its n-well on the common source, fits under
+VDD with VCM near a third of the supply, and the lower rail then sets the output
+swing. The ``headroom`` bench holds every saturated device 50 mV past Vdsat and
+every virtual-ground switch at 50 mV of overdrive, with the input common mode
+0.1 V either side of VCM at 18 dB, and reads 69.17, 64.06 and 53.22 mV at tt,
+slow_cold and fast_hot.
+
+Capacitor and gain banks
+------------------------
+
+The capacitor bank (``ola_capbank``) is a full copy of one integrator's C_k,
+three units a side of the same size, with a pair of 5p73 lead resistors
+shortened by 30 Ohm for its series switch (an lvt NMOS of 48 um). As in Wang, Wu
+and Huang, Section III.C, doubling every C_k halves the corner. The copy's
+bottom plate is on the op-amp output and its switch is at the virtual-ground
+end, where it needs no complement. When the bank is off, a small transmission
+gate shorts the copy's top plate to the output. The idle copy then carries no
+charge and hangs no load on the op-amp. A copy held at VCM through its switch
+would drop the in-place GBW by about 1.6 times (design review, review of the
+plan). The in-place crossover changes by 7.1, 6.3 and 8.4% between the settings,
+against 15%, and the 5 MHz corner reads 4.989 MHz at tt.
+
+The gain bank (``ola_gainbank``) has four one-hot strings a side, selected by g0
+to g3 and switched at the virtual-ground end (Section III.D of the same paper).
+Each string plus its switch is R / 2^(k+1) less the driver's 25 Ohm, so 3975,
+1975, 975 and 475 Ohm for 0, 6, 12 and 18 dB. The strings are 3, 7, 16 and 34
+whole units in parallel plus one shorter unit that absorbs the switch and the
+driver, since no count of whole units meets those totals. The switch widths go
+1:2:4:8 with the string conductance (6, 12, 24 and 48 um), so their spread over
+corners cancels in each 6 dB step. The largest step error is 0.020, 0.028 and
+0.013 dB at tt, slow_cold and fast_hot. The 18 dB setting is the tightest case,
+because the low input resistance raises the noise gain of op-amp 1. Its ripple
+reads 0.43, 0.41 and 0.47 dB against 0.5.
+
+Test access
+-----------
+
+Each integrator output has an ``ola_tap``, which puts 5.33 kOhm of isolation a
+side (three 16 kOhm res_high_po_1p41 units in parallel) on the integrator side
+and then an lvt transmission gate onto the shared bus (``tp``, ``tn``). The
+resistor keeps the tester's 10 pF from the op-amp, so the main output moves by
+at most 0.040 dB with the bus on any node. A sixth tap sits on the filter input,
+and one more cell with both ends at VCM, enabled by ``bus_off``, holds the bus
+at VCM when no tap is on. The gates are lvt in both halves, because 1.8 V
+devices have almost no overdrive at VCM at slow_cold. They stay under 500 Ohm
+over VCM +/- 0.4 V (121.7, 423.4 and 59.23 Ohm at tt, slow_cold and fast_hot).
+
+The isolation units are the wide 1p41 unit rather than the filter's 0p35. The
+tester divides each node's reading by the input tap's, and near the band edge
+that ratio goes as the ratio of two taps' isolation resistors, so their mismatch
+shows directly. The wide body, 18 times the area, brought the worst band-edge
+ratio of 8 mismatch samples from 0.223 to 0.120 dB (design notes, band-edge
+reading of the input tap, extracted op-amp).
+
+The register (``rtl/ola_testreg.sv``, gate level in sky130_fd_sc_hd cells in the
+benches) has eight bits. They shift in LSB first on the rising edge of ``tck``
+while ``tld`` is low, and a rising edge with ``tld`` high copies them into the
+update register, which alone drives the decode. No analog switch moves while
+bits shift. ``trst_n`` clears both registers, and a weak pull-down on each
+tester pin keeps the register cleared when no tester is there, so the bus is off
+and ``bw_sel`` and the gain pins are in control.
+
+===== ========== ====================================================
+Bit   Name       Meaning
+===== ========== ====================================================
+2:0   node       1 to 5 select that integrator, 6 the input, 0 and 7 none
+3     bus_en     Enables the selected tap
+5:4   gain_ovr   Gain code used when ovr is set
+6     bw_ovr     Bandwidth code used when ovr is set
+7     ovr        Override bw_sel and the gain pins
+===== ========== ====================================================
+
+For example, to watch integrator 3 with the gain forced to 6 dB, the tester
+shifts 0x9B (1, 1, 0, 1, 1, 0, 0, 1) and gives one ``tck`` edge with ``tld``
+high. The main output steps by 5.95, 5.88 and 5.98 dB at tt, slow_cold and
+fast_hot in the ``testmode`` bench, which shifts that word through the
+gate-level register. What the tester reads on ``tp - tn`` is the node's transfer
+times a pole of the isolation and gate into the 10 pF pin, near 2.8 MHz. The
+datasheet gives each node's transfer at the tester's frequencies, and every node
+is within 0.5 dB of it at 100 kHz and 1 MHz at every corner. For a ripple check
+on a die the tester divides by the input tap's reading at the same frequency,
+which cancels the pole and its spread over process.
+
+Drawn op-amp
+------------
+
+The op-amp with its CMFB is drawn by ``layout/ola_opamp.tcl``, a Magic script
+that places the kit's device generators from one size table equal to the
+schematic and wires them with explicit paint. The block is 209 by 203 um, in
+rows, each half a mirror image of the other about the vertical centre line.
+Large devices are split into several generator instances, which LVS merges
+again.
+
+The input pair is ten instances of four fingers in the order D P N P N N P N P D
+(P for ``xm1p``, N for ``xm1n``, D a dummy with gate, drain and source on
+``tail``), so both halves share one centroid. The pair sits on one n-well tied
+to ``tail``, away from the vdd wells. The CMFB pair is D A B B A D on its own
+well on ``ctail``. Each device has its generator's guard ring on its bulk, and
+only vss taps the substrate. In the first routed layout all nets ran out to a
+trunk in the side margins, which carried 2.76 pF of wiring and cost 7 to
+9 degrees of loop margin in the ``opamp_loop`` bench. Nets that are not ports
+now run on metal4 trunks beside their own stubs, which brought the wiring to
+2.39 pF (design notes, phase margin lost to wiring).
+
+Magic extracts the op-amp finger by finger, 424 MOS devices in all. We cannot
+merge the fingers with ngspice's m, because the kit's mismatch term scales with
+one instance's area and m would give sixteen fingers the spread of one. ``make
+extract`` instead merges each device's parallel fingers into one instance in the
+schematic's form (w the total, nf the count, junction areas and perimeters
+summed) and keeps all extracted capacitors. signoff matches that netlist against
+the schematic before the filter's benches use it. The function transient at tt
+went from 11.7 minutes to 144 s and read the same within 0.001 dB (design notes,
+signoff sim of the function bench). On its own, in the loads of integrators 3
+and 5 with the tap on, the drawn op-amp keeps 58.51, 58.88 and 54.6 degrees at
+tt, slow_cold and fast_hot (``signoff run signoff/ola_opamp.toml``, finger by
+finger).
+
+Known limits
+------------
+
+The corner follows one filter unit's RC product to within 0.3%, so at the
+crossings that CI does not run it leaves the window, from 7.21 MHz (ff devices,
+R and C high, 85 C) to 13.87 MHz (ss devices, R and C low, -40 C), in the corner
+crossings record. No sizing holds 8.0 to 12.5 MHz over that spread, and the
+replica-RC tuning loop that comes later is the fix. The same record lists the
+stability misses above and a few headroom misses of the CMFB pair, the cascode
+bias and the fold loads. The model's agreement row and the register's flow rows
+are still open. All of these stand in ``signoff/pending`` with their reasons.
