@@ -110,8 +110,10 @@ The integrator
 
 Each integrator is one subcircuit, ``ola_integrator``, placed five times in
 ``ola_filter``. It contains the op-amp, two lead resistors and three MIM units
-on each side, and the capacitor bank for the 5 MHz setting. Its size parameters
-are the MIM unit's side and the lead resistance from the table above. The input
+on each side, and the capacitor bank for the 5 MHz setting. Its ports are the
+summing nodes (sump, sumn), the outputs (outp, outn), vcm, ibias, bw5 and the
+supplies, and its two size parameters are ``side`` (the MIM unit's side) and
+``lead`` (the lead resistance) from the table above. The input
 and damping resistors stay in ``ola_filter``, because they are the wiring of the
 leapfrog.
 
