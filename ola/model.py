@@ -1,9 +1,11 @@
-"""Nodal model of the OLA Leapfrog filter and its test path.
+"""Nodal model of the OLA Leapfrog filter, its errors, noise and test path.
 
 Each integrator is written in differential quantities: e_k across its summing
-nodes and v_k = A(s) e_k across its outputs. Every integrator feeds back from the
-opposite output, so a capacitor or damping branch carries (-v_k - e_k), a direct
-input carries (u - e_k) and a crossed input (-u - e_k).
+nodes and v_k = A_k(s) (e_k + n_k) across its outputs, with n_k the op-amp's
+input-referred noise. Every integrator feeds back from the opposite output, so a
+capacitor or damping branch carries (-v_k - e_k), a direct input carries
+(u - e_k) and a crossed input (-u - e_k). Row k of the system is the sum of the
+currents into summing node k.
 """
 
 import math
@@ -13,6 +15,113 @@ import numpy as np
 
 ELEMENTS = (1.14681, 1.37121, 1.975, 1.37121, 1.14681)
 RIPPLE_EDGE_RATIO = 1.1347
+BOLTZMANN = 1.380649e-23
+
+# inputs of each summing node as (source integrator, sign); integrators 1 and 5 are damped
+INPUTS = {0: [(1, -1)], 1: [(0, 1), (2, -1)], 2: [(1, 1), (3, -1)], 3: [(2, 1), (4, -1)], 4: [(3, 1)]}
+DAMPED = (0, 4)
+
+# the built design at tt in signoff's continuous models: one 16 kOhm res_high_po_0p35
+# unit, one res_high_po_5p73 unit of lead 1's length and one 20.47 um MIM unit, and
+# three MIM units of each integrator's side (blocks deck of the model bench at tt)
+RESISTOR_UNIT = 15996.89
+LEAD_UNIT = 378.005
+MIM_UNIT = 850.369e-15
+DESIGN_RESISTOR = RESISTOR_UNIT / 2
+DESIGN_CAPACITORS = (2.5511e-12, 3.0537e-12, 4.3967e-12, 3.0537e-12, 2.5511e-12)
+DESIGN_LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
+SUMMING_WIRE = 15e-15
+BANK_SWITCH = 30.0
+GAIN_SWITCHES = (236.0, 118.0, 59.0, 29.5)
+DRIVER = 25.0
+ISOLATION = 16.0e3 / 3
+
+
+class ModelError(ValueError):
+    """A parameter of the model is missing or out of its range."""
+
+
+def positive(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name} is not a number: {value!r}") from error
+    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"{name} must be positive and finite, not {value!r}")
+    return value
+
+
+@dataclass
+class Amplifier:
+    """Op-amp as two poles: DC gain, gain-bandwidth and a second pole for the excess phase.
+
+    Input-referred differential noise is white (V^2/Hz) with a 1/f corner.
+    """
+    dc_gain: float = 1e6
+    gbw_hz: float = 1e12
+    second_pole_hz: float = math.inf
+    noise_white: float = 0.0
+    noise_corner_hz: float = 0.0
+
+    def __post_init__(self):
+        positive("dc_gain", self.dc_gain)
+        positive("gbw_hz", self.gbw_hz)
+        if not self.second_pole_hz > 0:
+            raise ModelError(f"second_pole_hz must be positive, not {self.second_pole_hz!r}")
+        if self.noise_white < 0 or self.noise_corner_hz < 0:
+            raise ModelError("noise figures cannot be negative")
+
+    def gain(self, s):
+        first = 2 * math.pi * self.gbw_hz / self.dc_gain
+        second = 2 * math.pi * self.second_pole_hz
+        return self.dc_gain / ((1 + s / first) * (1 + s / second))
+
+    def excess_phase_deg(self, frequency):
+        """Phase lag beyond an ideal integrator's at one frequency."""
+        lag = -math.degrees(np.angle(self.gain(2j * math.pi * frequency)))
+        return lag - 90.0
+
+    def noise(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return self.noise_white * (1 + self.noise_corner_hz / frequency)
+
+    @classmethod
+    def fit(cls, frequency, response, band_hz=10e6, **noise):
+        """Two-pole fit of a measured open-loop response: DC gain at the lowest frequency,
+        then gain-bandwidth and second pole so that the model meets the response at band_hz."""
+        frequency = np.asarray(frequency, dtype=float)
+        response = np.asarray(response)
+        if frequency.size < 3 or frequency.size != response.size or not np.all(np.isfinite(response)):
+            raise ModelError("an open-loop response needs finite values at three frequencies or more")
+        if not frequency[0] < band_hz < frequency[-1]:
+            raise ModelError(f"the response does not cover {band_hz:g} Hz")
+        dc_gain = abs(response[0])
+        at_band = np.interp(band_hz, frequency, response.real) + 1j * np.interp(band_hz, frequency, response.imag)
+        omega = 2 * math.pi * band_hz
+        lag = -np.angle(at_band)
+        if lag % (2 * math.pi) < math.pi / 2 - 0.2:
+            raise ModelError("the response is not an integrator's near the band")
+        second = math.inf
+        for _ in range(50):
+            first = omega / math.sqrt(max((dc_gain / abs(at_band)) ** 2 / (1 + (omega / second) ** 2) - 1, 1e-12))
+            excess = lag - math.atan(omega / first)
+            second = omega / math.tan(excess) if excess > 1e-6 else math.inf
+        return cls(dc_gain=dc_gain, gbw_hz=dc_gain * first / (2 * math.pi), second_pole_hz=second / (2 * math.pi),
+                   **noise)
+
+    @classmethod
+    def fit_noise(cls, frequency, density, white_hz=2e6, low_hz=10e3):
+        """White level and 1/f corner of an input-referred noise density (V/sqrt(Hz))."""
+        frequency = np.asarray(frequency, dtype=float)
+        power = np.asarray(density, dtype=float) ** 2
+        if frequency.size < 3 or not frequency[0] <= low_hz < white_hz <= frequency[-1] or np.any(power <= 0):
+            raise ModelError(f"the noise density must cover {low_hz:g} to {white_hz:g} Hz with positive values")
+        white = float(np.interp(white_hz, frequency, power))
+        low = float(np.interp(low_hz, frequency, power))
+        return {"noise_white": white, "noise_corner_hz": max(low / white - 1, 0.0) * low_hz}
+
+
+IDEAL = Amplifier()
 
 
 @dataclass
@@ -21,56 +130,118 @@ class Filter:
     f3db: float = 9.84e6
     capacitors: tuple = field(default=None)
     lead: tuple = (0.0,) * 5
-    input_capacitance: float = 0.0
+    bank_lead: tuple = field(default=None)
+    summing_capacitance: float = 0.0
     dc_gain: float = 1e6
     gbw_hz: float = 1e12
+    amplifiers: tuple = field(default=None)
     gain_code: int = 0
-    driver: float = 25.0
+    string: float = field(default=None)
+    driver: float = DRIVER
     double: bool = False
+    temperature: float = 27.0
 
     def __post_init__(self):
+        positive("resistor", self.resistor)
         if self.capacitors is None:
-            omega = 2 * math.pi * self.f3db / RIPPLE_EDGE_RATIO
+            omega = 2 * math.pi * positive("f3db", self.f3db) / RIPPLE_EDGE_RATIO
             self.capacitors = tuple(g / (omega * self.resistor) for g in ELEMENTS)
+        if len(self.capacitors) != 5 or len(self.lead) != 5:
+            raise ModelError("five capacitors and five lead resistors are needed")
+        for index, value in enumerate(self.capacitors):
+            positive(f"capacitor {index + 1}", value)
+        if any(value < 0 for value in self.lead):
+            raise ModelError("a lead resistor cannot be negative")
+        if self.bank_lead is None:
+            self.bank_lead = tuple(self.lead)
+        if self.amplifiers is None:
+            self.amplifiers = (Amplifier(dc_gain=self.dc_gain, gbw_hz=self.gbw_hz),) * 5
+        if len(self.amplifiers) != 5:
+            raise ModelError("five amplifiers are needed")
+        if self.gain_code not in (0, 1, 2, 3):
+            raise ModelError(f"gain code {self.gain_code!r} is not 0 to 3")
+
+    @classmethod
+    def at(cls, resistor_factor=1.0, capacitor_factor=1.0, lead_factor=1.0, amplifiers=None, gain_code=0,
+           double=False, temperature=27.0, switch_factor=1.0):
+        """The built filter with its filter resistors, lead resistors and capacitors each moved by their own factor."""
+        resistor_factor = positive("resistor_factor", resistor_factor)
+        capacitor_factor = positive("capacitor_factor", capacitor_factor)
+        lead_factor = positive("lead_factor", lead_factor)
+        switch_factor = positive("switch_factor", switch_factor)
+        if gain_code not in (0, 1, 2, 3):
+            raise ModelError(f"gain code {gain_code!r} is not 0 to 3")
+        switch = BANK_SWITCH * switch_factor
+        string = (DESIGN_RESISTOR / 2 ** (gain_code + 1) - GAIN_SWITCHES[gain_code] - DRIVER) * resistor_factor \
+            + GAIN_SWITCHES[gain_code] * switch_factor
+        return cls(resistor=DESIGN_RESISTOR * resistor_factor,
+                   capacitors=tuple(value * capacitor_factor for value in DESIGN_CAPACITORS),
+                   lead=tuple(value * lead_factor for value in DESIGN_LEADS),
+                   bank_lead=tuple((value - BANK_SWITCH) * lead_factor + switch for value in DESIGN_LEADS),
+                   summing_capacitance=SUMMING_WIRE, amplifiers=amplifiers, gain_code=gain_code,
+                   string=string, double=double, temperature=temperature)
 
     def amplifier(self, s):
-        unity = 2 * math.pi * self.gbw_hz
-        return unity / (s + unity / self.dc_gain)
+        return self.amplifiers[0].gain(s)
 
     def input_resistor(self):
-        # string plus switch plus the driver's 25 Ohm per side is R / 2^(code+1)
-        return self.resistor / 2 ** (self.gain_code + 1)
+        """String plus switch plus the driver, per side: R / 2^(code+1) at the design values."""
+        if self.string is None:
+            return self.resistor / 2 ** (self.gain_code + 1)
+        return self.string + self.driver
+
+    def branches(self, s, k):
+        """Admittance of integrator k's capacitor branches, one or two copies, per side."""
+        single = 1 / (self.lead[k] + 1 / (s * self.capacitors[k]))
+        if not self.double:
+            return single
+        return single + 1 / (self.bank_lead[k] + 1 / (s * self.capacitors[k]))
+
+    def system(self, s):
+        """M_e and M_v with M_e e + M_v v = sources, and the input's conductance."""
+        conductance = 1 / self.resistor
+        on_summing = np.zeros((5, 5), dtype=complex)
+        on_outputs = np.zeros((5, 5), dtype=complex)
+        for k in range(5):
+            branch = self.branches(s, k)
+            on_summing[k, k] -= branch + s * self.summing_capacitance
+            on_outputs[k, k] -= branch
+            for j, sign in INPUTS[k]:
+                on_summing[k, k] -= conductance
+                on_outputs[k, j] += sign * conductance
+            if k in DAMPED:
+                on_summing[k, k] -= conductance
+                on_outputs[k, k] -= conductance
+        input_conductance = 1 / self.input_resistor()
+        on_summing[0, 0] -= input_conductance
+        return on_summing, on_outputs, input_conductance
+
+    def transfers(self, frequency):
+        """Outputs v_1..v_5 per volt at the source, and per unit of each noise input.
+
+        Returns (signal, currents, amplifier_inputs): signal has shape (5,), currents[k]
+        the outputs per ampere injected into summing node k, amplifier_inputs[k] the
+        outputs per volt at op-amp k's input.
+        """
+        s = 2j * math.pi * frequency
+        gains = np.array([amplifier.gain(s) for amplifier in self.amplifiers])
+        on_summing, on_outputs, input_conductance = self.system(s)
+        matrix = on_summing + on_outputs * gains[np.newaxis, :]
+        source = np.zeros(5, dtype=complex)
+        source[0] = -input_conductance
+        errors = np.linalg.solve(matrix, source)
+        signal = gains * errors
+        # an injected current i into node k: M e = -i at row k
+        current_errors = np.linalg.solve(matrix, -np.eye(5, dtype=complex))
+        currents = (gains[:, np.newaxis] * current_errors).T
+        # op-amp noise n: M e = -M_v A n, v = A (e + n)
+        noise_errors = np.linalg.solve(matrix, -on_outputs * gains[np.newaxis, :])
+        amplifier_inputs = (gains[:, np.newaxis] * (noise_errors + np.eye(5))).T
+        return signal, currents, amplifier_inputs
 
     def solve(self, frequency):
         """Differential outputs v_1..v_5 per volt of differential drive at the source."""
-        s = 2j * math.pi * frequency
-        gain = self.amplifier(s)
-        conductance = 1 / self.resistor
-        copies = 2 if self.double else 1
-        matrix = np.zeros((5, 5), dtype=complex)
-        source = np.zeros(5, dtype=complex)
-
-        # coefficient of e_j in the KCL of summing node k, with v_j = A e_j
-        def output(k, j, weight):
-            matrix[k, j] += weight * gain
-
-        for k in range(5):
-            branch = copies / (self.lead[k] + 1 / (s * self.capacitors[k]))
-            matrix[k, k] -= branch + s * self.input_capacitance
-            output(k, k, -branch)
-            inputs = {0: [(1, -1)], 1: [(0, 1), (2, -1)], 2: [(1, 1), (3, -1)],
-                      3: [(2, 1), (4, -1)], 4: [(3, 1)]}[k]
-            for j, sign in inputs:
-                matrix[k, k] -= conductance
-                output(k, j, sign * conductance)
-            if k in (0, 4):
-                matrix[k, k] -= conductance
-                output(k, k, -conductance)
-        input_conductance = 1 / self.input_resistor()
-        matrix[0, 0] -= input_conductance
-        source[0] = -input_conductance
-        errors = np.linalg.solve(matrix, source)
-        return gain * errors
+        return self.transfers(frequency)[0]
 
     def response(self, frequency):
         return np.array([self.solve(f)[4] for f in np.atleast_1d(frequency)])
@@ -90,8 +261,46 @@ class Filter:
         string = self.input_resistor() - self.driver
         return string / (string + self.driver)
 
+    def noise_sources(self, frequency):
+        """Output noise density (V^2/Hz) of each source, by name, at one frequency.
 
-def pins_correction_db(gain_code, resistor=8e3, driver=25.0):
+        Each side's resistor makes 4kT/R of current noise, so a differential branch
+        injects 2 * 4kT/R into its summing node. A lead resistor's voltage noise reaches
+        the node through its own capacitor branch.
+        """
+        four_kt = 4 * BOLTZMANN * (self.temperature + 273.15)
+        s = 2j * math.pi * frequency
+        _, currents, amplifier_inputs = self.transfers(frequency)
+        parts = {}
+        for k in range(5):
+            count = len(INPUTS[k]) + (k in DAMPED)
+            parts[f"resistors {k + 1}"] = count * 2 * four_kt / self.resistor * abs(currents[k][4]) ** 2
+            leads = 2 * four_kt * self.lead[k] * abs(1 / (self.lead[k] + 1 / (s * self.capacitors[k]))) ** 2
+            if self.double:
+                leads += 2 * four_kt * self.bank_lead[k] * \
+                    abs(1 / (self.bank_lead[k] + 1 / (s * self.capacitors[k]))) ** 2
+            parts[f"lead {k + 1}"] = leads * abs(currents[k][4]) ** 2
+            parts[f"op-amp {k + 1}"] = float(self.amplifiers[k].noise(frequency)) * abs(amplifier_inputs[k][4]) ** 2
+        parts["input string"] = 2 * four_kt / self.input_resistor() * abs(currents[0][4]) ** 2
+        return parts
+
+    def output_noise(self, low_hz=10e3, high_hz=10e6, points=400):
+        """Integrated output noise (V rms) and each source's share of the power."""
+        frequency = np.logspace(math.log10(low_hz), math.log10(high_hz), points)
+        densities = [self.noise_sources(f) for f in frequency]
+        names = list(densities[0])
+        powers = {name: float(np.trapezoid([d[name] for d in densities], frequency)) for name in names}
+        total = sum(powers.values())
+        if total <= 0:
+            raise ModelError("the model has no noise source")
+        return math.sqrt(total), {name: power / total for name, power in powers.items()}
+
+    def dynamic_range_db(self, swing_vpp=0.8, low_hz=10e3, high_hz=10e6):
+        noise, _ = self.output_noise(low_hz, high_hz)
+        return 20 * math.log10(swing_vpp / 2 / math.sqrt(2) / noise)
+
+
+def pins_correction_db(gain_code, resistor=8e3, driver=DRIVER):
     """How far the gain referred to the input pins reads above the gain from the source, for one code."""
     total = resistor / 2 ** (gain_code + 1)
     string = total - driver
@@ -107,7 +316,7 @@ def ideal_filter(**settings):
 
 @dataclass
 class TestPath:
-    isolation: float = 5.33e3
+    isolation: float = ISOLATION
     gate: float = 0.12e3
     pin: float = 10e-12
     bus: float = 0.3e-12

@@ -1,0 +1,193 @@
+"""Model bench: block figures at one corner, the model fed with them, and the filter's own AC.
+
+Command bench of signoff. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+so the blocks are simulated at the corner and on the netlists that the run names.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from ola import measure, model
+from ola.command import environment, simulate
+
+POSITIONS = range(1, 6)
+SIDES = (20.47, 22.41, 26.92, 22.41, 20.47)
+LEADS = model.DESIGN_LEADS
+LEAD_UNIT_LENGTH = (2 * LEADS[0] - 72.76) / 56.64
+MIM_SIDE = SIDES[0]
+
+
+def lead_length(lead):
+    return (2 * lead - 72.76) / 56.64
+
+
+def side_loads(position, side, output):
+    """In-place load of one op-amp output: lead and capacitor to the opposite
+    summing node, two filter-resistor branches, the wire, held at AC ground."""
+    name = f"{position}{side}"
+    lines = [
+        f"xrza{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(LEADS[position - 1]):.4f}",
+        f"xrzb{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(LEADS[position - 1]):.4f}",
+    ]
+    lines += [f"xc{unit}{name} cap{name} {output} sky130_fd_pr__cap_mim_m3_1 w={SIDES[position - 1]} "
+              f"l={SIDES[position - 1]}" for unit in (1, 2, 3)]
+    lines += [f"xr{unit}{name} {output} vg 0 sky130_fd_pr__res_high_po_0p35 l=15.11" for unit in (1, 2, 3, 4)]
+    lines += [f"cw{name} {output} 0 30f", f"cwcap{name} cap{name} 0 3f"]
+    return lines
+
+
+def blocks_deck(header, netlist):
+    lines = [
+        "model bench: filter units and the five op-amps in place",
+        f".include {header}",
+        f".include {netlist}",
+        ".option sparse",
+        "vsupply vdd 0 {vdd}",
+        "vgnd vg 0 {0.36*vdd}",
+        "",
+        "* one filter resistor unit, one lead resistor unit and one MIM unit",
+        "vrsense vg runit 0.01",
+        "xrunit runit vg 0 sky130_fd_pr__res_high_po_0p35 l=15.11",
+        "vlsense vg lunit 0.01",
+        f"xlunit lunit vg 0 sky130_fd_pr__res_high_po_5p73 l={LEAD_UNIT_LENGTH:.4f}",
+        "vcunit cunit vg dc 0 ac 1",
+        f"xcunit cunit vg sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE} l={MIM_SIDE}",
+        "",
+        "* bias for the five op-amps",
+        "xbias ib1 ib2 ib3 ib4 ib5 vcm vdd 0 ola_bias",
+    ]
+    for k in POSITIONS:
+        lines += [
+            "",
+            f"* op-amp {k}, inputs driven, DC loop closed through inductors open above a few Hz",
+            f"xamp{k} in{k}p in{k}n o{k}p o{k}n vcm ib{k} vdd 0 ola_opamp",
+            f"vin{k}p in{k}p f{k}p dc 0 ac 1",
+            f"vin{k}n in{k}n f{k}n dc 0",
+            f"ldc{k}p o{k}n f{k}p 1e9",
+            f"ldc{k}n o{k}p f{k}n 1e9",
+            f"cdc{k}p f{k}p vg 1",
+            f"cdc{k}n f{k}n vg 1",
+            f"xbank{k} o{k}n o{k}p vg vg 0 vdd 0 ola_capbank side={SIDES[k - 1]} lead={LEADS[k - 1]}",
+            f"xtap{k} o{k}p o{k}n vg vg 0 vdd 0 ola_tap",
+        ]
+        lines += side_loads(k, "p", f"o{k}p") + side_loads(k, "n", f"o{k}n")
+    lines += [
+        "cloadp o5p 0 1p",
+        "cloadn o5n 0 1p",
+        "rload o5p o5n 20k",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let unit_r = 0.01 / abs(i(vrsense))",
+        "let lead_r = 0.01 / abs(i(vlsense))",
+        "echo \"resistor_unit_ohm = $&unit_r\"",
+        "echo \"lead_unit_ohm = $&lead_r\"",
+        "save all",
+        "ac dec 40 1k 1g",
+        "let mim_f = abs(imag(i(vcunit))) / (2 * pi * frequency)",
+        "wrdata mim.dat real(mim_f)",
+    ]
+    for k in POSITIONS:
+        lines += [
+            f"let a{k} = (v(o{k}p) - v(o{k}n)) / (v(in{k}p) - v(in{k}n))",
+            f"wrdata amp{k}.dat real(a{k}) imag(a{k})",
+        ]
+    for k in POSITIONS:
+        lines += [
+            f"noise v(o{k}p,o{k}n) vin{k}p dec 20 10k 10meg",
+            "setplot noise1" if k == 1 else f"setplot noise{2 * k - 1}",
+            f"wrdata noise{k}.dat inoise_spectrum",
+            "setplot ac1",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def filter_deck(header, netlist, root):
+    return "\n".join([
+        "model bench: whole filter AC, 10 MHz and 0 dB",
+        f".include {header}",
+        f".include {netlist}",
+        ".param bw=0 code=0",
+        f".include {root}/benches/response.spice",
+        ".end",
+    ]) + "\n"
+
+
+def echoed(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            value = float(words[2])
+            if math.isfinite(value) and value > 0:
+                return value
+    raise measure.MeasureError(f"the blocks deck printed no {name}")
+
+
+def complex_table(path, name):
+    table = measure.read_table(path, ["frequency", f"real({name})", f"imag({name})"])
+    return table["frequency"], table[f"real({name})"] + 1j * table[f"imag({name})"]
+
+
+def block_figures(folder, log):
+    """Factors and fitted op-amps from the blocks deck."""
+    mim = measure.read_table(os.path.join(folder, "mim.dat"), ["frequency", "real(mim_f)"])
+    at_1mhz = float(np.interp(1e6, mim["frequency"], mim["real(mim_f)"]))
+    figures = {
+        "resistor_factor": echoed(log, "resistor_unit_ohm") / model.RESISTOR_UNIT,
+        "lead_factor": echoed(log, "lead_unit_ohm") / model.LEAD_UNIT,
+        "capacitor_factor": at_1mhz / model.MIM_UNIT,
+    }
+    amplifiers = []
+    for k in POSITIONS:
+        noise = measure.read_table(os.path.join(folder, f"noise{k}.dat"), ["frequency", "inoise_spectrum"])
+        frequency, response = complex_table(os.path.join(folder, f"amp{k}.dat"), f"a{k}")
+        noise_figures = model.Amplifier.fit_noise(noise["frequency"], noise["inoise_spectrum"])
+        amplifiers.append(model.Amplifier.fit(frequency, response, **noise_figures))
+    return figures, amplifiers
+
+
+def main():
+    root = os.getcwd()
+    try:
+        header, netlist, folder = environment()
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+        blocks = os.path.join(folder, "blocks")
+        log = simulate(blocks, "blocks", blocks_deck(header, netlist))
+        factors, amplifiers = block_figures(blocks, log)
+
+        whole = os.path.join(folder, "filter")
+        simulate(whole, "filter", filter_deck(header, netlist, root))
+        frequency, response = complex_table(os.path.join(whole, "response.dat"), "h")
+        transistors = measure.response_figures(frequency, response)
+
+        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=temperature, **factors)
+        predicted = measure.response_figures(frequency, filter_model.response(frequency))
+        dynamic_range = filter_model.dynamic_range_db()
+    except (measure.MeasureError, model.ModelError, OSError, KeyError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    print("model bench: figures named model_* come from the model fed with this corner's block figures", file=sys.stderr)
+    print(f"f3db_error_pct = {100 * abs(predicted['f3db_mhz'] / transistors['f3db_mhz'] - 1):.4g}")
+    print(f"transistor_f3db_mhz = {transistors['f3db_mhz']:.5g}")
+    print(f"model_f3db_mhz = {predicted['f3db_mhz']:.5g}")
+    print(f"model_ripple_db = {predicted['ripple_db']:.4g}")
+    print(f"model_dr_db = {dynamic_range:.4g}")
+    for name, value in factors.items():
+        print(f"{name} = {value:.5g}")
+    print(f"opamp_gbw_mhz = {min(amplifier.gbw_hz for amplifier in amplifiers) / 1e6:.4g}")
+    print(f"opamp_dc_gain_db = {20 * math.log10(min(amplifier.dc_gain for amplifier in amplifiers)):.4g}")
+    print(f"opamp_excess_phase_deg = {max(amplifier.excess_phase_deg(10e6) for amplifier in amplifiers):.4g}")
+    print(f"opamp_noise_nv = {1e9 * math.sqrt(max(amplifier.noise_white for amplifier in amplifiers)):.4g}")
+    print(f"opamp_flicker_corner_khz = {max(amplifier.noise_corner_hz for amplifier in amplifiers) / 1e3:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
