@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch FORCE
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch model-records FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -155,3 +155,14 @@ mismatch: $(MISMATCH)/tt.time $(MISMATCH)/slow_cold.time $(MISMATCH)/fast_hot.ti
 		--slow-cold $(MISMATCH_slow_cold) --fast-hot $(MISMATCH_fast_hot)
 
 FORCE:
+
+# Model records: block figures from the model bench at the three corners and with
+# 30 mismatch samples at tt, then yield, every setting and the noise breakdown from
+# the model (doc/model_records.rst). Not part of CI.
+model-records: setup extract
+	$(PYTHON) scripts/model_records.py identity
+	signoff sim signoff/ola_leapfrog.toml model --corner tt,slow_cold,fast_hot --samples 0 -j $(JOBS) \
+		--out $(BUILD)/model_records/corners > $(BUILD)/model_records/corners.log 2>&1
+	signoff sim signoff/ola_leapfrog.toml model --corner tt --samples 30 --seed 1 -j $(JOBS) \
+		--out $(BUILD)/model_records/mismatch > $(BUILD)/model_records/mismatch.log 2>&1
+	$(PYTHON) scripts/model_records.py write --output doc/model_records.rst

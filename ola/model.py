@@ -135,6 +135,7 @@ class Filter:
     dc_gain: float = 1e6
     gbw_hz: float = 1e12
     amplifiers: tuple = field(default=None)
+    branch_factors: tuple = (1.0,) * 5
     gain_code: int = 0
     string: float = field(default=None)
     driver: float = DRIVER
@@ -156,6 +157,10 @@ class Filter:
             self.bank_lead = tuple(self.lead)
         if self.amplifiers is None:
             self.amplifiers = (Amplifier(dc_gain=self.dc_gain, gbw_hz=self.gbw_hz),) * 5
+        if len(self.branch_factors) != 5:
+            raise ModelError("five branch factors are needed")
+        for index, value in enumerate(self.branch_factors):
+            positive(f"branch factor {index + 1}", value)
         if len(self.amplifiers) != 5:
             raise ModelError("five amplifiers are needed")
         if self.gain_code not in (0, 1, 2, 3):
@@ -199,10 +204,10 @@ class Filter:
 
     def system(self, s):
         """M_e and M_v with M_e e + M_v v = sources, and the input's conductance."""
-        conductance = 1 / self.resistor
         on_summing = np.zeros((5, 5), dtype=complex)
         on_outputs = np.zeros((5, 5), dtype=complex)
         for k in range(5):
+            conductance = 1 / (self.resistor * self.branch_factors[k])
             branch = self.branches(s, k)
             on_summing[k, k] -= branch + s * self.summing_capacitance
             on_outputs[k, k] -= branch
@@ -216,7 +221,7 @@ class Filter:
         on_summing[0, 0] -= input_conductance
         return on_summing, on_outputs, input_conductance
 
-    def transfers(self, frequency):
+    def transfers(self, frequency, noise=True):
         """Outputs v_1..v_5 per volt at the source, and per unit of each noise input.
 
         Returns (signal, currents, amplifier_inputs): signal has shape (5,), currents[k]
@@ -231,6 +236,8 @@ class Filter:
         source[0] = -input_conductance
         errors = np.linalg.solve(matrix, source)
         signal = gains * errors
+        if not noise:
+            return signal, None, None
         # an injected current i into node k: M e = -i at row k
         current_errors = np.linalg.solve(matrix, -np.eye(5, dtype=complex))
         currents = (gains[:, np.newaxis] * current_errors).T
@@ -241,7 +248,7 @@ class Filter:
 
     def solve(self, frequency):
         """Differential outputs v_1..v_5 per volt of differential drive at the source."""
-        return self.transfers(frequency)[0]
+        return self.transfers(frequency, noise=False)[0]
 
     def response(self, frequency):
         return np.array([self.solve(f)[4] for f in np.atleast_1d(frequency)])
@@ -274,7 +281,8 @@ class Filter:
         parts = {}
         for k in range(5):
             count = len(INPUTS[k]) + (k in DAMPED)
-            parts[f"resistors {k + 1}"] = count * 2 * four_kt / self.resistor * abs(currents[k][4]) ** 2
+            resistor = self.resistor * self.branch_factors[k]
+            parts[f"resistors {k + 1}"] = count * 2 * four_kt / resistor * abs(currents[k][4]) ** 2
             leads = 2 * four_kt * self.lead[k] * abs(1 / (self.lead[k] + 1 / (s * self.capacitors[k]))) ** 2
             if self.double:
                 leads += 2 * four_kt * self.bank_lead[k] * \
