@@ -197,7 +197,9 @@ def write(run, output):
         "follows 1/(R C) through the constant-gm bias, and the part that the corners show it does not",
         "follow is drawn on top, again with the corners at three sigma. Local mismatch of every",
         "integrator's capacitor, lead and input branches and of every op-amp's GBW comes from the",
-        f"{len(samples)} mismatch samples at tt. Temperature sits inside the corners' global draw.",
+        f"{len(samples)} mismatch samples at tt. Temperature sits inside the corners' global draw. The",
+        "corner crossings record (doc/crossings.rst) holds RC extremes beyond the two locked corners,",
+        "such as ss at 85 C with R and C high, which this draw reaches only far out in its tails.",
         "",
         list_table(["Quantity", "Sigma (%)", "Source"], [
             ["Filter resistor, global", f"{100 * sigma['resistor']:.2f}", "corners"],
