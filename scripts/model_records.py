@@ -198,7 +198,7 @@ def write(run, output):
         "follow is drawn on top, again with the corners at three sigma. Local mismatch of every",
         "integrator's capacitor, lead and input branches and of every op-amp's GBW comes from the",
         f"{len(samples)} mismatch samples at tt. Temperature sits inside the corners' global draw. The",
-        "corner crossings record (doc/crossings.rst) holds RC extremes beyond the two locked corners,",
+        "corner crossings record holds RC extremes beyond the two locked corners,",
         "such as ss at 85 C with R and C high, which this draw reaches only far out in its tails.",
         "",
         list_table(["Quantity", "Sigma (%)", "Source"], [
