@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch FORCE
+.PHONY: all setup netlist check-netlist rtl-figures flow flow-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -41,6 +41,31 @@ rtl-figures:
 	iverilog -g2012 -o $(BUILD)/rtl/reset.vvp tb/ola_testreg_reset.sv rtl/ola_testreg.sv
 	vvp -n $(BUILD)/rtl/bench.vvp | grep -E '^(checks|failures) = [0-9]+$$'
 	vvp -n $(BUILD)/rtl/reset.vvp | grep -E '^reset_unknowns = [0-9]+$$'
+
+# Register through the stock OpenROAD flow on sky130hd. Every output stays under
+# build/flow, with a copy of the kit's DRC deck cut to one thread.
+FLOW_WORK := $(CURDIR)/$(BUILD)/flow
+FLOW_RUN = cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/flow/ola_testreg/config.mk WORK_HOME=$(FLOW_WORK) \
+	KLAYOUT_DRC_FILE=$(FLOW_WORK)/sky130hd.lydrc NUM_CORES=2
+
+flow: $(FLOW_WORK)/flow.done
+
+$(FLOW_WORK)/flow.done: rtl/ola_testreg.sv $(wildcard flow/ola_testreg/*)
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	sed 's/^threads([0-9]*)/threads(1)/' $(FLOW_HOME)/platforms/sky130hd/drc/sky130hd.lydrc > $(FLOW_WORK)/sky130hd.lydrc
+	grep -q '^threads(1)' $(FLOW_WORK)/sky130hd.lydrc
+	@start=$$(date +%s); \
+	( $(FLOW_RUN) finish drc && \
+	  $(FLOW_RUN) run RUN_SCRIPT=$(CURDIR)/flow/ola_testreg/timing.tcl RUN_LOG_NAME_STEM=7_timing ) \
+		> $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log >&2; \
+		echo "flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }; \
+	echo "flow took $$(( $$(date +%s) - start )) s" >> $(FLOW_WORK)/flow.log
+	touch $@
+
+flow-figures: flow
+	python3 scripts/flow_figures.py $(FLOW_WORK)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

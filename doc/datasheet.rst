@@ -85,13 +85,13 @@ clears both registers. tdo is bit 0 of the shift register.
      - bus_en
      - Enables the selected tap
    * - 5:4
-     - gain_ovr
-     - Gain code used when ovr is set
+     - gain_override
+     - Gain code used when override is set
    * - 6
-     - bw_ovr
-     - Bandwidth code used when ovr is set
+     - bandwidth_override
+     - Bandwidth code used when override is set
    * - 7
-     - ovr
+     - override
      - Override bw_sel and gain1/gain0
 
 For example, node 3 on the bus with the gain forced to 6 dB is the word 0x9B,

@@ -50,19 +50,19 @@ module ola_testreg (
     // field decode
     logic [2:0] node;
     logic       bus_en;
-    logic [1:0] gain_ovr;
-    logic       bw_ovr;
-    logic       ovr;
+    logic [1:0] gain_override;
+    logic       bandwidth_override;
+    logic       override;
     logic [1:0] gain_code;
 
-    assign node     = update[2:0];
-    assign bus_en   = update[3];
-    assign gain_ovr = update[5:4];
-    assign bw_ovr   = update[6];
-    assign ovr      = update[7];
+    assign node               = update[2:0];
+    assign bus_en             = update[3];
+    assign gain_override      = update[5:4];
+    assign bandwidth_override = update[6];
+    assign override           = update[7];
 
-    assign bw5       = ovr ? bw_ovr : bw_sel;
-    assign gain_code = ovr ? gain_ovr : gain;
+    assign bw5       = override ? bandwidth_override : bw_sel;
+    assign gain_code = override ? gain_override : gain;
 
     assign g0 = (gain_code == 2'd0);
     assign g1 = (gain_code == 2'd1);

@@ -1,0 +1,37 @@
+# routed register timed at the slow and fast corners
+set results $::env(RESULTS_DIR)
+set reports $::env(REPORTS_DIR)
+
+define_corners slow fast
+read_liberty -corner slow $::env(SLOW_LIB_FILES)
+read_liberty -corner fast $::env(FAST_LIB_FILES)
+read_db $results/6_final.odb
+
+# The kit's max and min RC rules lie about 11% either side of the flow's nominal
+# rules, so one extraction is scaled up for slow and down for fast.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+adjust_rc -res_factor 1.11 -cc_factor 1.11 -gndc_factor 1.11
+write_spef $results/7_slow.spef
+set down [expr {0.89 / 1.11}]
+adjust_rc -res_factor $down -cc_factor $down -gndc_factor $down
+write_spef $results/7_fast.spef
+read_spef -corner slow $results/7_slow.spef
+read_spef -corner fast $results/7_fast.spef
+
+set ::clock_tree_built 1
+read_sdc $::env(OLA_TESTREG_SDC)
+
+# reports
+sta::redirect_file_begin $reports/7_check_setup.rpt
+check_setup -verbose
+sta::redirect_file_end
+foreach corner {slow fast} {
+    report_checks -corner $corner -path_delay max -group_path_count 5 -fields {slew cap input_pins} \
+        -digits 3 > $reports/7_setup_$corner.rpt
+    report_checks -corner $corner -path_delay min -group_path_count 5 -fields {slew cap input_pins} \
+        -digits 3 > $reports/7_hold_$corner.rpt
+}
+report_worst_slack -max -digits 3 > $reports/7_worst_slack.rpt
+report_worst_slack -min -digits 3 >> $reports/7_worst_slack.rpt
+report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/7_electrical.rpt

@@ -1,0 +1,76 @@
+"""Slack and violation figures of the register's routed layout, read from the flow's reports."""
+
+import json
+import os
+import re
+import sys
+
+
+class ReportError(Exception):
+    pass
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise ReportError(f"missing report {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def worst_slack(text, side):
+    found = re.findall(rf"^worst slack {side} (-?\d+(?:\.\d+)?)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise ReportError(f"expected one 'worst slack {side}' line, found {len(found)}")
+    return float(found[0])
+
+
+def metric(metrics, key, path):
+    value = metrics.get(key)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise ReportError(f"{path} has no count {key}")
+    return value
+
+
+def main(work):
+    base = os.path.join("sky130hd", "ola_testreg", "base")
+    reports = os.path.join(work, "reports", base)
+    logs = os.path.join(work, "logs", base)
+
+    # OpenSTA on the routed design, both corners in one session
+    for corner in ("slow", "fast"):
+        for kind in ("setup", "hold"):
+            if "Corner: " + corner not in read(os.path.join(reports, f"7_{kind}_{corner}.rpt")):
+                raise ReportError(f"7_{kind}_{corner}.rpt holds no path at the {corner} corner")
+    slacks = read(os.path.join(reports, "7_worst_slack.rpt"))
+    setup = worst_slack(slacks, "max")
+    hold = worst_slack(slacks, "min")
+
+    # detailed routing and antennas, from the route step's metrics
+    read(os.path.join(reports, "5_route_drc.rpt"))
+    route_path = os.path.join(logs, "5_2_route.json")
+    try:
+        route = json.loads(read(route_path))
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{route_path} does not parse: {error}")
+    routing = metric(route, "detailedroute__route__drc_errors", route_path)
+    antenna = metric(route, "detailedroute__antenna__violating__nets", route_path)
+
+    # KLayout's DRC deck on the final GDS
+    read(os.path.join(reports, "6_drc.lyrdb"))
+    count = read(os.path.join(reports, "6_drc_count.rpt")).strip()
+    if not count.isdigit():
+        raise ReportError(f"6_drc_count.rpt holds '{count}', not a count")
+    drc = int(count)
+
+    print(f"setup_slack_ns = {setup:.3f}")
+    print(f"hold_slack_ns = {hold:.3f}")
+    print(f"violations = {routing + antenna + drc}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: flow_figures.py FLOW_WORK_FOLDER")
+    try:
+        main(sys.argv[1])
+    except ReportError as error:
+        sys.exit(f"flow_figures: {error}")

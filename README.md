@@ -109,11 +109,11 @@ From the last full `signoff run signoff/ola_opamp.toml` (run folder written 2026
 <!-- end of results table of ola_opamp -->
 
 What is still open is listed in `signoff/pending` with its reason: the model and
-its agreement row, the register's flow and its three rows, two planted faults,
-the corner crossings that the untrimmed corner or the op-amp misses (recorded
-in `doc/crossings.rst`), and the register's kit cells, which signoff simulates
-from the kit's netlists without junction areas (`make register-cells` reruns
-the tester's load with the cells extracted from the kit's layout). A longer
+its agreement row, the planted circuit fault, the corner crossings that the
+untrimmed corner or the op-amp misses (recorded in `doc/crossings.rst`), and
+the register's kit cells, which signoff simulates from the kit's netlists
+without junction areas (`make register-cells` reruns the tester's load with
+the cells extracted from the kit's layout). A longer
 mismatch run is recorded in `doc/mismatch.rst`.
 
 ## Drawn op-amp
@@ -204,6 +204,7 @@ make register-cells  # the tester's load with the register's kit cells extracted
 |---|---|
 | `spice/` | One subcircuit a file: `ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg` |
 | `rtl/`, `tb/`, `syn/` | Test register in SystemVerilog, its Icarus benches, the Yosys script |
+| `flow/` | The register's configuration, constraints and timing script for the stock OpenROAD flow on sky130hd (`make flow-figures`) |
 | `layout/` | Magic script that draws the op-amp on the kit's device generators |
 | `benches/` | ngspice decks, one a bench, and the fixtures they include |
 | `ola/` | Measurements from the benches' data, the filter model, the stability and headroom command benches |
