@@ -432,3 +432,37 @@ Fold loads at ff with R and C high
    xmplp and xmpln keep 35 to 44 mV at ff_rchigh_cold (both supplies) and
    ff_rchigh_hot_1v98, where the high R lowers the bias current and with it
    the loads' degeneration drop less than their vsg.
+
+Register layout
+---------------
+
+The register goes through the stock OpenROAD flow on sky130hd (``make flow``,
+configuration and constraints in ``flow/ola_testreg/``). With the two fixes
+below, ``signoff sim signoff/ola_leapfrog.toml flow --corner tt`` at commit
+47b7c95 gives these figures from OpenSTA on the routed layout, with OpenRCX
+parasitics scaled 11% up at slow and down at fast and a 5% derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast
+     - 2.309 ns (bw_sel to bw5)
+   * - Worst hold slack, slow and fast
+     - 0.194 ns
+   * - Routing, antenna and DRC violations
+     - 0
+
+Timing script stopped at its first report
+   The script asked ``report_worst_slack`` for one corner at a time, and this
+   OpenSTA has no ``-corner`` option there (STA-0562), so the bench exited
+   with no figures. The worst slack now comes from one ``report_worst_slack``
+   over both corners, and each corner's paths from ``report_checks -corner``.
+
+Slow corner taken from the hot view
+   The first runs timed the slow corner at ss, 100 C, 1.60 V. At 1.60 V the
+   sky130_fd_sc_hd cells are slower cold, and the same routed layout had less
+   setup slack at ss, -40 C, 1.60 V on its worst output paths. The flow now
+   repairs and times at that view, which is also the specification's
+   slow_cold temperature.
