@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch FORCE
+.PHONY: all setup netlist check-netlist rtl-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch locate FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -153,5 +153,10 @@ $(MISMATCH)/%.time: $(MISMATCH)/ola_leapfrog_mismatch.toml $(MISMATCH)/%.count
 mismatch: $(MISMATCH)/tt.time $(MISMATCH)/slow_cold.time $(MISMATCH)/fast_hot.time
 	$(PYTHON) scripts/mismatch.py table --output doc/mismatch.rst --tt $(MISMATCH_tt) \
 		--slow-cold $(MISMATCH_slow_cold) --fast-hot $(MISMATCH_fast_hot)
+
+# The tester's fault localisation on the healthy die at three corners and on each
+# planted slip of tests/faults/locate, each in a copy under build/locate. Not part of CI.
+locate: setup extract
+	$(PYTHON) scripts/locate.py --jobs $(JOBS) --output doc/fault_localisation.rst
 
 FORCE:

@@ -1,0 +1,174 @@
+"""The tester's fault localisation, from each node's test-bus reading over the input tap's."""
+
+import dataclasses
+import math
+import sys
+
+import numpy as np
+
+from ola import measure, model, post
+
+FREQUENCIES = (100e3, 1e6, 3e6)
+NODES = (1, 2, 3, 4, 5)
+
+# The healthy die reads within 1.5% of its fitted transfers at tt, slow_cold and
+# fast_hot (Fault localisation, Healthy die), most of it in integrator 1's input
+# branch, whose gain-bank switch does not follow the RC factor. 2% is that plus a third.
+TOLERANCE = 0.02
+
+# RC factors searched, in steps of 0.001
+RC_FACTORS = np.linspace(0.5, 2.0, 1501)
+
+# inputs of each summing node as (node, sign), node 0 being the input pins
+INPUTS = {
+    1: ((0, 1), (2, -1)),
+    2: ((1, 1), (3, -1)),
+    3: ((2, 1), (4, -1)),
+    4: ((3, 1), (5, -1)),
+    5: ((4, 1),),
+}
+DAMPED = (1, 5)
+
+# as drawn: ola_filter's capacitors and lead resistors, op-amps in place at tt
+CAPACITORS = (2.55e-12, 3.05e-12, 4.40e-12, 3.05e-12, 2.55e-12)
+LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
+DC_GAIN = 10 ** (78 / 20)
+GBW_HZ = 333e6
+
+
+@dataclasses.dataclass
+class Verdict:
+    passed: bool
+    rc_factor: float
+    deviation: float
+    rc_factors: dict
+    residuals: dict
+    named: object
+
+
+def design():
+    return model.Filter(capacitors=CAPACITORS, lead=LEADS, dc_gain=DC_GAIN, gbw_hz=GBW_HZ)
+
+
+def at_rc_factor(die, factor):
+    """The die with every RC product factor times the design's.
+
+    The op-amps are biased from the filter's own resistor and compensated by MIM
+    capacitors, so their bandwidth scales by 1/factor with it.
+    """
+    return dataclasses.replace(die, capacitors=tuple(factor * c for c in die.capacitors),
+                               gbw_hz=die.gbw_hz / factor)
+
+
+def readings_of(die, frequencies=FREQUENCIES):
+    """What the tester reads on a model die: each node over the input pins."""
+    pins = die.node(frequencies, 6)
+    return {node: die.node(frequencies, node) / pins for node in NODES}
+
+
+def checked(readings, count=len(FREQUENCIES)):
+    """The readings as complex arrays, one value for each frequency, or an error."""
+    if not isinstance(readings, dict) or set(readings) != set(NODES):
+        raise measure.MeasureError("readings must hold nodes 1 to 5, no more and no less")
+    values = {}
+    for node in NODES:
+        try:
+            array = np.asarray(readings[node], dtype=complex)
+        except (TypeError, ValueError) as error:
+            raise measure.MeasureError(f"node {node}: the readings are not numbers") from error
+        if array.shape != (count,):
+            raise measure.MeasureError(f"node {node}: {count} readings expected, got shape {array.shape}")
+        if not np.all(np.isfinite(array)) or np.any(array == 0):
+            raise measure.MeasureError(f"node {node}: a reading is zero or not finite")
+        values[node] = array
+    return values
+
+
+def currents(die, readings, integrator, frequencies=FREQUENCIES):
+    """Currents into one summing node, in units of the filter resistor, per volt at the pins.
+
+    Every branch carries its driving voltage less the summing node's e_k = v_k / A(s).
+    The capacitor and the damping resistor are driven from the opposite output (-v_k).
+    """
+    s = 2j * math.pi * np.asarray(frequencies)
+    voltage = dict(readings)
+    voltage[0] = np.ones(len(frequencies))
+    output = voltage[integrator]
+    error = output / die.amplifier(s)
+    resistor = die.resistor
+
+    capacitor = die.capacitors[integrator - 1]
+    copies = 2 if die.double else 1
+    branch = copies * s * resistor * capacitor / (1 + s * die.lead[integrator - 1] * capacitor)
+    flows = [branch * (-output - error), -s * resistor * die.input_capacitance * error]
+
+    for node, sign in INPUTS[integrator]:
+        # the pins drive the string alone, because the driver's 25 Ohm is outside them
+        weight = resistor / (die.input_resistor() - die.driver) if node == 0 else 1.0
+        flows.append(weight * (sign * voltage[node] - error))
+    if integrator in DAMPED:
+        flows.append(-output - error)
+    return flows
+
+
+def residual(die, readings, integrator):
+    """What is left of the KCL over the sum of the branch currents' magnitudes, at each frequency."""
+    flows = currents(die, readings, integrator)
+    return np.abs(sum(flows)) / sum(np.abs(flow) for flow in flows)
+
+
+def own_rc_factor(die, readings, integrator):
+    costs = [np.sum(residual(at_rc_factor(die, factor), readings, integrator) ** 2) for factor in RC_FACTORS]
+    return float(RC_FACTORS[int(np.argmin(costs))])
+
+
+def deviation(die, readings):
+    """Worst complex error of a reading against the die's own transfer, |reading / expected - 1|."""
+    expected = readings_of(die)
+    return max(float(np.max(np.abs(readings[node] / expected[node] - 1))) for node in NODES)
+
+
+def locate(readings, die=None, tolerance=TOLERANCE):
+    """Pass or fail the die, and name the integrator at fault when it fails."""
+    readings = checked(readings)
+    die = die or design()
+
+    # each integrator's own RC factor, then the median so one fault cannot pull it
+    own = {k: own_rc_factor(die, readings, k) for k in NODES}
+    factor = float(np.median(list(own.values())))
+    fitted = at_rc_factor(die, factor)
+
+    worst = deviation(fitted, readings)
+    residuals = {k: float(np.max(residual(fitted, readings, k))) for k in NODES}
+    passed = worst <= tolerance
+    named = None if passed else max(residuals, key=residuals.get)
+    return Verdict(passed, factor, worst, own, residuals, named)
+
+
+def tester_readings(folder):
+    """Readings from one run of the taps_tester bench: each tap's pins over tap 6's."""
+    pins = {}
+    for node in NODES + (6,):
+        frequency, values = post.response(folder, f"tap{node}.dat")
+        pins[node] = post.at_points(f"tap{node}.dat", frequency, values, FREQUENCIES)
+    if np.any(pins[6] == 0):
+        raise measure.MeasureError("the input tap reads zero")
+    return {node: pins[node] / pins[6] for node in NODES}
+
+
+def main():
+    try:
+        verdict = locate(tester_readings(post.run_folder()))
+    except measure.MeasureError as error:
+        print(f"locate: {error}", file=sys.stderr)
+        return 1
+    print(f"rc_factor = {verdict.rc_factor:.6g}")
+    print(f"deviation_pct = {100 * verdict.deviation:.6g}")
+    for k in NODES:
+        print(f"residual{k}_pct = {100 * verdict.residuals[k]:.6g}")
+    print(f"named = {verdict.named or 0}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

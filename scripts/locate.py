@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+"""Planted slips and the healthy die through the tester's fault localisation, and doc/fault_localisation.rst."""
+
+import argparse
+import concurrent.futures
+import glob
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import runrecord  # noqa: E402
+from runrecord import RecordError, list_table  # noqa: E402
+
+from ola import locate, measure  # noqa: E402
+
+FOLDER = "build/locate"
+PATCHES = "tests/faults/locate"
+BENCH = "taps_tester"
+HEALTHY_CORNERS = ("tt", "slow_cold", "fast_hot")
+SLIP_CORNER = "tt"
+EXAMPLE = "integrator2"
+COPIED_BUILD = ("build/extracted", "build/layout")
+
+
+class Case:
+    def __init__(self, name, corner, patch=None):
+        self.name = name
+        self.corner = corner
+        self.patch = patch
+        self.folder = os.path.normpath(os.path.join(runrecord.ROOT, FOLDER, name))
+        self.failure = None
+        self.readings = None
+        self.verdict = None
+
+    @property
+    def planted(self):
+        found = re.search(r"(\d+)$", self.name)
+        return int(found.group(1)) if self.patch and found else None
+
+    def slip(self):
+        """The patch's own description, its lines after the first up to the first blank one."""
+        with open(self.patch) as handle:
+            lines = handle.read().split("\n\n", 1)[0].splitlines()
+        return " ".join(line.strip() for line in lines[1:])
+
+
+def run(command, cwd, log=None):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    if log:
+        with open(log, "w") as handle:
+            handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RecordError(f"{' '.join(command)} ended with status {result.returncode} in {cwd}")
+    return result.stdout
+
+
+def copy_project(destination):
+    """Tracked files as they are on disk, with the layout and its extraction."""
+    shutil.rmtree(destination, ignore_errors=True)
+    os.makedirs(destination)
+    for path in run(["git", "ls-files", "-z"], runrecord.ROOT).split("\0"):
+        if not path:
+            continue
+        target = os.path.join(destination, path)
+        os.makedirs(os.path.dirname(target), exist_ok=True)
+        shutil.copy2(os.path.join(runrecord.ROOT, path), target)
+    for folder in COPIED_BUILD:
+        source = os.path.join(runrecord.ROOT, folder)
+        if not os.path.isdir(source):
+            raise RecordError(f"{folder} is missing, run make layout extract first")
+        shutil.copytree(source, os.path.join(destination, folder))
+
+
+def simulate(case):
+    """Copy, patch and run the tester's bench; any failure is kept on the case."""
+    try:
+        copy_project(case.folder)
+        if case.patch:
+            run(["patch", "-p1", "-s", "-F0", "--no-backup-if-mismatch", "-i", case.patch], case.folder,
+                os.path.join(case.folder, "patch.log"))
+        log = os.path.join(case.folder, "sim.log")
+        output = run(["signoff", "sim", runrecord.CONFIG, BENCH, "--corner", case.corner, "--samples", "0",
+                      "--out", "run"], case.folder, log)
+        if "Not a sign-off." not in output:
+            raise RecordError(f"{log} does not end as a finished signoff sim")
+        cells = os.path.join(case.folder, "run", "cells")
+        if not os.path.isdir(os.path.join(cells, "ola_opamp")):
+            raise RecordError(f"{case.name} did not simulate the extracted op-amp")
+        case.readings = locate.tester_readings(os.path.join(case.folder, "run", "spec", BENCH, case.corner))
+        case.verdict = locate.locate(case.readings)
+    except (RecordError, measure.MeasureError, OSError) as error:
+        case.failure = str(error)
+    return case
+
+
+def frequency_name(frequency):
+    return f"{frequency / 1e6:g} MHz" if frequency >= 1e6 else f"{frequency / 1e3:g} kHz"
+
+
+def percent(value):
+    return f"{100 * value:.2f} %"
+
+
+def polar(value):
+    return f"{20 * math.log10(abs(value)):+.3f} dB, {math.degrees(np.angle(value)):+.2f} deg"
+
+
+def healthy_table(cases):
+    body = []
+    for case in cases:
+        if case.failure:
+            body.append([case.corner, "no reading", "", "", f"not judged ({case.failure})"])
+            continue
+        verdict = case.verdict
+        worst = max(verdict.residuals, key=verdict.residuals.get)
+        body.append([case.corner, f"{verdict.rc_factor:.3f}", percent(verdict.deviation),
+                     f"{percent(verdict.residuals[worst])} (integrator {worst})",
+                     "pass" if verdict.passed else f"false call, integrator {verdict.named}"])
+    return list_table(["Corner", "RC factor", "Deviation", "Largest residual", "Verdict"], body)
+
+
+def slip_table(cases):
+    body = []
+    for case in cases:
+        name = f"``{os.path.basename(case.patch)}``"
+        if case.failure:
+            body.append([name, case.slip(), str(case.planted), "no reading", "", f"miss ({case.failure})"])
+            continue
+        verdict = case.verdict
+        named = "none, the die passes" if verdict.passed else str(verdict.named)
+        outcome = "hit" if verdict.named == case.planted else "miss"
+        body.append([name, case.slip(), str(case.planted), named, percent(verdict.deviation), outcome])
+    return list_table(["Patch", "Slip", "Planted in", "Named", "Deviation", "Outcome"], body, [14, 46, 8, 10, 10, 8])
+
+
+def example_text(case):
+    if case.failure:
+        return [f"The example slip ({case.name}) gave no reading: {case.failure}.", ""]
+    verdict = case.verdict
+    expected = locate.readings_of(locate.at_rc_factor(locate.design(), verdict.rc_factor))
+    readings = list_table(["Node"] + [frequency_name(f) for f in locate.FREQUENCIES],
+                          [[str(node)] + [polar(value) for value in case.readings[node]] for node in locate.NODES])
+    fitted = list_table(["Node"] + [frequency_name(f) + ", expected" for f in locate.FREQUENCIES],
+                        [[str(node)] + [polar(value) for value in expected[node]] for node in locate.NODES])
+    integrators = list_table(["Integrator", "Own RC factor", "Residual"],
+                             [[str(k), f"{verdict.rc_factors[k]:.3f}", percent(verdict.residuals[k])]
+                              for k in locate.NODES])
+    factors = ", ".join(f"{verdict.rc_factors[k]:.3f}" for k in locate.NODES)
+    named = f"integrator {verdict.named}" if verdict.named else "no integrator"
+    return [
+        f"The example is ``{os.path.basename(case.patch)}``. {case.slip()} The tester reads these ratios",
+        f"at {case.corner}:",
+        "",
+        readings,
+        f"The five integrators' own RC factors are {factors}, so the die's RC factor is their median,",
+        f"{verdict.rc_factor:.3f}. At that factor the design's transfers are:",
+        "",
+        fitted,
+        f"The worst reading is {percent(verdict.deviation)} off, against a tolerance of",
+        f"{percent(locate.TOLERANCE)}, so the die {'passes' if verdict.passed else 'fails'}. The residuals",
+        "of the five summing nodes at the fitted factor are:",
+        "",
+        integrators,
+        f"The largest residual names {named}.",
+        "",
+    ]
+
+
+def write_record(output, healthy, slips, date, commit, seconds, jobs):
+    netlists = runrecord.netlist_sentence(os.path.join(healthy[0].folder, "run"))
+    worst_healthy = max((case.verdict.deviation for case in healthy if case.verdict), default=None)
+    false_calls = [case for case in healthy if case.failure or not case.verdict.passed]
+    misses = [case for case in slips if case.failure or case.verdict.named != case.planted]
+
+    text = [
+        ".. generated by scripts/locate.py (make locate); edit the script, not this file",
+        "",
+        "Fault localisation",
+        "==================",
+        "",
+        "A die that fails rejection must be traced to one integrator. The test bus puts each integrator",
+        "output (taps 1 to 5) and the input pins (tap 6) on tp and tn while the filter runs, and the",
+        "tester divides each node's reading by tap 6's at the same frequency. The path from a node to the",
+        "pins is the same for every tap, so the ratio is the node's own transfer from the input pins.",
+        f"The tester reads at {', '.join(frequency_name(f) for f in locate.FREQUENCIES[:-1])} and "
+        f"{frequency_name(locate.FREQUENCIES[-1])}, all at the 10 MHz, 0 dB setting.",
+        "",
+        "Procedure",
+        "---------",
+        "",
+        "With every integrator's input and output known, each integrator's summing-node equation can be",
+        "checked on its own. We write it as in the filter model: every branch carries its driving",
+        "voltage less the summing node's error v_k / A(s), through R for a resistor and through the",
+        "lead resistor and C_k for the capacitor, whose far end and the damping resistor's are the",
+        "opposite output. The gain string takes the input pins' voltage.",
+        "",
+        "1. Fit the RC factor. The untrimmed corner scales every RC product together (about 0.8 to 1.2),",
+        "   with the op-amps' bandwidth following it as 1/RC. Each integrator's equation gives the factor",
+        "   that balances it best over the three frequencies, and the die's factor is the median of the",
+        "   five, so one faulty integrator cannot pull it.",
+        "2. Judge the die. The design's node transfers at that factor are the expected readings, and the",
+        f"   die passes when every reading is within {percent(locate.TOLERANCE)} of its expected value",
+        "   (the magnitude of reading / expected - 1, which covers gain and phase). The tolerance is set",
+        "   from the healthy die below.",
+        "3. Name the integrator. Each summing node's residual is what is left of its KCL over the sum of",
+        "   its branch currents' magnitudes, the worst of the three frequencies. A failing die names the",
+        "   integrator with the largest residual.",
+        "",
+        "The design's transfers come from the filter model with the netlist's capacitors and lead",
+        f"resistors, all filter resistors at {locate.design().resistor / 1e3:g} kOhm and op-amps of "
+        f"{20 * math.log10(locate.DC_GAIN):.0f} dB and {locate.GBW_HZ / 1e6:.0f} MHz, as in place at tt.",
+        "",
+        "Run",
+        "---",
+        "",
+        f"Run: ``make locate`` on {date}, commit {commit}, {seconds:.0f} s with {jobs} simulations at once.",
+        "Each case is a copy of the project under ``build/locate/`` (tracked files, the layout and its",
+        "extraction), with the slip's patch from ``tests/faults/locate/`` applied by ``patch -p1``. The",
+        f"``{BENCH}`` bench runs there by ``signoff sim signoff/ola_leapfrog.toml {BENCH} --corner CORNER",
+        "--samples 0``, an AC analysis of each tap through the bus into the tester's 10 pF pins, and the",
+        "script reads the pins as the tester would. The readings come from the schematic blocks with the",
+        f"extracted op-amp: {netlists}",
+        "",
+        "Healthy die",
+        "-----------",
+        "",
+        "The unpatched die at the three corners, with its fitted RC factor, its worst reading against the",
+        "expected one, and its largest residual. A failing verdict here is a false call.",
+        "",
+        healthy_table(healthy),
+    ]
+    if worst_healthy is not None:
+        text += [f"The healthy die's worst deviation is {percent(worst_healthy)}, against the tolerance of",
+                 f"{percent(locate.TOLERANCE)}. Most of it is in integrator 1's equation and alike at the three",
+                 "frequencies, which points to the gain bank's switch. It sits in integrator 1's input branch,",
+                 "and its resistance does not follow the RC factor.", ""]
+    text += ["False calls: " + (", ".join(case.corner for case in false_calls) if false_calls else "none") + ".",
+             "", "Worked example", "--------------", ""]
+    text += example_text(next(case for case in slips if case.name == EXAMPLE))
+    text += [
+        "Planted slips",
+        "-------------",
+        "",
+        f"Five slips, one in each integrator, each run once at {SLIP_CORNER}. The patches are deliberate test",
+        "bugs applied to a copy, never to the project.",
+        "",
+        slip_table(slips),
+        "Misses: " + ("; ".join(f"{case.name} ({case.failure or 'named ' + str(case.verdict.named)})"
+                                for case in misses) if misses else "none") + ".",
+        "",
+        "Limits",
+        "------",
+        "",
+        f"Each slip runs at {SLIP_CORNER} only, with no mismatch. The readings are AC transfers through the bus,",
+        "not a tester's tones, and the op-amps' gain and bandwidth in the design's transfers are those at",
+        "tt. The procedure sees every block through the integrators' equations, so a slip in the gain",
+        "bank would be named as integrator 1, and a slip in a tap would show in the equation of every",
+        "integrator that uses that node. Neither is planted here.",
+    ]
+    with open(os.path.join(runrecord.ROOT, output), "w") as handle:
+        handle.write("\n".join(text).rstrip() + "\n")
+    return false_calls, misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--output", default="doc/fault_localisation.rst")
+    arguments = parser.parse_args()
+
+    patches = sorted(glob.glob(os.path.join(runrecord.ROOT, PATCHES, "*.patch")))
+    if not patches:
+        print(f"locate: no patches in {PATCHES}", file=sys.stderr)
+        return 1
+    healthy = [Case(f"healthy_{corner}", corner) for corner in HEALTHY_CORNERS]
+    slips = [Case(os.path.basename(path)[:-len(".patch")], SLIP_CORNER, os.path.abspath(path)) for path in patches]
+    if EXAMPLE not in [case.name for case in slips]:
+        print(f"locate: the example slip {EXAMPLE} has no patch", file=sys.stderr)
+        return 1
+
+    try:
+        date, commit = runrecord.identity()
+        if run(["git", "status", "--porcelain", "--untracked-files=all", "--", PATCHES], runrecord.ROOT):
+            commit += " with uncommitted changes to the planted slips"
+    except RecordError as error:
+        print(f"locate: {error}", file=sys.stderr)
+        return 1
+
+    start = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        list(pool.map(simulate, healthy + slips))
+    seconds = time.monotonic() - start
+
+    false_calls, misses = write_record(arguments.output, healthy, slips, date, commit, seconds, arguments.jobs)
+    for case in healthy:
+        print(f"{case.name}: " + (case.failure or f"rc {case.verdict.rc_factor:.3f}, deviation "
+                                  f"{percent(case.verdict.deviation)}, "
+                                  f"{'pass' if case.verdict.passed else 'false call'}"))
+    for case in slips:
+        print(f"{case.name}: " + (case.failure or f"named {case.verdict.named}, "
+                                  f"{'hit' if case.verdict.named == case.planted else 'miss'}"))
+    print(f"{arguments.output}: {len(false_calls)} false calls, {len(misses)} misses, {seconds:.0f} s")
+    failed = [case for case in healthy + slips if case.failure]
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

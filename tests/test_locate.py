@@ -1,0 +1,105 @@
+"""The tester's fault localisation on model dies."""
+
+import dataclasses
+
+import numpy as np
+import pytest
+
+from ola import locate, measure
+
+
+def die_with_capacitor(integrator, factor, rc_factor=1.0):
+    die = locate.at_rc_factor(locate.design(), rc_factor)
+    capacitors = list(die.capacitors)
+    capacitors[integrator - 1] *= factor
+    return dataclasses.replace(die, capacitors=tuple(capacitors))
+
+
+@pytest.mark.parametrize("integrator", locate.NODES)
+@pytest.mark.parametrize("factor", [0.8, 1.2])
+def test_changed_capacitor_is_named(integrator, factor):
+    verdict = locate.locate(locate.readings_of(die_with_capacitor(integrator, factor)))
+    assert not verdict.passed
+    assert verdict.named == integrator
+    assert verdict.rc_factor == pytest.approx(1.0, abs=2e-3)
+    assert verdict.rc_factors[integrator] == pytest.approx(factor, rel=0.03)
+
+
+def test_fault_is_named_on_a_slow_die():
+    verdict = locate.locate(locate.readings_of(die_with_capacitor(3, 0.8, rc_factor=1.2)))
+    assert verdict.named == 3
+    assert verdict.rc_factor == pytest.approx(1.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("rc_factor", [0.8, 1.2])
+def test_healthy_die_passes_at_either_end(rc_factor):
+    verdict = locate.locate(locate.readings_of(locate.at_rc_factor(locate.design(), rc_factor)))
+    assert verdict.passed
+    assert verdict.named is None
+    assert verdict.rc_factor == pytest.approx(rc_factor, abs=2e-3)
+    assert verdict.deviation < 1e-3
+
+
+def healthy():
+    return locate.readings_of(locate.design())
+
+
+def test_missing_node_fails():
+    readings = healthy()
+    del readings[4]
+    with pytest.raises(measure.MeasureError):
+        locate.locate(readings)
+
+
+def test_missing_frequency_fails():
+    readings = healthy()
+    readings[2] = readings[2][:2]
+    with pytest.raises(measure.MeasureError):
+        locate.locate(readings)
+
+
+@pytest.mark.parametrize("bad", [np.nan, 0.0, "n/a", None])
+def test_garbled_reading_fails(bad):
+    readings = healthy()
+    values = list(readings[5])
+    values[1] = bad
+    readings[5] = values
+    with pytest.raises(measure.MeasureError):
+        locate.locate(readings)
+
+
+def write_tap(folder, node, frequencies, values):
+    lines = [" frequency real(h) imag(h)"]
+    lines += [f" {f:.10e} {v.real:.10e} {v.imag:.10e}" for f, v in zip(frequencies, values)]
+    (folder / f"tap{node}.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_tester_readings_divide_by_the_input_tap(tmp_path):
+    frequencies = np.arange(1, 31) * 100e3
+    path = 0.5 / (1 + 1j * frequencies / 3e6)
+    expected = healthy()
+    indices = [0, 9, 29]
+    for node in locate.NODES:
+        full = np.ones(frequencies.size, dtype=complex)
+        full[indices] = expected[node]
+        write_tap(tmp_path, node, frequencies, full * path)
+    write_tap(tmp_path, 6, frequencies, path)
+    readings = locate.tester_readings(str(tmp_path))
+    for node in locate.NODES:
+        assert np.allclose(readings[node], expected[node], rtol=1e-9)
+
+
+def test_tester_readings_need_every_tap(tmp_path):
+    frequencies = np.arange(1, 31) * 100e3
+    for node in (1, 2, 3, 5, 6):
+        write_tap(tmp_path, node, frequencies, np.ones(frequencies.size))
+    with pytest.raises(measure.MeasureError):
+        locate.tester_readings(str(tmp_path))
+
+
+def test_tester_readings_need_the_three_frequencies(tmp_path):
+    frequencies = np.arange(1, 21) * 100e3
+    for node in locate.NODES + (6,):
+        write_tap(tmp_path, node, frequencies, np.ones(frequencies.size))
+    with pytest.raises(measure.MeasureError):
+        locate.tester_readings(str(tmp_path))

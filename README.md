@@ -190,12 +190,13 @@ run` on every configuration, as CI does (`.ci/run`), and `make tables` then
 rewrites the results tables from that run. While designing, one bench at one corner is
 `signoff sim signoff/ola_leapfrog.toml BENCH --corner tt`.
 
-Longer runs stay outside CI. The first two rewrite their records in `doc/`:
+Longer runs stay outside CI. All but register-cells rewrite their records in `doc/`:
 
 ```
 make crossings       # block benches at the thirteen corner crossings
 make mismatch        # 30 samples at tt, 45 at slow_cold and fast_hot
 make register-cells  # the tester's load with the register's kit cells extracted from the kit's layout
+make locate          # the tester's fault localisation on the healthy die and five planted slips
 ```
 
 ## Layout
@@ -206,8 +207,8 @@ make register-cells  # the tester's load with the register's kit cells extracted
 | `rtl/`, `tb/`, `syn/` | Test register in SystemVerilog, its Icarus benches, the Yosys script |
 | `layout/` | Magic script that draws the op-amp on the kit's device generators |
 | `benches/` | ngspice decks, one a bench, and the fixtures they include |
-| `ola/` | Measurements from the benches' data, the filter model, the stability and headroom command benches |
+| `ola/` | Measurements from the benches' data, the filter model, the stability and headroom command benches, the tester's fault localisation |
 | `scripts/` | Gate-level netlist writer, finger merging of the extraction, the records run outside CI, the results tables, plots |
-| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` (`tests/faults/locate/` for make locate) |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, design notes, attempt records, the crossings and mismatch records |
+| `doc/` | Datasheet, design review, design notes, attempt records, the crossings, mismatch and fault localisation records |
