@@ -89,11 +89,11 @@ def simulate(case):
         log = os.path.join(case.folder, "sim.log")
         output = run(["signoff", "sim", runrecord.CONFIG, BENCH, "--corner", case.corner, "--samples", "0",
                       "--out", "run"], case.folder, log)
-        if "Not a sign-off." not in output:
+        finished = [line for line in output.splitlines() if line.startswith("Not a sign-off.")]
+        if not finished:
             raise RecordError(f"{log} does not end as a finished signoff sim")
-        cells = os.path.join(case.folder, "run", "cells")
-        if not os.path.isdir(os.path.join(cells, "ola_opamp")):
-            raise RecordError(f"{case.name} did not simulate the extracted op-amp")
+        if "ola_opamp" in finished[0]:
+            raise RecordError(f"{log}: the op-amp was simulated from its schematic")
         case.readings = locate.tester_readings(os.path.join(case.folder, "run", "spec", BENCH, case.corner))
         case.verdict = locate.locate(case.readings)
     except (RecordError, measure.MeasureError, OSError) as error:
@@ -175,7 +175,13 @@ def example_text(case):
 
 
 def write_record(output, healthy, slips, date, commit, seconds, jobs):
-    netlists = runrecord.netlist_sentence(os.path.join(healthy[0].folder, "run"))
+    for case in healthy + slips:
+        cells = os.path.join(case.folder, "run", "cells")
+        drawn = sorted(os.listdir(cells)) if os.path.isdir(cells) else []
+        if not case.failure and drawn != ["ola_opamp"]:
+            raise RecordError(f"{case.name} simulated {drawn or 'no'} extracted cells, not the op-amp alone")
+    if "ola_opamp" not in runrecord.given_netlists():
+        raise RecordError(f"{runrecord.CONFIG} gives ola_opamp no merged extraction")
     worst_healthy = max((case.verdict.deviation for case in healthy if case.verdict), default=None)
     false_calls = [case for case in healthy if case.failure or not case.verdict.passed]
     misses = [case for case in slips if case.failure or case.verdict.named != case.planted]
@@ -227,7 +233,9 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
         f"``{BENCH}`` bench runs there by ``signoff sim signoff/ola_leapfrog.toml {BENCH} --corner CORNER",
         "--samples 0``, an AC analysis of each tap through the bus into the tester's 10 pF pins, and the",
         "script reads the pins as the tester would. The readings come from the schematic blocks with the",
-        f"extracted op-amp: {netlists}",
+        "extracted op-amp: ola_opamp from the drawn layout in all five positions (capacitance only,",
+        "parallel fingers merged by ``make extract``), every other block from its schematic. The expected",
+        "transfers and the equations of the procedure come from the filter model.",
         "",
         "Healthy die",
         "-----------",
@@ -299,7 +307,11 @@ def main():
         list(pool.map(simulate, healthy + slips))
     seconds = time.monotonic() - start
 
-    false_calls, misses = write_record(arguments.output, healthy, slips, date, commit, seconds, arguments.jobs)
+    try:
+        false_calls, misses = write_record(arguments.output, healthy, slips, date, commit, seconds, arguments.jobs)
+    except RecordError as error:
+        print(f"locate: {error}", file=sys.stderr)
+        return 1
     for case in healthy:
         print(f"{case.name}: " + (case.failure or f"rc {case.verdict.rc_factor:.3f}, deviation "
                                   f"{percent(case.verdict.deviation)}, "
