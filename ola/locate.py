@@ -12,8 +12,8 @@ FREQUENCIES = (100e3, 1e6, 3e6)
 NODES = (1, 2, 3, 4, 5)
 
 # The healthy die reads within 1.5% of its fitted transfers at tt, slow_cold and
-# fast_hot (Fault localisation, Healthy die), most of it in integrator 1's input
-# branch, whose gain-bank switch does not follow the RC factor. 2% is that plus a third.
+# fast_hot (Fault localisation, Healthy die), most of it in integrator 1's equation.
+# 2% is that plus a third.
 TOLERANCE = 0.02
 
 # RC factors searched, in steps of 0.001
@@ -29,13 +29,6 @@ INPUTS = {
 }
 DAMPED = (1, 5)
 
-# as drawn: ola_filter's capacitors and lead resistors, op-amps in place at tt
-CAPACITORS = (2.55e-12, 3.05e-12, 4.40e-12, 3.05e-12, 2.55e-12)
-LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
-DC_GAIN = 10 ** (78 / 20)
-GBW_HZ = 333e6
-
-
 @dataclasses.dataclass
 class Verdict:
     passed: bool
@@ -47,7 +40,8 @@ class Verdict:
 
 
 def design():
-    return model.Filter(capacitors=CAPACITORS, lead=LEADS, dc_gain=DC_GAIN, gbw_hz=GBW_HZ)
+    """The built filter at tt with its op-amps as fitted in place."""
+    return model.Filter.at(amplifiers=model.DESIGN_AMPLIFIERS)
 
 
 def at_rc_factor(die, factor):
@@ -56,8 +50,9 @@ def at_rc_factor(die, factor):
     The op-amps are biased from the filter's own resistor and compensated by MIM
     capacitors, so their bandwidth scales by 1/factor with it.
     """
-    return dataclasses.replace(die, capacitors=tuple(factor * c for c in die.capacitors),
-                               gbw_hz=die.gbw_hz / factor)
+    amplifiers = tuple(dataclasses.replace(amplifier, gbw_hz=amplifier.gbw_hz / factor)
+                       for amplifier in die.amplifiers)
+    return dataclasses.replace(die, capacitors=tuple(factor * c for c in die.capacitors), amplifiers=amplifiers)
 
 
 def readings_of(die, frequencies=FREQUENCIES):
@@ -94,20 +89,19 @@ def currents(die, readings, integrator, frequencies=FREQUENCIES):
     voltage = dict(readings)
     voltage[0] = np.ones(len(frequencies))
     output = voltage[integrator]
-    error = output / die.amplifier(s)
+    error = output / die.amplifiers[integrator - 1].gain(s)
     resistor = die.resistor
+    branch_factor = die.branch_factors[integrator - 1]
 
-    capacitor = die.capacitors[integrator - 1]
-    copies = 2 if die.double else 1
-    branch = copies * s * resistor * capacitor / (1 + s * die.lead[integrator - 1] * capacitor)
-    flows = [branch * (-output - error), -s * resistor * die.input_capacitance * error]
+    branch = resistor * die.branches(s, integrator - 1)
+    flows = [branch * (-output - error), -s * resistor * die.summing_capacitance * error]
 
     for node, sign in INPUTS[integrator]:
         # the pins drive the string alone, because the driver's 25 Ohm is outside them
-        weight = resistor / (die.input_resistor() - die.driver) if node == 0 else 1.0
+        weight = resistor / (die.input_resistor() - die.driver) if node == 0 else 1.0 / branch_factor
         flows.append(weight * (sign * voltage[node] - error))
     if integrator in DAMPED:
-        flows.append(-output - error)
+        flows.append((-output - error) / branch_factor)
     return flows
 
 

@@ -123,6 +123,21 @@ class Amplifier:
 
 IDEAL = Amplifier()
 
+# the five op-amps in place at tt as the model bench fits them on the extracted
+# op-amp (signoff sim signoff/ola_leapfrog.toml model --corner tt, at commit 28cc3dc)
+DESIGN_AMPLIFIERS = (
+    Amplifier(dc_gain=12948, gbw_hz=3.4659e+08, second_pole_hz=2.7988e+08, noise_white=4.243e-17,
+              noise_corner_hz=1.537e+05),
+    Amplifier(dc_gain=12948, gbw_hz=3.4646e+08, second_pole_hz=2.4082e+08, noise_white=4.243e-17,
+              noise_corner_hz=1.537e+05),
+    Amplifier(dc_gain=12948, gbw_hz=3.4613e+08, second_pole_hz=1.7542e+08, noise_white=4.243e-17,
+              noise_corner_hz=1.537e+05),
+    Amplifier(dc_gain=12948, gbw_hz=3.4646e+08, second_pole_hz=2.4082e+08, noise_white=4.243e-17,
+              noise_corner_hz=1.537e+05),
+    Amplifier(dc_gain=10249, gbw_hz=3.4019e+08, second_pole_hz=2.1498e+08, noise_white=4.243e-17,
+              noise_corner_hz=1.537e+05),
+)
+
 
 @dataclass
 class Filter:

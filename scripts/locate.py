@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import runrecord  # noqa: E402
 from runrecord import RecordError, list_table  # noqa: E402
 
-from ola import locate, measure  # noqa: E402
+from ola import model, locate, measure  # noqa: E402
 
 FOLDER = "build/locate"
 PATCHES = "tests/faults/locate"
@@ -220,9 +220,11 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
         "   its branch currents' magnitudes, the worst of the three frequencies. A failing die names the",
         "   integrator with the largest residual.",
         "",
-        "The design's transfers come from the filter model with the netlist's capacitors and lead",
-        f"resistors, all filter resistors at {locate.design().resistor / 1e3:g} kOhm and op-amps of "
-        f"{20 * math.log10(locate.DC_GAIN):.0f} dB and {locate.GBW_HZ / 1e6:.0f} MHz, as in place at tt.",
+        "The design's transfers come from the filter model of the built filter at tt: the netlist's",
+        f"capacitors and lead resistors, filter resistors of {locate.design().resistor / 1e3:.3g} kOhm and the",
+        "five op-amps as the model bench fits them in place on the extracted op-amp at tt (DC gain",
+        f"{20 * math.log10(min(a.dc_gain for a in model.DESIGN_AMPLIFIERS)):.0f} dB or more, GBW "
+        f"{min(a.gbw_hz for a in model.DESIGN_AMPLIFIERS) / 1e6:.0f} MHz or more).",
         "",
         "Run",
         "---",
@@ -248,8 +250,8 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
     if worst_healthy is not None:
         text += [f"The healthy die's worst deviation is {percent(worst_healthy)}, against the tolerance of",
                  f"{percent(locate.TOLERANCE)}. Most of it is in integrator 1's equation and alike at the three",
-                 "frequencies, which points to the gain bank's switch. It sits in integrator 1's input branch,",
-                 "and its resistance does not follow the RC factor.", ""]
+                 "frequencies. The gain bank's switch would fit that, since it sits in integrator 1's input",
+                 "branch and its resistance does not follow the RC factor, but no run has checked it.", ""]
     text += ["False calls: " + (", ".join(case.corner for case in false_calls) if false_calls else "none") + ".",
              "", "Worked example", "--------------", ""]
     text += example_text(next(case for case in slips if case.name == EXAMPLE))
