@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures flow flow-figures test signoff main plots clean layout layout-plot extract tables register-cells crossings mismatch model-records datasheet locate FORCE
+.PHONY: all setup netlist check-netlist rtl-figures flow flow-figures test signoff main clean layout layout-plot extract tables register-cells crossings mismatch model-records datasheet locate FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -85,10 +85,11 @@ main: setup
 tables: setup
 	$(PYTHON) scripts/results_tables.py
 
-# datasheet plot from the last signoff run (not part of CI)
-plots: setup
+# datasheet curves and test-bus table from the last full signoff run (not part of CI)
+datasheet: setup
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_response.py $(BUILD)/signoff/ola_leapfrog/spec --output doc/response.png
+	$(PYTHON) scripts/datasheet_figures.py --run $(BUILD)/signoff/ola_leapfrog
 
 clean:
 	rm -rf $(BUILD)

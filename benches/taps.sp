@@ -8,7 +8,7 @@ set wr_vecnames
 
 * node transfers with the bus off, read at the nodes themselves
 save xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.o3p xdut.o3n xdut.o4p xdut.o4n outp outn inp inn
-ac dec 40 100k 4meg
+ac dec 40 100k 10meg
 let n1 = v(xdut.o1p)-v(xdut.o1n)
 let n2 = v(xdut.o2p)-v(xdut.o2n)
 let n3 = v(xdut.o3p)-v(xdut.o3n)
@@ -22,7 +22,7 @@ foreach node 1 2 3 4 5 6
   alterparam node = $node
   reset
   save tp tn
-  ac dec 40 100k 4meg
+  ac dec 40 100k 10meg
   let h = v(tp)-v(tn)
   wrdata tap{$node}.dat real(h) imag(h)
 end

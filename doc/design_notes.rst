@@ -433,14 +433,58 @@ Fold loads at ff with R and C high
    ff_rchigh_hot_1v98, where the high R lowers the bias current and with it
    the loads' degeneration drop less than their vsg.
 
+Model
+-----
+
+The model bench (``python3 -m ola.model_bench``) simulates one filter resistor
+unit, one lead resistor unit and one MIM unit, the five op-amps open loop in
+their in-place loads with their own .noise, and the whole filter's AC, all at
+the corner being run. Each op-amp is fitted as two poles that meet its DC gain
+and its response at 10 MHz, and its input noise as a white level with a 1/f
+corner. With those figures the model's -3 dB corner is within 0.29, 0.35 and
+0.28% of the transistors' at tt, slow_cold and fast_hot (``signoff sim
+signoff/ola_leapfrog.toml model --corner tt,slow_cold,fast_hot`` at commit
+28cc3dc, extracted op-amp). The model puts the dynamic range at 67.23 dB at
+tt, against 67.35 dB from the noise bench.
+
+Lead resistors against a slow op-amp
+   With the schematic op-amp's Miller capacitors doubled, the fitted GBW at
+   tt fell from 366 to 189 MHz. The transistors' corner moved by only -0.11%,
+   but the ripple rose from 0.15 to 1.41 dB, because the lead resistors are
+   sized for the normal crossover and now lead too much. The model with the
+   GBW halved gives 1.44 dB. ``tests/test_model.py`` holds both figures.
+
+Bias degeneration of two units
+   The planted fault fault_circuit_model builds the bias degeneration of two
+   units instead of three. The model bench then fits 230, 187 and 291 MHz of
+   GBW at tt, slow_cold and fast_hot (340, 283 and 419 MHz as built), the ac
+   bench reads 0.99, 0.97 and 1.05 dB of ripple, and the model still agrees
+   on the corner within 0.43% (``signoff sim`` of the model and ac benches
+   on a patched copy, extracted op-amp). So a low-GBW die is seen as ripple, not as a
+   corner shift.
+
+Tester's fit lost its bandwidth scaling
+   When the model gained one fitted amplifier for each op-amp, the fault
+   localisation still scaled a die's RC product with ``dataclasses.replace``
+   on the old single GBW field. The new amplifiers were copied unchanged, so
+   the die's capacitors moved and its op-amps did not, and 13 localisation
+   tests failed. ``at_rc_factor`` now scales every amplifier's GBW by 1/factor.
+
+18 dB at slow_cold in the model
+   The model records put the 18 dB corner at slow_cold at 8.000 MHz, on the
+   window's edge, where the transistors read 8.031 MHz (full sign-off run).
+   The two agree within 0.4%, so this setting has less than 1% of margin on
+   either.
+
 Register layout
 ---------------
 
 The register goes through the stock OpenROAD flow on sky130hd (``make flow``,
-configuration and constraints in ``flow/ola_testreg/``). With the two fixes
-below, ``signoff sim signoff/ola_leapfrog.toml flow --corner tt`` at commit
-47b7c95 gives these figures from OpenSTA on the routed layout, with OpenRCX
-parasitics scaled 11% up at slow and down at fast and a 5% derate:
+configuration and constraints in ``flow/ola_testreg/``). With the three fixes
+below, ``make flow-figures`` on a copy of commit 275ba8d with the present
+timing script gives these figures from OpenSTA on the routed layout, with
+parasitics extracted by OpenRCX with the kit's max rules at slow and its min
+rules at fast, and a 5% derate:
 
 .. list-table::
    :header-rows: 1
@@ -448,9 +492,9 @@ parasitics scaled 11% up at slow and down at fast and a 5% derate:
    * - Figure
      - Value
    * - Worst setup slack, slow and fast
-     - 2.309 ns (bw_sel to bw5)
+     - 2.308 ns (bw_sel to bw5)
    * - Worst hold slack, slow and fast
-     - 0.194 ns
+     - 0.195 ns
    * - Routing, antenna and DRC violations
      - 0
 
@@ -466,3 +510,11 @@ Slow corner taken from the hot view
    setup slack at ss, -40 C, 1.60 V on its worst output paths. The flow now
    repairs and times at that view, which is also the specification's
    slow_cold temperature.
+
+Parasitics scaled in place of the kit's rules
+   The timing script first extracted once with the flow's nominal rules and
+   scaled every resistance and capacitance by 1.11 for slow and 0.89 for
+   fast, a guess at the kit's corners. The kit has its own max and min
+   OpenRCX rules in libs.tech/openlane, so the script now extracts with each.
+   Their capacitances lie about 11% either side, and the slacks moved by 1 ps
+   (2.309 and 0.194 ns with the scaling).

@@ -334,3 +334,63 @@ op-amp.
        benches at tt read the same within 0.3 degrees and 0.001 dB
        finger by finger and merged (design notes).
 
+
+Structure repairs after the first cut
+-------------------------------------
+
+The first cut's sources were read again for structure. None of these changes
+moves a device or a node of the circuit, so each is held to giving the same
+figures as before. The comparison runs are ``signoff sim`` of the named
+benches at tt on the drawn op-amp, before (commit e6e244a, clean-clone
+``.ci/run``) and after (commit 4a72943), and one full sign-off run after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``ola_filter`` repeated one integrator five times, with the lead
+       resistor's length formula written twenty times and the capacitor bank
+       instantiated with its sizes by hand each time.
+     - low
+     - ``ola_integrator`` holds the op-amp, the lead resistors, the three MIM
+       units a side and the capacitor bank, with the unit side and the lead
+       resistance as its two parameters; ``ola_filter`` places it five times
+       and keeps the filter resistors, which are the leapfrog's wiring. The
+       stability bench now probes the op-amp inside the chosen integrator
+       through a probed copy of ``ola_integrator``, and the headroom bench
+       names devices by their new paths.
+     - ``ac`` (with its 8 mismatch samples), ``stability``, ``headroom`` and
+       ``capbank_block`` at tt: every figure equal to the last printed digit
+       (f3db 9.83817 MHz, worst sample 9.81097 MHz, PM 51.99 deg, headroom
+       69.17 mV). ``tests/test_stability.py`` and ``tests/test_headroom.py``
+       hold the new paths. FULL_RUN_COMPARISON
+   * - New names used short forms: ``wgm``, ``kgm``, ``wf1`` and ``wf2`` in
+       the bias, ``cw``, ``cl``, ``rz`` and ``llead`` in the capacitor bank,
+       ``ovr``, ``bw_ovr`` and ``gain_ovr`` in the register.
+     - low
+     - They are ``gm_width``, ``gm_ratio``, ``finger1`` and ``finger2``;
+       ``side``, ``lead`` and ``lead_length``; ``override``,
+       ``bandwidth_override`` and ``gain_override``. Port names that the pin
+       table fixes (bw5, g0 to g3, tap1 to tap6, bus_off) stay.
+     - ``make check-netlist`` (the gate-level netlist regenerated from the
+       renamed RTL), ``make rtl-figures`` (0 failures, 0 unknowns after
+       reset), ``testmode`` at tt (step 5.9496 dB, pin error 0.013 dB, as
+       before), ``capbank_block`` and ``startup`` at tt as before.
+   * - Benches repeated each other's lines: the two fixtures their driver,
+       output and pin loads; ``taps`` and ``gains_bus`` the supply and drive
+       of ``filter_drive.spice``; the function, tester and power runs from a
+       supply ramp the same three pin sources; the start-up bench the sink
+       measurement once for each of five sinks.
+     - low
+     - ``fixture_loads.spice`` holds the loads of both fixtures,
+       ``pins_default.spice`` the 10 MHz, 0 dB pins of the three ramp runs,
+       ``taps`` and ``gains_bus`` include ``filter_drive.spice``, and the
+       start-up bench measures the five sinks in one loop.
+     - ``startup``, ``taps``, ``gains_bus``, ``power``, ``function``,
+       ``recovery``, ``testmode`` and ``bus`` at tt, every figure as before
+       (for example power 13.513 mW, tap error 0.015395 dB, sink margin
+       505.93 mV, gain step through the bus 0.019866 dB).

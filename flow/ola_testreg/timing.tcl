@@ -7,14 +7,12 @@ read_liberty -corner slow $::env(SLOW_LIB_FILES)
 read_liberty -corner fast $::env(FAST_LIB_FILES)
 read_db $results/6_final.odb
 
-# The kit's max and min RC rules lie about 11% either side of the flow's nominal
-# rules, so one extraction is scaled up for slow and down for fast.
+# The kit's own max and min OpenRCX rules, one extraction for each corner
+set rules $::env(PDK_ROOT)/sky130A/libs.tech/openlane
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(RCX_RULES)
-adjust_rc -res_factor 1.11 -cc_factor 1.11 -gndc_factor 1.11
+extract_parasitics -ext_model_file $rules/rules.openrcx.sky130A.max.calibre
 write_spef $results/7_slow.spef
-set down [expr {0.89 / 1.11}]
-adjust_rc -res_factor $down -cc_factor $down -gndc_factor $down
+extract_parasitics -ext_model_file $rules/rules.openrcx.sky130A.min.calibre
 write_spef $results/7_fast.spef
 read_spef -corner slow $results/7_slow.spef
 read_spef -corner fast $results/7_fast.spef

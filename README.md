@@ -25,8 +25,10 @@ triode-MOS nulling resistors and resistive-sense CMFB, around MIM integrating
 capacitors with a phase-lead resistor in series. Every filter resistor is two
 16 kOhm res_high_po units in parallel, and the op-amps are biased from a
 constant-gm reference on the same unit, so their bandwidth tracks the filter's
-RC product over corners. The datasheet (`doc/datasheet.rst`) has the pins,
-settings, test register and the tester's procedure.
+RC product over corners. The datasheet has the pins, settings, test register,
+the tester's procedure with its fault localisation, and the characteristics
+from transistors and from the model. The design description explains the
+synthesis, scaling, lead resistors, bias and test access to a new colleague.
 
 ## Results
 
@@ -108,13 +110,13 @@ From the last full `signoff run signoff/ola_opamp.toml` (run folder written 2026
 
 <!-- end of results table of ola_opamp -->
 
-What is still open is listed in `signoff/pending` with its reason: the model and
-its agreement row, the planted circuit fault, the corner crossings that the
-untrimmed corner or the op-amp misses (recorded in `doc/crossings.rst`), and
-the register's kit cells, which signoff simulates from the kit's netlists
-without junction areas (`make register-cells` reruns the tester's load with
-the cells extracted from the kit's layout). A longer
-mismatch run is recorded in `doc/mismatch.rst`.
+What is still open is listed in `signoff/pending` with its reason: the corner
+crossings that the untrimmed corner or the op-amp misses (the corner crossings
+record), and the register's kit cells, which signoff simulates from the kit's
+netlists without junction areas (`make register-cells` reruns the tester's
+load with the cells extracted from the kit's layout). Longer runs are recorded
+in `doc/`: the mismatch run, the model records (yield of 1000 dies, every
+setting, noise breakdown) and the fault localisation record.
 
 ## Drawn op-amp
 
@@ -167,8 +169,9 @@ input-pair instance as xm1n in place of xm1p, and LVS catches it.
 ## Tools
 
 The project needs the chip machine's tools: ngspice 45, Yosys with read_slang,
-Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`,
-Python 3 with venv, and
+Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), the sky130A kit
+under `$PDK_ROOT`, Python 3 with venv, and
 `signoff`, the project's sign-off command (`signoff help`). `signoff run` judges
 every configuration in `signoff/` against the specification's locked limits in
 `signoff/ola_leapfrog.limits.toml`. Its last line is the verdict, and only
@@ -187,8 +190,11 @@ make test     # the project's own tests (pytest)
 
 `make layout extract signoff` draws and extracts the op-amp and runs `signoff
 run` on every configuration, as CI does (`.ci/run`), and `make tables` then
-rewrites the results tables from that run. While designing, one bench at one corner is
-`signoff sim signoff/ola_leapfrog.toml BENCH --corner tt`.
+rewrites the results tables from that run, and `make datasheet` the datasheet's
+curves and test-bus table. `make flow` takes the register through the stock
+OpenROAD flow on its own (the `flow` bench runs it in sign-off). While
+designing, one bench at one corner is `signoff sim signoff/ola_leapfrog.toml
+BENCH --corner tt`.
 
 Longer runs stay outside CI. All but register-cells rewrite their records in `doc/`:
 
@@ -197,19 +203,20 @@ make crossings       # block benches at the thirteen corner crossings
 make mismatch        # 30 samples at tt, 45 at slow_cold and fast_hot
 make register-cells  # the tester's load with the register's kit cells extracted from the kit's layout
 make locate          # the tester's fault localisation on the healthy die and five planted slips
+make model-records   # the model's yield of 1000 dies, every setting and the noise breakdown
 ```
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: `ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg` |
+| `spice/` | One subcircuit a file: `ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_integrator`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg` |
 | `rtl/`, `tb/`, `syn/` | Test register in SystemVerilog, its Icarus benches, the Yosys script |
 | `flow/` | The register's configuration, constraints and timing script for the stock OpenROAD flow on sky130hd (`make flow-figures`) |
 | `layout/` | Magic script that draws the op-amp on the kit's device generators |
 | `benches/` | ngspice decks, one a bench, and the fixtures they include |
-| `ola/` | Measurements from the benches' data, the filter model, the stability and headroom command benches, the tester's fault localisation |
+| `ola/` | Measurements from the benches' data, the filter model and its bench, the stability and headroom command benches, the tester's fault localisation |
 | `scripts/` | Gate-level netlist writer, finger merging of the extraction, the records run outside CI, the results tables, plots |
 | `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` (`tests/faults/locate/` for make locate) |
 | `signoff/` | Configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, design notes, attempt records, the crossings, mismatch and fault localisation records |
+| `doc/` | Datasheet, design description, design review, design notes, the crossings, mismatch, model and fault localisation records, and the plots they show |
