@@ -472,7 +472,8 @@ Tester's fit lost its bandwidth scaling
 
 18 dB at slow_cold in the model
    The model records put the 18 dB corner at slow_cold at 8.000 MHz, on the
-   window's edge, where the transistors read 8.031 MHz (full sign-off run).
+   window's edge, where the transistors read 8.031 MHz (full sign-off run at
+   commit c4b8bed).
    The two agree within 0.4%, so this setting has less than 1% of margin on
    either.
 

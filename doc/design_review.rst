@@ -367,7 +367,12 @@ benches at tt on the drawn op-amp, before (commit e6e244a, clean-clone
        ``capbank_block`` at tt: every figure equal to the last printed digit
        (f3db 9.83817 MHz, worst sample 9.81097 MHz, PM 51.99 deg, headroom
        69.17 mV). ``tests/test_stability.py`` and ``tests/test_headroom.py``
-       hold the new paths. FULL_RUN_COMPARISON
+       hold the new paths. The full ``make signoff`` at commit c4b8bed
+       gave 122 of the 131 values of the run of e6e244a exactly, every
+       mismatch sample included. The other nine, tap_transfer, testmode_pin
+       and testmode_slow_pin at the three corners, moved by 0.0006 dB each,
+       because the model's test path now takes the taps' isolation as
+       16 kOhm / 3 instead of 5.33 kOhm.
    * - New names used short forms: ``wgm``, ``kgm``, ``wf1`` and ``wf2`` in
        the bias, ``cw``, ``cl``, ``rz`` and ``llead`` in the capacitor bank,
        ``ovr``, ``bw_ovr`` and ``gain_ovr`` in the register.

@@ -85,13 +85,7 @@ def test_bus_table(spec, run_sentence):
     header = ["Corner", "Node"] + [f"{label}, {source}" for label in ("100 kHz", "1 MHz", "3 MHz")
                                    for source in ("transistors", "model")]
     body = test_bus_rows(spec)
-    return "\n".join([
-        "",
-        run_sentence,
-        "",
-        runrecord.list_table(header, body),
-        "",
-    ])
+    return [run_sentence, "", runrecord.list_table(header, body)]
 
 
 def plot_settings(spec, output):
@@ -133,9 +127,9 @@ def plot_noise(spec, output):
     total = np.array([sum(part.values()) for part in parts])
     groups = {"op-amps": "op-amp", "filter resistors": "resistors", "lead resistors": "lead"}
     axis.loglog(sweep, 1e9 * np.sqrt(total), "k--", label="model, tt")
-    for label, prefix in groups.items():
+    for (label, prefix), color in zip(groups.items(), ("tab:purple", "tab:gray", "tab:olive")):
         share = np.array([sum(value for name, value in part.items() if name.startswith(prefix)) for part in parts])
-        axis.loglog(sweep, 1e9 * np.sqrt(share), ":", label=f"model, tt, {label}")
+        axis.loglog(sweep, 1e9 * np.sqrt(share), ":", color=color, label=f"model, tt, {label}")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
     axis.set_title("output noise, 10 MHz, 0 dB")
