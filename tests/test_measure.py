@@ -211,7 +211,6 @@ def test_unstable_loop_has_small_margin():
     assert margin < 10
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is needed for this case")
 def test_tian_against_return_ratio(tmp_path):
     shutil.copy(os.path.join(CASES, "tian_loop.sp"), tmp_path)
     subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, check=True, capture_output=True)

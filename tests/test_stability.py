@@ -86,7 +86,6 @@ def test_environment_must_be_set(monkeypatch):
         command.environment()
 
 
-@pytest.mark.skipif(__import__("shutil").which("ngspice") is None, reason="ngspice is needed for this case")
 def test_failed_simulation_raises(tmp_path):
     from ola import command
     with pytest.raises(measure.MeasureError):
