@@ -183,8 +183,12 @@ class Filter:
 
     @classmethod
     def at(cls, resistor_factor=1.0, capacitor_factor=1.0, lead_factor=1.0, amplifiers=None, gain_code=0,
-           double=False, temperature=27.0, switch_factor=1.0):
-        """The built filter with its filter resistors, lead resistors and capacitors each moved by their own factor."""
+           double=False, temperature=27.0, switch_factor=1.0, strings=None):
+        """The built filter with its filter resistors, lead resistors and capacitors each moved by their own factor.
+
+        strings, when given, are the four codes' input strings with their switches as measured,
+        in place of the design's string moved by the resistor factor.
+        """
         resistor_factor = positive("resistor_factor", resistor_factor)
         capacitor_factor = positive("capacitor_factor", capacitor_factor)
         lead_factor = positive("lead_factor", lead_factor)
@@ -192,8 +196,13 @@ class Filter:
         if gain_code not in (0, 1, 2, 3):
             raise ModelError(f"gain code {gain_code!r} is not 0 to 3")
         switch = BANK_SWITCH * switch_factor
-        string = (DESIGN_RESISTOR / 2 ** (gain_code + 1) - GAIN_SWITCHES[gain_code] - DRIVER) * resistor_factor \
-            + GAIN_SWITCHES[gain_code] * switch_factor
+        if strings is None:
+            string = (DESIGN_RESISTOR / 2 ** (gain_code + 1) - GAIN_SWITCHES[gain_code] - DRIVER) * resistor_factor \
+                + GAIN_SWITCHES[gain_code] * switch_factor
+        elif len(strings) == 4:
+            string = positive(f"string of code {gain_code}", strings[gain_code])
+        else:
+            raise ModelError("four input strings are needed, one for each gain code")
         return cls(resistor=DESIGN_RESISTOR * resistor_factor,
                    capacitors=tuple(value * capacitor_factor for value in DESIGN_CAPACITORS),
                    lead=tuple(value * lead_factor for value in DESIGN_LEADS),

@@ -56,6 +56,20 @@ def blocks_deck(header, netlist):
         "vcunit cunit vg dc 0 ac 1",
         f"xcunit cunit vg sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE} l={MIM_SIDE}",
         "",
+        "* each gain code's string with its switch, and one test tap on, 10 mV across each",
+    ]
+    for code in range(4):
+        pins = " ".join("vdd" if index == code else "0" for index in range(4))
+        lines += [
+            f"vgain{code} gin{code} vg 0.01",
+            f"xgain{code} gin{code} vg gsum{code} vg {pins} vdd 0 ola_gainbank",
+            f"vgsum{code} gsum{code} vg 0",
+        ]
+    lines += [
+        "vtapin tin vg 0.01",
+        "xtapon tin vg tbus vg vdd vdd 0 ola_tap",
+        "vtapbus tbus vg 0",
+        "",
         "* bias for the five op-amps",
         "xbias ib1 ib2 ib3 ib4 ib5 vcm vdd 0 ola_bias",
     ]
@@ -87,6 +101,12 @@ def blocks_deck(header, netlist):
         "let lead_r = 0.01 / abs(i(vlsense))",
         "echo \"resistor_unit_ohm = $&unit_r\"",
         "echo \"lead_unit_ohm = $&lead_r\"",
+        "let tap_r = 0.01 / abs(i(vtapbus))",
+        "echo \"tap_path_ohm = $&tap_r\"",
+    ]
+    for code in range(4):
+        lines += [f"let string{code} = 0.01 / abs(i(vgsum{code}))", f"echo \"gain_string{code}_ohm = $&string{code}\""]
+    lines += [
         "save all",
         "ac dec 40 1k 1g",
         "let mim_f = abs(imag(i(vcunit))) / (2 * pi * frequency)",
@@ -135,7 +155,7 @@ def complex_table(path, name):
 
 
 def block_figures(folder, log):
-    """Factors and fitted op-amps from the blocks deck."""
+    """Factors, fitted op-amps and the measured input strings and test path from the blocks deck."""
     mim = measure.read_table(os.path.join(folder, "mim.dat"), ["frequency", "real(mim_f)"])
     at_1mhz = float(np.interp(1e6, mim["frequency"], mim["real(mim_f)"]))
     figures = {
@@ -149,7 +169,9 @@ def block_figures(folder, log):
         frequency, response = complex_table(os.path.join(folder, f"amp{k}.dat"), f"a{k}")
         noise_figures = model.Amplifier.fit_noise(noise["frequency"], noise["inoise_spectrum"])
         amplifiers.append(model.Amplifier.fit(frequency, response, **noise_figures))
-    return figures, amplifiers
+    paths = {"strings": tuple(echoed(log, f"gain_string{code}_ohm") for code in range(4)),
+             "tap_ohm": echoed(log, "tap_path_ohm")}
+    return figures, amplifiers, paths
 
 
 def main():
@@ -159,14 +181,15 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
         blocks = os.path.join(folder, "blocks")
         log = simulate(blocks, "blocks", blocks_deck(header, netlist))
-        factors, amplifiers = block_figures(blocks, log)
+        factors, amplifiers, paths = block_figures(blocks, log)
 
         whole = os.path.join(folder, "filter")
         simulate(whole, "filter", filter_deck(header, netlist, root))
         frequency, response = complex_table(os.path.join(whole, "response.dat"), "h")
         transistors = measure.response_figures(frequency, response)
 
-        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=temperature, **factors)
+        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=temperature,
+                                       strings=paths["strings"], **factors)
         predicted = measure.response_figures(frequency, filter_model.response(frequency))
         dynamic_range = filter_model.dynamic_range_db()
     except (measure.MeasureError, model.ModelError, OSError, KeyError, ValueError) as error:
@@ -181,6 +204,8 @@ def main():
     print(f"model_dr_db = {dynamic_range:.4g}")
     for name, value in factors.items():
         print(f"{name} = {value:.5g}")
+    print(f"gain_string0_ohm = {paths['strings'][0]:.5g}")
+    print(f"tap_path_ohm = {paths['tap_ohm']:.5g}")
     print(f"opamp_gbw_mhz = {min(amplifier.gbw_hz for amplifier in amplifiers) / 1e6:.4g}")
     print(f"opamp_dc_gain_db = {20 * math.log10(min(amplifier.dc_gain for amplifier in amplifiers)):.4g}")
     print(f"opamp_excess_phase_deg = {max(amplifier.excess_phase_deg(10e6) for amplifier in amplifiers):.4g}")

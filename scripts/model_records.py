@@ -89,7 +89,7 @@ def spreads(corners, samples):
 def drawn_filter(tt, sigma, generator, temperature=27.0):
     """One die: global R, C and lead factors, op-amp GBW following 1/RC with its own
     untracked part, and every branch, capacitor and op-amp with its own mismatch."""
-    factors, amplifiers = tt
+    factors, amplifiers, _ = tt
     resistor = 1 + sigma["resistor"] * generator.standard_normal()
     capacitor = 1 + sigma["capacitor"] * generator.standard_normal()
     lead = 1 + sigma["lead"] * (resistor - 1) / sigma["resistor"]
@@ -130,11 +130,12 @@ def yield_run(tt, sigma):
 def settings(corners):
     rows = []
     for corner in CORNERS:
-        factors, amplifiers = corners[corner]
+        factors, amplifiers, paths = corners[corner]
         for double in (False, True):
             for code in range(4):
                 filter_model = model.Filter.at(amplifiers=tuple(amplifiers), gain_code=code, double=double,
-                                               temperature=TEMPERATURES[corner], **factors)
+                                               temperature=TEMPERATURES[corner], strings=paths["strings"],
+                                               **factors)
                 values = figures(filter_model)
                 window = F3DB_5MHZ if double else F3DB
                 met = window[0] <= values["f3db_mhz"] <= window[1] and values["ripple_db"] <= RIPPLE
@@ -147,8 +148,9 @@ def settings(corners):
 def noise_rows(corners):
     rows = []
     for corner in CORNERS:
-        factors, amplifiers = corners[corner]
-        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=TEMPERATURES[corner], **factors)
+        factors, amplifiers, paths = corners[corner]
+        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=TEMPERATURES[corner],
+                                       strings=paths["strings"], **factors)
         noise, shares = filter_model.output_noise()
         groups = {"filter resistors": 0.0, "lead resistors": 0.0, "op-amps": 0.0, "input string": 0.0}
         for name, share in shares.items():
