@@ -471,11 +471,14 @@ Tester's fit lost its bandwidth scaling
    tests failed. ``at_rc_factor`` now scales every amplifier's GBW by 1/factor.
 
 18 dB at slow_cold in the model
-   The model records put the 18 dB corner at slow_cold at 8.000 MHz, on the
-   window's edge, where the transistors read 8.031 MHz (full sign-off run at
-   commit c4b8bed).
-   The two agree within 0.4%, so this setting has less than 1% of margin on
-   either.
+   The model records first put the 18 dB corner at slow_cold at 8.000 MHz,
+   on the window's edge, where the transistors read 8.031 MHz (full sign-off
+   run at commit c4b8bed). The model then took each gain string at the
+   design's value moved by the resistor factor, while the string's switch
+   is slower at slow_cold, and its passband read 0.15 dB high there. With
+   the model bench measuring each string and the test path at the corner,
+   the model gives 8.003 MHz and a passband within 0.03 dB of the
+   transistors'. The setting has less than 1% of margin on either.
 
 Register layout
 ---------------
