@@ -161,7 +161,7 @@ in the schematic's form (w the total, nf the count, the junction areas summed)
 and keeps every extracted capacitor (`scripts/merge_fingers.py`); signoff matches
 that netlist against the schematic before it simulates it. This keeps each
 device's mismatch draw as the kit defines it and makes the filter's transients
-about five times faster (see `doc/design_notes.rst`).
+about five times faster (see the design notes, Op-amp layout).
 
 A planted layout fault (`tests/faults/layout_pair_finger.patch`) draws one
 input-pair instance as xm1n in place of xm1p, and LVS catches it.
