@@ -19,15 +19,9 @@ TOLERANCE = 0.02
 # RC factors searched, in steps of 0.001
 RC_FACTORS = np.linspace(0.5, 2.0, 1501)
 
-# inputs of each summing node as (node, sign), node 0 being the input pins
-INPUTS = {
-    1: ((0, 1), (2, -1)),
-    2: ((1, 1), (3, -1)),
-    3: ((2, 1), (4, -1)),
-    4: ((3, 1), (5, -1)),
-    5: ((4, 1),),
-}
-DAMPED = (1, 5)
+# the model's inputs of each summing node, counted from 1, with node 0 the input pins into integrator 1
+INPUTS = {k + 1: ((0, 1),) * (k == 0) + tuple((j + 1, sign) for j, sign in model.INPUTS[k]) for k in range(5)}
+DAMPED = tuple(k + 1 for k in model.DAMPED)
 
 @dataclasses.dataclass
 class Verdict:

@@ -6,6 +6,7 @@ so the blocks are simulated at the corner and on the netlists that the run names
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -14,32 +15,45 @@ from ola import measure, model
 from ola.command import environment, simulate
 
 POSITIONS = range(1, 6)
-SIDES = (20.47, 22.41, 26.92, 22.41, 20.47)
-LEADS = model.DESIGN_LEADS
-LEAD_UNIT_LENGTH = (2 * LEADS[0] - 72.76) / 56.64
-MIM_SIDE = SIDES[0]
+
+
+def filter_sizes(root):
+    """Each integrator's MIM unit side and lead resistance, from the filter's .param lines."""
+    path = os.path.join(root, "spice", "ola_filter.spice")
+    with open(path) as handle:
+        text = handle.read()
+    values = dict(re.findall(r"\b((?:side|lead)[1-5])=([0-9.]+)", text))
+    try:
+        sides = tuple(float(values[f"side{k}"]) for k in POSITIONS)
+        leads = tuple(float(values[f"lead{k}"]) for k in POSITIONS)
+    except KeyError as missing:
+        raise measure.MeasureError(f"{path} sets no {missing}") from missing
+    if leads != model.DESIGN_LEADS:
+        raise measure.MeasureError(f"{path} has leads {leads}, the model {model.DESIGN_LEADS}")
+    return sides, leads
 
 
 def lead_length(lead):
+    """Length of each of the two parallel res_high_po_5p73 units, as ola_integrator computes it."""
     return (2 * lead - 72.76) / 56.64
 
 
-def side_loads(position, side, output):
+def side_loads(position, side, output, sides, leads):
     """In-place load of one op-amp output: lead and capacitor to the opposite
     summing node, two filter-resistor branches, the wire, held at AC ground."""
     name = f"{position}{side}"
     lines = [
-        f"xrza{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(LEADS[position - 1]):.4f}",
-        f"xrzb{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(LEADS[position - 1]):.4f}",
+        f"xrza{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(leads[position - 1]):.4f}",
+        f"xrzb{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(leads[position - 1]):.4f}",
     ]
-    lines += [f"xc{unit}{name} cap{name} {output} sky130_fd_pr__cap_mim_m3_1 w={SIDES[position - 1]} "
-              f"l={SIDES[position - 1]}" for unit in (1, 2, 3)]
+    lines += [f"xc{unit}{name} cap{name} {output} sky130_fd_pr__cap_mim_m3_1 w={sides[position - 1]} "
+              f"l={sides[position - 1]}" for unit in (1, 2, 3)]
     lines += [f"xr{unit}{name} {output} vg 0 sky130_fd_pr__res_high_po_0p35 l=15.11" for unit in (1, 2, 3, 4)]
     lines += [f"cw{name} {output} 0 30f", f"cwcap{name} cap{name} 0 3f"]
     return lines
 
 
-def blocks_deck(header, netlist):
+def blocks_deck(header, netlist, sides, leads):
     lines = [
         "model bench: filter units and the five op-amps in place",
         f".include {header}",
@@ -52,9 +66,9 @@ def blocks_deck(header, netlist):
         "vrsense vg runit 0.01",
         "xrunit runit vg 0 sky130_fd_pr__res_high_po_0p35 l=15.11",
         "vlsense vg lunit 0.01",
-        f"xlunit lunit vg 0 sky130_fd_pr__res_high_po_5p73 l={LEAD_UNIT_LENGTH:.4f}",
+        f"xlunit lunit vg 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(leads[0]):.4f}",
         "vcunit cunit vg dc 0 ac 1",
-        f"xcunit cunit vg sky130_fd_pr__cap_mim_m3_1 w={MIM_SIDE} l={MIM_SIDE}",
+        f"xcunit cunit vg sky130_fd_pr__cap_mim_m3_1 w={sides[0]} l={sides[0]}",
         "",
         "* each gain code's string with its switch, and one test tap on, 10 mV across each",
     ]
@@ -84,10 +98,10 @@ def blocks_deck(header, netlist):
             f"ldc{k}n o{k}p f{k}n 1e9",
             f"cdc{k}p f{k}p vg 1",
             f"cdc{k}n f{k}n vg 1",
-            f"xbank{k} o{k}n o{k}p vg vg 0 vdd 0 ola_capbank side={SIDES[k - 1]} lead={LEADS[k - 1]}",
+            f"xbank{k} o{k}n o{k}p vg vg 0 vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
             f"xtap{k} o{k}p o{k}n vg vg 0 vdd 0 ola_tap",
         ]
-        lines += side_loads(k, "p", f"o{k}p") + side_loads(k, "n", f"o{k}n")
+        lines += side_loads(k, "p", f"o{k}p", sides, leads) + side_loads(k, "n", f"o{k}n", sides, leads)
     lines += [
         "cloadp o5p 0 1p",
         "cloadn o5n 0 1p",
@@ -174,13 +188,24 @@ def block_figures(folder, log):
     return figures, amplifiers, paths
 
 
+def run_figures(folder):
+    """Block figures of one finished run of this bench, from its blocks folder."""
+    path = os.path.join(folder, "blocks")
+    try:
+        with open(os.path.join(path, "blocks.log")) as handle:
+            log = handle.read()
+    except OSError as error:
+        raise measure.MeasureError(f"no blocks log in {folder}: {error}") from error
+    return block_figures(path, log)
+
+
 def main():
     root = os.getcwd()
     try:
         header, netlist, folder = environment()
         temperature = float(os.environ["SIGNOFF_TEMP"])
         blocks = os.path.join(folder, "blocks")
-        log = simulate(blocks, "blocks", blocks_deck(header, netlist))
+        log = simulate(blocks, "blocks", blocks_deck(header, netlist, *filter_sizes(root)))
         factors, amplifiers, paths = block_figures(blocks, log)
 
         whole = os.path.join(folder, "filter")

@@ -37,13 +37,7 @@ class FigureError(Exception):
 
 
 def corner_model(spec, corner, **settings):
-    folder = os.path.join(spec, "model", corner, "blocks")
-    try:
-        with open(os.path.join(folder, "blocks.log")) as handle:
-            log = handle.read()
-    except OSError as error:
-        raise FigureError(f"no model bench blocks at {corner}: {error}") from error
-    factors, amplifiers, paths = model_bench.block_figures(folder, log)
+    factors, amplifiers, paths = model_bench.run_figures(os.path.join(spec, "model", corner))
     filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=TEMPERATURES[corner],
                                    strings=paths["strings"], **factors, **settings)
     return filter_model, model.TestPath(isolation=paths["tap_ohm"], gate=0.0)

@@ -31,21 +31,10 @@ F3DB_5MHZ = (4.0, 6.25)
 RIPPLE = 0.5
 
 
-def blocks(folder):
-    """Factors and fitted op-amps from one run folder of the model bench."""
-    path = os.path.join(folder, "blocks")
-    try:
-        with open(os.path.join(path, "blocks.log")) as handle:
-            log = handle.read()
-    except OSError as error:
-        raise RecordError(f"no blocks log in {folder}: {error}") from error
-    return model_bench.block_figures(path, log)
-
-
 def corner_blocks(run):
     found = {}
     for corner in CORNERS:
-        found[corner] = blocks(os.path.join(run, "spec", "model", corner))
+        found[corner] = model_bench.run_figures(os.path.join(run, "spec", "model", corner))
     return found
 
 
@@ -54,7 +43,7 @@ def mismatch_blocks(run):
     samples = sorted(name for name in os.listdir(folder) if name.startswith("tt_sample_"))
     if len(samples) < 10:
         raise RecordError(f"only {len(samples)} mismatch samples in {folder}")
-    return [blocks(os.path.join(folder, name)) for name in samples]
+    return [model_bench.run_figures(os.path.join(folder, name)) for name in samples]
 
 
 def relative_sigma(values):

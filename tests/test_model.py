@@ -1,6 +1,7 @@
 """Known answers for the filter model."""
 
 import math
+import os
 
 import numpy as np
 import pytest
@@ -142,3 +143,17 @@ def test_missing_block_figure_fails(tmp_path):
         model_bench.echoed("lead_unit_ohm = nan\n", "lead_unit_ohm")
     with pytest.raises(measure.MeasureError):
         model_bench.block_figures(str(tmp_path), "resistor_unit_ohm = 16000\nlead_unit_ohm = 378\n")
+
+
+def test_model_bench_reads_the_filter_sizes(tmp_path):
+    from ola import model_bench
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    sides, leads = model_bench.filter_sizes(root)
+    assert sides == (20.47, 22.41, 26.92, 22.41, 20.47)
+    assert leads == model.DESIGN_LEADS
+    (tmp_path / "spice").mkdir()
+    with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
+        text = handle.read().replace("lead3=109", "lead3=1090")
+    (tmp_path / "spice" / "ola_filter.spice").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        model_bench.filter_sizes(str(tmp_path))
