@@ -470,6 +470,14 @@ Tester's fit lost its bandwidth scaling
    the die's capacitors moved and its op-amps did not, and 13 localisation
    tests failed. ``at_rc_factor`` now scales every amplifier's GBW by 1/factor.
 
+Taps sweep without its 1 MHz point
+   To give the datasheet's 3 MHz column, the taps bench first swept
+   ``ac dec 40 100k 4meg``. ngspice spreads a decade sweep's points so that
+   the last one falls on the stop frequency, so 1 MHz was no longer a point,
+   and tap_transfer and tap_ratio gave no value in a full run. The bench
+   now sweeps whole decades, 100 kHz to 10 MHz, and 3 MHz is interpolated
+   for the datasheet.
+
 18 dB at slow_cold in the model
    The model records first put the 18 dB corner at slow_cold at 8.000 MHz,
    on the window's edge, where the transistors read 8.031 MHz (full sign-off
