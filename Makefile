@@ -30,7 +30,7 @@ netlist: $(BUILD)/syn/ola_testreg.json setup
 	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output spice/ola_testreg.spice
 
 # the committed gate-level netlist must be the one the RTL gives
-check-netlist: $(BUILD)/syn/ola_testreg.json setup setup
+check-netlist: $(BUILD)/syn/ola_testreg.json setup
 	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output $(BUILD)/syn/ola_testreg.spice
 	diff -u spice/ola_testreg.spice $(BUILD)/syn/ola_testreg.spice
 
@@ -76,8 +76,9 @@ signoff: setup
 		signoff run $$config || exit 1; \
 	done
 
-# first sign of life: the whole filter powering up and its AC response at tt
-main: setup
+# first sign of life: the whole filter powering up and its AC response at tt, on
+# the drawn op-amp, so the layout and its extraction are built first
+main: setup extract
 	signoff sim signoff/ola_leapfrog.toml function --corner tt
 	signoff sim signoff/ola_leapfrog.toml ac --corner tt
 
@@ -87,7 +88,6 @@ tables: setup
 
 # datasheet curves and test-bus table from the last full signoff run (not part of CI)
 datasheet: setup
-	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plot_response.py $(BUILD)/signoff/ola_leapfrog/spec --output doc/response.png
 	$(PYTHON) scripts/datasheet_figures.py --run $(BUILD)/signoff/ola_leapfrog
 
