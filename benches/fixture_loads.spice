@@ -1,6 +1,7 @@
 * 25 Ohm driver per side, output load of the next stage, tester's pin loads
-rdrvp drvp inp 25
-rdrvn drvn inn 25
+.param rdrv=25
+rdrvp drvp inp {max(rdrv, 1m)}
+rdrvn drvn inn {max(rdrv, 1m)}
 
 cloadp outp 0 1p
 cloadn outn 0 1p

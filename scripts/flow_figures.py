@@ -24,6 +24,40 @@ def worst_slack(text, side):
     return float(found[0])
 
 
+def section(text, header, footer, name):
+    """The lines between a report's header and end lines; either missing fails."""
+    lines = text.splitlines()
+    if header not in lines or footer not in lines:
+        raise ReportError(f"{name} has no complete '{header}' section")
+    start, end = lines.index(header), lines.index(footer)
+    if end < start:
+        raise ReportError(f"{name} ends before its '{header}' section starts")
+    return [line for line in lines[start + 1:end] if line.strip()]
+
+
+def constraint_findings(text):
+    """Warnings of check_setup, one a line (an unconstrained port, a missing clock, a loop)."""
+    return len(section(text, "check_setup -verbose", "end of check_setup", "7_check_setup.rpt"))
+
+
+def electrical_violations(text):
+    """Max slew, capacitance and fanout violations, counted by OpenSTA and listed after."""
+    lines = section(text, "electrical checks", "end of electrical checks", "7_electrical.rpt")
+    counts = {}
+    for kind in ("slew", "capacitance", "fanout"):
+        found = [line for line in lines if line.startswith(f"max {kind} violations ")]
+        if len(found) != 1 or not re.fullmatch(rf"max {kind} violations \d+", found[0].strip()):
+            raise ReportError(f"7_electrical.rpt has no count of max {kind} violations")
+        counts[kind] = int(found[0].split()[-1])
+    if "violators" not in lines:
+        raise ReportError("7_electrical.rpt has no list of violators")
+    listed = lines[lines.index("violators") + 1:]
+    total = sum(counts.values())
+    if total == 0 and listed:
+        raise ReportError("7_electrical.rpt lists violators but counts none")
+    return total
+
+
 def metric(metrics, key, path):
     value = metrics.get(key)
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
@@ -62,9 +96,15 @@ def main(work):
         raise ReportError(f"6_drc_count.rpt holds '{count}', not a count")
     drc = int(count)
 
+    # constraints and electrical rules
+    findings = constraint_findings(read(os.path.join(reports, "7_check_setup.rpt")))
+    electrical = electrical_violations(read(os.path.join(reports, "7_electrical.rpt")))
+
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"violations = {routing + antenna + drc}")
+    print(f"constraint_findings = {findings}")
+    print(f"electrical_violations = {electrical}")
 
 
 if __name__ == "__main__":

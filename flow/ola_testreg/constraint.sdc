@@ -43,7 +43,10 @@ set_output_delay {*}$outside -min 0.0 [get_ports {bw5 g0 g1 g2 g3 tap1 tap2 tap3
 
 # asynchronous reset
 # The tester releases trst_n with tck stopped, so its release is not timed against
-# tck. Its paths to the register resets are bounded at half a period instead and
-# have no hold check.
+# tck. It gets the tester's input budget only so that no input is left without a
+# delay, and its paths to the register resets are bounded at half a period
+# instead, with no hold check.
+set_input_delay {*}$outside -max 5.0 [get_ports trst_n]
+set_input_delay {*}$outside -min 1.0 [get_ports trst_n]
 set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports trst_n]
 set_false_path -hold -from [get_ports trst_n]

@@ -20,10 +20,20 @@ read_spef -corner fast $results/7_fast.spef
 set ::clock_tree_built 1
 read_sdc $::env(OLA_TESTREG_SDC)
 
+# Each report that may be empty when clean is written between a header and an
+# end line, so that a missing or cut report reads as such.
+proc write_section {path header text footer} {
+    set handle [open $path w]
+    puts $handle $header
+    puts -nonewline $handle $text
+    puts $handle $footer
+    close $handle
+}
+
 # reports
-sta::redirect_file_begin $reports/7_check_setup.rpt
+sta::redirect_string_begin
 check_setup -verbose
-sta::redirect_file_end
+write_section $reports/7_check_setup.rpt "check_setup -verbose" [sta::redirect_string_end] "end of check_setup"
 foreach corner {slow fast} {
     report_checks -corner $corner -path_delay max -group_path_count 5 -fields {slew cap input_pins} \
         -digits 3 > $reports/7_setup_$corner.rpt
@@ -32,4 +42,12 @@ foreach corner {slow fast} {
 }
 report_worst_slack -max -digits 3 > $reports/7_worst_slack.rpt
 report_worst_slack -min -digits 3 >> $reports/7_worst_slack.rpt
-report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/7_electrical.rpt
+# The violator list goes first, because OpenSTA's fanout count crashes when it is
+# the first check of a session to run.
+sta::redirect_string_begin
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set violators [sta::redirect_string_end]
+set counts "max slew violations [sta::max_slew_violation_count]\n"
+append counts "max capacitance violations [sta::max_capacitance_violation_count]\n"
+append counts "max fanout violations [sta::max_fanout_violation_count]\n"
+write_section $reports/7_electrical.rpt "electrical checks" "${counts}violators\n$violators" "end of electrical checks"
