@@ -48,3 +48,26 @@ def test_a_file_without_markers_fails(tmp_path):
     except results_tables.TableError:
         return
     raise AssertionError("a file without markers was accepted")
+
+
+CHARACTERISTIC_ROWS = ROWS + [{"name": "power", "about": "power", "max": 16, "unit": "mW", "corners": ["tt"]}]
+CHARACTERISTIC_VALUES = dict(VALUES, power=[("tt", 13.5, "mW")])
+
+
+def test_characteristics_give_minimum_typical_and_maximum():
+    chosen = [("f3db", "-3 dB corner", "10 MHz"), ("f3db_mismatch", "-3 dB corner", "mismatch"),
+              ("power", "Supply power", "tt"), ("model_agreement", "Model", "model")]
+    lines = {line[1]: line for line in
+             results_tables.characteristics(CHARACTERISTIC_VALUES, CHARACTERISTIC_ROWS, chosen)}
+    assert lines["10 MHz"][2:7] == ["7.9", "9.84", "12.3", "MHz", "8 to 12.5"]
+    assert lines["mismatch"][2:5] == ["9.7", "", "9.8"]
+    assert lines["tt"][2:5] == ["", "13.5", ""]
+    assert lines["model"][3] == "not measured"
+
+
+def test_characteristics_of_an_unknown_row_fail():
+    try:
+        results_tables.characteristics(VALUES, ROWS, [("nokit_row", "x", "y")])
+    except results_tables.TableError:
+        return
+    raise AssertionError("an unknown row was accepted")
