@@ -67,17 +67,35 @@ set cap_table {
 }
 
 # rows from top to bottom, each {options {entries}}
-# entry: device [fingers] [m = mirrored] [d = dummy] [+N = N um of extra room]
+# option: well NET = one n-well under the row on NET, the bulk of all its devices
+# entry: device [fingers] [m = mirrored] [d = dummy] [s = sources on the outer columns]
+#        [+N = N um of extra room]
+# A split pair is drawn so that every n-side instance is the mirror image of a p-side
+# one and both halves share a centroid: N P P N P N N P in one row, or a p-n row over
+# an n-p row.
 set rows {
     {{} {{xm11p 50} {xmtail 20} {xm11n 50 m}}}
     {{} {{xm11p 50} {xmtail 20} {xm11n 50 m}}}
-    {{} {{xmplp 2} {xmpcp 4} {xmbn 5} {xmcmt 9} {xmpd 1} {xmcpd 1} {xmref 5} {xmcmt 9} {xmbc 2} {xmpcn 4 m} {xmpln 2 m}}}
-    {well {{xm1p 4 d} {xm1p 4} {xm1n 4} {xm1p 4} {xm1n 4} {xm1n 4 m} {xm1p 4 m} {xm1n 4 m} {xm1p 4 m} {xm1p 4 d}}}
-    {well {{xmca 3 d} {xmca 3} {xmcb 3} {xmcb 3 m} {xmca 3 m} {xmca 3 d}}}
-    {{} {{xmsp 8} {xmdb 1} {xmdb 1} {xmda 4 m} {xmsn 8 m}}}
-    {{} {{xmncp 8} {xm9p 8} {xmzp 1} {xmnb 1} {xmcps 1} {xmcn 1} {xmnf 1} {xmnp 1} {xmzn 1 m} {xm9n 8 m} {xmncn 8 m}}}
+    {{} {{xmcmt 9} {xmbn 5} {xmpcp 4 s} {xmplp 1} {xmpln 1 m} {xmpcn 4 s m} {xmref 5 m} {xmcmt 9 m}}}
+    {{} {{xmbc 2} {xmpd 1} {xmpln 1} {xmplp 1 m} {xmcpd 1 m}}}
+    {{well tail} {{xm1p 4 d s} {xm1n 4 s} {xm1p 4 s} {xm1p 4 s} {xm1n 4 s}
+        {xm1p 4 s m} {xm1n 4 s m} {xm1n 4 s m} {xm1p 4 s m} {xm1p 4 d s m}}}
+    {{} {{xmncp 4 s} {xmsp 4 s} {xmsn 4 s m} {xmncn 4 s m}}}
+    {{} {{xmncn 4 s} {xmsn 4 s} {xmsp 4 s m} {xmncp 4 s m}}}
+    {{well ctail} {{xmca 3 d} {xmca 3} {xmcb 3 m} {xmca 3 d m}}}
+    {{well ctail} {{xmca 3 d} {xmcb 3} {xmca 3 m} {xmca 3 d m}}}
+    {{} {{xmzp 1} {xm9n 2 s} {xm9p 2 s} {xm9p 2 s} {xm9n 2 s}
+        {xm9p 2 s m} {xm9n 2 s m} {xm9n 2 s m} {xm9p 2 s m} {xmzn 1 m}}}
+    {{} {{xmnb 1} {xmdb 1} {xmcn 1} {xmnf 1} {xmda 4} {xmnp 1} {xmdb 1 m} {xmcps 1 m}}}
     {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrdb} {xrcb} {xrsn} {xrpn} {xrsnn}}}
     {{} {{xccp} {xcsp} {xcrp} {xcsg} {xcrg} {xcrn m} {xcsn m} {xccn m}}}
+}
+
+# matched devices, p side first; their nets pair up terminal by terminal
+set twins {
+    {xm1p xm1n} {xmca xmcb} {xmsp xmsn} {xmncp xmncn} {xmpcp xmpcn} {xmplp xmpln}
+    {xm9p xm9n} {xm11p xm11n} {xmzp xmzn} {xrsp xrsn} {xrpp xrpn} {xrsnp xrsnn}
+    {xrca xrcb} {xccp xccn} {xcsp xcsn}
 }
 
 # ports get a trunk in the margin and a label
@@ -311,7 +329,7 @@ proc wire_mos {row name entry rects ox oy mirror slot} {
     set sx [expr {$mirror ? -1 : 1}]
     lassign [ring_of $rects] ring_left ring_right ring_top
 
-    # source and drain columns, left to right, drains on even columns
+    # source and drain columns, left to right, drains outermost unless the entry says s
     set columns {}
     set ylo 1e9; set yhi -1e9
     foreach r [layer_rects $rects {ndiffc pdiffc}] {
@@ -322,9 +340,11 @@ proc wire_mos {row name entry rects ox oy mirror slot} {
     }
     set columns [lsort -real $columns]
     set drains {}; set sources {}
+    set outer drains; set inner sources
+    if {"s" in [lrange $entry 1 end]} { set outer sources; set inner drains }
     set i 0
     foreach x $columns {
-        if {$i % 2 == 0} { lappend drains $x } else { lappend sources $x }
+        if {$i % 2 == 0} { lappend $outer $x } else { lappend $inner $x }
         incr i
     }
 
@@ -530,6 +550,60 @@ proc entry_nets {entry} {
     }
 }
 
+# twin nets from the matched devices, terminal by terminal
+array set twin_net {}
+foreach pair $twins {
+    lassign $pair p n
+    set p_nets [entry_nets [list $p]]
+    set n_nets [entry_nets [list $n]]
+    if {[llength $p_nets] != [llength $n_nets]} { error "twins $p and $n differ in kind" }
+    foreach a $p_nets b $n_nets {
+        if {$a eq $b} continue
+        foreach {x y} [list $a $b $b $a] {
+            if {[info exists twin_net($x)] && $twin_net($x) ne $y} {
+                error "net $x is the twin of both $twin_net($x) and $y"
+            }
+            set twin_net($x) $y
+        }
+    }
+}
+
+# Tracks of a channel, top to bottom: nets without a twin, then the twins so that
+# the order reads the same backwards with p and n exchanged. Every twin then has
+# the mirror image of the other's neighbours. The most sensitive pairs go in the
+# middle, where the two stub lengths differ least.
+set twin_priority {inp fp xp outp zp up cma cmr sca ssp spp}
+proc track_order {nets flip} {
+    global twin_net twin_priority
+    set singles {}
+    set p_side {}
+    foreach net $nets {
+        if {![info exists twin_net($net)] || $twin_net($net) ni $nets} {
+            lappend singles $net
+        } elseif {$net in [array names twin_net] && [lsearch $p_side $twin_net($net)] < 0} {
+            lappend p_side $net
+        }
+    }
+    # p side of each pair by the priority list, then the rest in table order
+    set ordered {}
+    foreach net $twin_priority {
+        if {![info exists twin_net($net)]} continue
+        foreach candidate [list $net $twin_net($net)] {
+            if {$candidate in $p_side} { lappend ordered $net }
+        }
+    }
+    foreach net $p_side {
+        if {$net ni $ordered && $twin_net($net) ni $ordered} { lappend ordered $net }
+    }
+    set outer [lreverse $ordered]
+    set block [concat $outer [lreverse [lmap net $outer {set twin_net($net)}]]]
+
+    # p above n in every other channel, so that a net over several rows gets
+    # stubs of both lengths
+    if {$flip} { set block [lmap net $block {set twin_net($net)}] }
+    return [concat $singles $block]
+}
+
 # top cell
 cellname rename (UNNAMED) ola_opamp
 load ola_opamp
@@ -540,13 +614,21 @@ set row_index 0
 set half_width 0.0
 foreach row $rows {
     lassign $row options entries
-    set well [expr {"well" in $options}]
+    set well ""
+    if {[dict exists $options well]} { set well [dict get $options well] }
+    foreach entry $entries {
+        set name [lindex $entry 0]
+        if {$well ne "" && (![info exists mos($name)] || [lindex $mos($name) 7] ne $well)} {
+            error "row $row_index: $name is not on the row's well $well"
+        }
+    }
 
     # channel tracks
     set nets {}
     foreach entry $entries {
         foreach net [entry_nets $entry] { if {$net ni $nets} { lappend nets $net } }
     }
+    set nets [track_order $nets [expr {$row_index % 2}]]
     set y [expr {$y_top - 0.6}]
     foreach net $nets {
         if {$net in {vdd vss}} {
@@ -608,7 +690,7 @@ foreach row $rows {
     }
 
     # one n-well under a matched group, bridging the wells of its instances
-    if {$well} {
+    if {$well ne ""} {
         lassign [lindex [layer_rects [lindex $items 0 2] nwell] 0] wx0 wy0 wx1 wy1
         rect nwell [expr {-$total / 2.0}] [expr {$row_top - $by1 + $wy0}] \
             [expr {$total / 2.0}] [expr {$row_top - $by1 + $wy1}]
@@ -647,27 +729,54 @@ foreach stub $stubs {
 }
 array set local_x {}
 set local_spans {}
-foreach net [lsort [array names net_rows]] {
-    if {$net in $ports || [llength $net_rows($net)] < 2} continue
+
+proc local_span {net} {
+    global net_rows track
     set ys [lmap row $net_rows($net) {set track($row,$net)}]
-    set ylo [tcl::mathfunc::min {*}$ys]
-    set yhi [tcl::mathfunc::max {*}$ys]
+    return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc local_free {net x} {
+    global net_rows channel_xs local_spans
+    lassign [local_span $net] ylo yhi
+    foreach row $net_rows($net) {
+        foreach u $channel_xs($row) { if {abs($u - $x) < 0.8} { return 0 } }
+    }
+    foreach span $local_spans {
+        lassign $span x2 lo2 hi2
+        if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < 1.0} { return 0 }
+    }
+    return 1
+}
+
+proc needs_local {net} {
+    global ports net_rows
+    return [expr {[info exists net_rows($net)] && $net ni $ports && [llength $net_rows($net)] >= 2}]
+}
+
+# twins get trunks at mirrored positions
+foreach net [lsort [array names net_rows]] {
+    if {![needs_local $net] || [info exists local_x($net)]} continue
+    set twin ""
+    if {[info exists twin_net($net)] && [needs_local $twin_net($net)]} { set twin $twin_net($net) }
     set mean [expr {[tcl::mathop::+ {*}$net_xs($net)] / [llength $net_xs($net)]}]
+    if {$twin ne ""} { set mean [expr {abs($mean)}] }
     for {set k 0} {$k < 4000} {incr k} {
         set x [grid [expr {$mean + ($k % 2 ? 1 : -1) * ($k / 2) * 0.05}]]
-        set free 1
-        foreach row $net_rows($net) {
-            foreach u $channel_xs($row) { if {abs($u - $x) < 0.8} { set free 0; break } }
-        }
-        foreach span $local_spans {
-            lassign $span x2 lo2 hi2
-            if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < 1.0} { set free 0 }
+        if {$twin eq ""} {
+            set free [local_free $net $x]
+        } else {
+            set free [expr {abs($x) >= 0.5 && [local_free $net $x] && [local_free $twin [expr {-$x}]]}]
         }
         if {$free} break
     }
     if {!$free} { error "no room for a local trunk of $net" }
     set local_x($net) $x
-    lappend local_spans [list $x $ylo $yhi]
+    lappend local_spans [list $x {*}[local_span $net]]
+    if {$twin ne ""} {
+        set local_x($twin) [expr {-$x}]
+        lappend local_spans [list [expr {-$x}] {*}[local_span $twin]]
+    }
 }
 
 # trunks in the side margins: mirrored pairs at equal distance, shared nets outside them

@@ -22,9 +22,19 @@ The output is generated; it lives under build/ and is not committed.
 """
 
 import argparse
+import re
 import sys
 
 GEOMETRY = ("ad", "as", "pd", "ps")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number with its scale suffix (Magic writes a long perimeter as 1.15248k)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def is_mos(words):
@@ -69,7 +79,7 @@ def merge(lines, names=None):
         for key in order:
             name, drain, gate, source, bulk, model, w, l, count, sums = groups[key]
             geometry = " ".join(f"{g}={sums[g]:.8g}" for g in GEOMETRY)
-            width = float(w) * count
+            width = number(w) * count
             out.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:.8g} l={l} nf={count} {geometry}")
         groups.clear()
         order.clear()
@@ -104,7 +114,7 @@ def merge(lines, names=None):
         turned = drain != group[1]
         for g in GEOMETRY:
             source_side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[g] if turned else g
-            group[9][g] += float(values.get(source_side, "0"))
+            group[9][g] += number(values.get(source_side, "0"))
         group[8] += 1
     if order:
         raise ValueError("MOS lines after the last .ends")
