@@ -87,7 +87,7 @@ set rows {
     {{} {{xmzp 1} {xm9n 2 s} {xm9p 2 s} {xm9p 2 s} {xm9n 2 s}
         {xm9p 2 s m} {xm9n 2 s m} {xm9n 2 s m} {xm9p 2 s m} {xmzn 1 m}}}
     {{} {{xmnb 1} {xmdb 1} {xmcn 1} {xmnf 1} {xmda 4} {xmnp 1} {xmdb 1 m} {xmcps 1 m}}}
-    {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrdb} {xrcb} {xrsn} {xrpn} {xrsnn}}}
+    {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrdb} {xrcb m} {xrsn m} {xrpn m} {xrsnn m}}}
     {{} {{xccp} {xcsp} {xcrp} {xcsg} {xcrg} {xcrn m} {xcsn m} {xccn m}}}
 }
 
@@ -568,40 +568,43 @@ foreach pair $twins {
     }
 }
 
-# Tracks of a channel, top to bottom: nets without a twin, then the twins so that
-# the order reads the same backwards with p and n exchanged. Every twin then has
-# the mirror image of the other's neighbours. The most sensitive pairs go in the
-# middle, where the two stub lengths differ least.
+# Tracks of a channel, top to bottom: the twins in an order that reads the same
+# backwards with p and n exchanged, so every twin has the mirror image of the
+# other's neighbours. The nets without a twin go in the middle, where they keep
+# the most sensitive pairs, next to them, from coupling p to n.
 set twin_priority {inp fp xp outp zp up cma cmr sca ssp spp}
 proc track_order {nets flip} {
     global twin_net twin_priority
     set singles {}
-    set p_side {}
+    set pairs {}
     foreach net $nets {
         if {![info exists twin_net($net)] || $twin_net($net) ni $nets} {
             lappend singles $net
-        } elseif {$net in [array names twin_net] && [lsearch $p_side $twin_net($net)] < 0} {
-            lappend p_side $net
+        } elseif {$twin_net($net) ni $pairs} {
+            lappend pairs $net
         }
     }
-    # p side of each pair by the priority list, then the rest in table order
+
+    # pairs by the priority list, then the rest in table order
     set ordered {}
     foreach net $twin_priority {
-        if {![info exists twin_net($net)]} continue
-        foreach candidate [list $net $twin_net($net)] {
-            if {$candidate in $p_side} { lappend ordered $net }
+        if {[info exists twin_net($net)] && ($net in $pairs || $twin_net($net) in $pairs)} {
+            lappend ordered $net
         }
     }
-    foreach net $p_side {
+    foreach net $pairs {
         if {$net ni $ordered && $twin_net($net) ni $ordered} { lappend ordered $net }
     }
-    set outer [lreverse $ordered]
-    set block [concat $outer [lreverse [lmap net $outer {set twin_net($net)}]]]
+    set upper [lreverse $ordered]
+    set lower [lmap net $ordered {set twin_net($net)}]
 
     # p above n in every other channel, so that a net over several rows gets
     # stubs of both lengths
-    if {$flip} { set block [lmap net $block {set twin_net($net)}] }
-    return [concat $singles $block]
+    if {$flip} {
+        set upper [lmap net $upper {set twin_net($net)}]
+        set lower [lmap net $lower {set twin_net($net)}]
+    }
+    return [concat $upper $singles $lower]
 }
 
 # top cell
@@ -736,15 +739,19 @@ proc local_span {net} {
     return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
+# A trunk without a twin keeps 3 um from the twins' trunks, because beside one
+# twin and not the other it would couple to one side only.
 proc local_free {net x} {
-    global net_rows channel_xs local_spans
+    global net_rows channel_xs local_spans twin_net
     lassign [local_span $net] ylo yhi
     foreach row $net_rows($net) {
         foreach u $channel_xs($row) { if {abs($u - $x) < 0.8} { return 0 } }
     }
+    set single [expr {![info exists twin_net($net)]}]
     foreach span $local_spans {
-        lassign $span x2 lo2 hi2
-        if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < 1.0} { return 0 }
+        lassign $span x2 lo2 hi2 net2
+        set clearance [expr {$single && [info exists twin_net($net2)] ? 3.0 : 1.0}]
+        if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < $clearance} { return 0 }
     }
     return 1
 }
@@ -754,8 +761,12 @@ proc needs_local {net} {
     return [expr {[info exists net_rows($net)] && $net ni $ports && [llength $net_rows($net)] >= 2}]
 }
 
-# twins get trunks at mirrored positions
-foreach net [lsort [array names net_rows]] {
+# twins first, at mirrored positions
+set twins_first [lsort -command {apply {{a b} {
+    global twin_net
+    expr {[info exists twin_net($b)] - [info exists twin_net($a)]}
+}}} [lsort [array names net_rows]]]
+foreach net $twins_first {
     if {![needs_local $net] || [info exists local_x($net)]} continue
     set twin ""
     if {[info exists twin_net($net)] && [needs_local $twin_net($net)]} { set twin $twin_net($net) }
@@ -772,10 +783,10 @@ foreach net [lsort [array names net_rows]] {
     }
     if {!$free} { error "no room for a local trunk of $net" }
     set local_x($net) $x
-    lappend local_spans [list $x {*}[local_span $net]]
+    lappend local_spans [list $x {*}[local_span $net] $net]
     if {$twin ne ""} {
         set local_x($twin) [expr {-$x}]
-        lappend local_spans [list [expr {-$x}] {*}[local_span $twin]]
+        lappend local_spans [list [expr {-$x}] {*}[local_span $twin] $twin]
     }
 }
 
