@@ -80,13 +80,11 @@ set rows {
     {{} {{xmbc 2} {xmpd 1} {xmpln 1} {xmplp 1 m} {xmcpd 1 m}}}
     {{well tail} {{xm1p 4 d s} {xm1n 4 s} {xm1p 4 s} {xm1p 4 s} {xm1n 4 s}
         {xm1p 4 s m} {xm1n 4 s m} {xm1n 4 s m} {xm1p 4 s m} {xm1p 4 d s m}}}
-    {{} {{xmncp 4 s} {xmsp 4 s} {xmsn 4 s m} {xmncn 4 s m}}}
-    {{} {{xmncn 4 s} {xmsn 4 s} {xmsp 4 s m} {xmncp 4 s m}}}
+    {{} {{xm9p 4 s} {xmncp 4 s} {xmsp 4 s} {xmsn 4 s m} {xmncn 4 s m} {xm9n 4 s m}}}
+    {{} {{xm9n 4 s} {xmncn 4 s} {xmsn 4 s} {xmsp 4 s m} {xmncp 4 s m} {xm9p 4 s m}}}
     {{well ctail} {{xmca 3 d} {xmca 3} {xmcb 3 m} {xmca 3 d m}}}
     {{well ctail} {{xmca 3 d} {xmcb 3} {xmca 3 m} {xmca 3 d m}}}
-    {{} {{xmzp 1} {xm9n 2 s} {xm9p 2 s} {xm9p 2 s} {xm9n 2 s}
-        {xm9p 2 s m} {xm9n 2 s m} {xm9n 2 s m} {xm9p 2 s m} {xmzn 1 m}}}
-    {{} {{xmnb 1} {xmdb 1} {xmcn 1} {xmnf 1} {xmda 4} {xmnp 1} {xmdb 1 m} {xmcps 1 m}}}
+    {{} {{xmdb 1} {xmzp 1} {xmnb 1} {xmcn 1} {xmnf 1} {xmda 4} {xmnp 1} {xmcps 1} {xmzn 1 m} {xmdb 1 m}}}
     {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrdb} {xrcb m} {xrsn m} {xrpn m} {xrsnn m}}}
     {{} {{xccp} {xcsp} {xcrp} {xcsg} {xcrg} {xcrn m} {xcsn m} {xccn m}}}
 }
@@ -572,7 +570,7 @@ foreach pair $twins {
 # backwards with p and n exchanged, so every twin has the mirror image of the
 # other's neighbours. The nets without a twin go in the middle, where they keep
 # the most sensitive pairs, next to them, from coupling p to n.
-set twin_priority {inp fp xp outp zp up cma cmr sca ssp spp}
+set twin_priority {inp fp xp zp up cma cmr sca ssp spp outp}
 proc track_order {nets flip} {
     global twin_net twin_priority
     set singles {}
@@ -739,19 +737,17 @@ proc local_span {net} {
     return [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
 }
 
-# A trunk without a twin keeps 3 um from the twins' trunks, because beside one
-# twin and not the other it would couple to one side only.
+# Trunks keep 3 um apart. At the 1 um pitch a trunk that runs the block's height
+# couples several fF into its neighbour, and so into one side of a pair only.
 proc local_free {net x} {
-    global net_rows channel_xs local_spans twin_net
+    global net_rows channel_xs local_spans
     lassign [local_span $net] ylo yhi
     foreach row $net_rows($net) {
         foreach u $channel_xs($row) { if {abs($u - $x) < 0.8} { return 0 } }
     }
-    set single [expr {![info exists twin_net($net)]}]
     foreach span $local_spans {
-        lassign $span x2 lo2 hi2 net2
-        set clearance [expr {$single && [info exists twin_net($net2)] ? 3.0 : 1.0}]
-        if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < $clearance} { return 0 }
+        lassign $span x2 lo2 hi2
+        if {$lo2 <= $yhi + 1.0 && $ylo <= $hi2 + 1.0 && abs($x - $x2) < 3.0} { return 0 }
     }
     return 1
 }

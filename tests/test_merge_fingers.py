@@ -3,6 +3,8 @@
 import os
 import sys
 
+import pytest
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import merge_fingers  # noqa: E402
 
@@ -58,3 +60,18 @@ def test_merged_devices_take_the_schematic_names(tmp_path):
     names = [line.split()[0] for line in output.read_text().splitlines() if "nf=" in line]
     # the dummy has no schematic device and keeps its extracted name
     assert sorted(names) == ["X4", "xmload", "xmside"]
+
+
+def test_scaled_numbers_are_read(tmp_path):
+    case = tmp_path / "k.spice"
+    case.write_text(".subckt x a g s\n"
+                    "X0 s s s s sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=162.4 ps=1.15248k w=10 l=0.35\n"
+                    "X1 s s s s sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.35\n"
+                    ".ends\n")
+    output = tmp_path / "out.spice"
+    assert merge_fingers.main([str(case), "--output", str(output)]) == 0
+    words = [line.split() for line in output.read_text().splitlines() if "nf=" in line][0]
+    assert areas(words)["ps"] == pytest.approx(1162.77)
+    assert merge_fingers.number("2.5meg") == pytest.approx(2.5e6)
+    with pytest.raises(ValueError):
+        merge_fingers.number("1.2kk")
