@@ -116,8 +116,11 @@ $(BUILD)/extracted/ola_opamp_merged.spice: $(BUILD)/layout/ola_opamp.gds scripts
 	signoff extract signoff/ola_opamp.toml ola_opamp
 	python3 scripts/merge_fingers.py $(BUILD)/extracted/ola_opamp.spice --schematic spice/ola_opamp.spice --output $@
 
-# picture of the drawn op-amp for the docs
+# picture of the drawn op-amp for the docs, with a Python that has the klayout module
+PYTHON_EXE ?=
+
 layout-plot: $(BUILD)/layout/ola_opamp.gds
+	@test -n "$(PYTHON_EXE)" || { echo "layout-plot: set PYTHON_EXE to a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) scripts/plot_layout.py $< --output doc/ola_opamp_layout.png --width 900
 
 # Runs outside CI, each recorded in doc/ by its own script. JOBS is the number of

@@ -1,16 +1,16 @@
 """Merge the parallel fingers of an extracted netlist into one device each.
 
-The drawn op-amp is extracted finger by finger (424 MOS against the schematic's
-47), which makes every whole-filter transient about eight times slower. Fingers
-with the same model, w, l, gate and bulk whose drain and source join the same two
-nets are one device drawn in parts, so they are written as one instance in the
-schematic's form: w the fingers' total, nf their number, and ad, as, pd and ps
-the totals of the fingers, so the junction area and perimeter, and every
-extracted capacitor, stay as Magic found them. The kit's mismatch term scales
-with 1/sqrt(w l mult) of an instance, so a total w draws the same spread as the
-separate fingers, where ngspice's m would give every finger one draw of a single
-finger's spread. A finger whose drain is the other's source is turned round
-before its areas are added.
+The drawn op-amp is extracted finger by finger (409 MOS, 20 of them dummies,
+against the schematic's 32), which makes every whole-filter transient about eight
+times slower. Fingers with the same model, w, l, gate and bulk whose drain and
+source join the same two nets are one device drawn in parts, so they are written
+as one instance in the schematic's form: w the fingers' total, nf their number,
+and ad, as, pd and ps the totals of the fingers, so the junction area and
+perimeter, and every extracted capacitor, stay as Magic found them. The kit's
+mismatch term scales with 1/sqrt(w l mult) of an instance, so a total w draws the
+same spread as the separate fingers, where ngspice's m would give every finger
+one draw of a single finger's spread. A finger whose drain is the other's source
+is turned round before its areas are added.
 
 With --schematic, a merged device takes the name of the schematic device with the
 same model, gate, bulk and drain and source nets (the extraction keeps the

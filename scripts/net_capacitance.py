@@ -73,20 +73,25 @@ def coupling(found, first, second):
 
 
 def junctions(lines, schematic, names):
-    """Merged (ad, as) and schematic (ad, as) of each named device."""
+    """Merged (ad, as) and schematic (ad, as) of each named device, ad on the schematic's drain."""
     merged, _, _ = merge_fingers.merge(lines, merge_fingers.schematic_names(schematic))
-    drawn, given = {}, {}
-    for line in merged:
-        words = line.split()
-        if merge_fingers.is_mos(words) and words[0] in names:
-            values = merge_fingers.parameters(words[6:])
-            drawn[words[0]] = (float(values["ad"]), float(values["as"]))
+    drawn, given, drains = {}, {}, {}
     with open(schematic) as handle:
         for line in handle:
             words = line.split(";")[0].split()
             if merge_fingers.is_mos(words) and words[0] in names:
                 values = merge_fingers.parameters(words[6:])
                 given[words[0]] = (float(values["ad"]), float(values["as"]))
+                drains[words[0]] = words[1]
+    for line in merged:
+        words = line.split()
+        if merge_fingers.is_mos(words) and words[0] in names:
+            values = merge_fingers.parameters(words[6:])
+            areas = (float(values["ad"]), float(values["as"]))
+            # Magic may write a finger's drain as its source
+            if words[0] in drains and words[1] != drains[words[0]]:
+                areas = areas[::-1]
+            drawn[words[0]] = areas
     for name in names:
         if name not in drawn:
             raise ValueError(f"{name}: no merged device of that name in the extraction")

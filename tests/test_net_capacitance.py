@@ -15,13 +15,14 @@ xm1n b g2 s s sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=1 ps=2 ; te
 .ends pair
 """
 
-# two fingers a side, the second one turned round; a to b coupled twice, b to g1 once
+# two fingers a side, the second p finger turned round and both n fingers written
+# source first; a to b coupled twice, b to g1 once
 EXTRACTED = """* extracted
 .subckt pair a b g1 g2 s
 X0 a g1 s s sky130_fd_pr__pfet_01v8 ad=1.45 pd=1 as=2.9 ps=2 w=10 l=1
 X1 s g1 a s sky130_fd_pr__pfet_01v8 ad=2.9 pd=2 as=1.45 ps=1 w=10 l=1
-X2 b g2 s s sky130_fd_pr__pfet_01v8 ad=4 pd=1 as=3 ps=2 w=10 l=1
-X3 b g2 s s sky130_fd_pr__pfet_01v8 ad=4 pd=1 as=3 ps=2 w=10 l=1
+X2 s g2 b s sky130_fd_pr__pfet_01v8 ad=3 pd=2 as=4 ps=1 w=10 l=1
+X3 s g2 b s sky130_fd_pr__pfet_01v8 ad=3 pd=2 as=4 ps=1 w=10 l=1
 C0 a b 1.5e-15
 C1 b a 0.5f
 C2 a s 10e-15
