@@ -530,3 +530,158 @@ Parasitics scaled in place of the kit's rules
    OpenRCX rules in libs.tech/openlane, so the script now extracts with each.
    Their capacitances lie about 11% either side, and the slacks moved by 1 ps
    (2.309 and 0.194 ns with the scaling).
+
+Op-amp layout on the fold nodes
+-------------------------------
+
+The op-amp was redrawn so that the fold nodes carry the junction that the
+schematic assumes and every pair has the same wiring on both sides. The input
+pair, the folding sinks, the NMOS and PMOS cascodes and the output devices now
+have their sources on the outer columns of each instance, so that fp, fn, xp
+and xn take the inner drain columns. The sinks and cascodes sit directly under
+the input pair, with the output devices beside them, and the CMFB pair moved
+below them, so fp and fn run across three neighbouring rows instead of four
+rows that straddled the CMFB.
+
+A pair that is split into several instances is drawn so that both halves share
+one centroid and every n-side instance is the mirror image of a p-side one. In
+one row this takes four instances a side in the order N P P N P N N P, which
+the input pair uses with a dummy at each end. With two instances a side it
+takes two rows, p then n in the first and n then p in the second: the sinks,
+the NMOS cascodes, the output devices, the fold loads and the CMFB pair are
+drawn that way. The output PMOS loads, the PMOS cascodes, the nulling devices
+and the matched resistors and capacitors are one instance a side (two for the
+output loads), mirrored about the block's centre line.
+
+Each row's channel orders its metal2 tracks so that the list reads the same
+backwards with p and n exchanged, with the nets that have no twin in the
+middle, so each net of a pair has the mirror image of its twin's neighbours
+and no p track runs beside its own n track. The metal4 trunks of the twins sit
+at mirrored positions, and all local trunks keep 3 um apart. The twins are
+taken from one table of matched devices in the script, net by net.
+
+``scripts/placement_check.py`` reads the row table from the script's text and
+checks, for every matched group, the shared centroid and the mirror images,
+and the dummies at both ends of the input-pair and CMFB rows. The positions are
+kept as exact sums of the instances' widths and gaps, so a pass holds whatever
+the generators draw. ``make test`` runs it, with a planted swap of two input-pair
+instances that LVS accepts and the check must refuse.
+``scripts/net_capacitance.py`` gives the figures below from the extracted
+netlist. The block is now 209 by 260 um (it was 209 by 203), with 409 MOS
+fingers in the extraction, 20 of them dummies (403 and 14 before).
+
+.. list-table:: Drawn op-amp before and after, extracted netlist (capacitance only)
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Before (a406dc0)
+     - After (051de19)
+   * - xm1p and xm1n ad, um2
+     - 23.2
+     - 34.8
+     - 23.2
+   * - xm1p and xm1n as, um2
+     - 26.1
+     - 23.2
+     - 34.8
+   * - Junction on fp and fn (pair and sink drains, cascode source), um2
+     - 37.4
+     - 49.3
+     - 38.9
+   * - Wiring on fp / fn, fF
+     -
+     - 74.1 / 69.8
+     - 62.9 / 61.5
+   * - Wiring on inp / inn, fF
+     -
+     - 30.9 / 29.0
+     - 30.5 / 29.9
+   * - Wiring on outp / outn, fF
+     -
+     - 242.0 / 227.3
+     - 248.1 / 247.8
+   * - Wiring on xp / xn, fF
+     -
+     - 67.2 / 61.9
+     - 76.8 / 74.8
+   * - Wiring on up / un, fF
+     -
+     - 17.5 / 14.9
+     - 25.5 / 21.9
+   * - Coupling inn to fp / inp to fn, fF
+     -
+     - 3.05 / 0.17
+     - 0.30 / 0.26
+   * - All wiring capacitors, pF
+     -
+     - 2.39
+     - 2.59
+
+.. list-table:: Loop figures at tt before and after, extracted op-amp
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Before (a406dc0)
+     - After (051de19)
+   * - opamp_loop, light load (signoff sim of the op-amp's configuration)
+     - Phase margin, GBW
+     - 58.51 deg, 284.2 MHz
+     - 59.59 deg, 285.0 MHz
+   * - opamp_loop, heavy load
+     - Phase margin, GBW
+     - 70.30 deg, 339.4 MHz
+     - 71.43 deg, 342.0 MHz
+   * - opamp_loop
+     - Common-mode phase margin
+     - 60.50 deg
+     - 60.79 deg
+   * - stability, in the filter (signoff sim of the filter's configuration)
+     - Phase margin, GBW
+     - 51.99 deg, 297.2 MHz
+     - 53.05 deg, 298.9 MHz
+   * - stability, in the filter
+     - Common-mode phase margin
+     - 54.78 deg
+     - 53.68 deg
+
+The margin gained about one degree, much less than the 7 degrees that all the
+wiring costs. Most of the 63 fF left on fp couples to the other terminals of
+the devices on fp (tail 22.5 fF, inp 9.7 fF, ssp 7.6 fF and xp 6.2 fF), whose
+columns run beside fp's inside each device, so the placement moves it little.
+The xp and xn nodes gained about 10 fF, which we put down to the taller block:
+their trunks run from the PMOS cascodes in the third row to the Miller
+capacitors in the bottom row. The common-mode margin in the filter fell by 1.1
+degrees. The sink gates on cmg are now four instances in two rows, and cmg
+carries 60.7 fF against 45.0 fF (18 fF of it to vss and sdb). The fold loads are drawn as single fingers, which doubles
+their drain junction on up and un (6.38 against 3.19 um2), and the cascodes'
+split sources give fp 8.7 um2 against the schematic's 7.25.
+
+Finger merge stopped at a scaled perimeter
+   The first extraction of the new rows wrote a dummy's source perimeter as
+   ``ps=1.15248k`` (the dummies on tail take the whole tail diffusion), and
+   ``scripts/merge_fingers.py`` stopped on it. The merge now reads SPICE
+   scale suffixes.
+
+Capacitor row moved up shorted the trunks
+   With the MIM capacitors moved under the output devices to shorten xp, LVS
+   found extra gates and drains on outp and outn. A local metal4 trunk runs
+   from its net's top row to its lowest, so the trunks of the rows below
+   crossed the capacitors' metal4. The capacitors stay in the bottom row.
+
+Twin tracks side by side
+   The first mirrored channels put the most sensitive pair in the middle,
+   which put xp beside xn (3.7 fF, which counts twice on the differential
+   signal). The nets without a twin now go in the middle.
+
+Trunks of single nets beside one twin
+   Local trunks at the 1 um pitch let the ctail trunk run beside fp's and not
+   fn's (3.2 against 0.2 fF), and xp coupled 6.9 fF to spp with trunks 2 um
+   apart. Trunks now keep 3 um apart, which leaves 4.5 fF.
+
+Output devices in eight pieces
+   Drawing each output device as four two-finger instances in a row of its
+   own (N P P N P N N P) gave xp eight gate stubs and a fifth channel, and xp
+   rose to 85 fF. As two four-finger instances a side in the sink and cascode
+   rows, next to the cascode drains that drive them, xp is 77 fF.

@@ -779,10 +779,10 @@ foreach net $twins_first {
     }
     if {!$free} { error "no room for a local trunk of $net" }
     set local_x($net) $x
-    lappend local_spans [list $x {*}[local_span $net] $net]
+    lappend local_spans [list $x {*}[local_span $net]]
     if {$twin ne ""} {
         set local_x($twin) [expr {-$x}]
-        lappend local_spans [list [expr {-$x}] {*}[local_span $twin] $twin]
+        lappend local_spans [list [expr {-$x}] {*}[local_span $twin]]
     }
 }
 
