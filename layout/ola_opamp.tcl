@@ -773,7 +773,7 @@ foreach net $twins_first {
         if {$twin eq ""} {
             set free [local_free $net $x]
         } else {
-            set free [expr {abs($x) >= 0.5 && [local_free $net $x] && [local_free $twin [expr {-$x}]]}]
+            set free [expr {abs($x) >= 1.5 && [local_free $net $x] && [local_free $twin [expr {-$x}]]}]
         }
         if {$free} break
     }
