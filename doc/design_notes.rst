@@ -537,8 +537,9 @@ Op-amp layout on the fold nodes
 The op-amp was redrawn so that the fold nodes carry the junction that the
 schematic assumes and every pair has the same wiring on both sides. The input
 pair, the folding sinks, the NMOS and PMOS cascodes and the output devices now
-have their sources on the outer columns of each instance, so that fp, fn, xp
-and xn take the inner drain columns. The sinks and cascodes sit directly under
+have their sources on the outer columns of each instance, so that fp and fn
+take the inner drain columns of the pair and the sinks, and xp and xn those of
+both cascodes. The sinks and cascodes sit directly under
 the input pair, with the output devices beside them, and the CMFB pair moved
 below them, so fp and fn run across three neighbouring rows instead of four
 rows that straddled the CMFB.
@@ -576,7 +577,7 @@ fingers in the extraction, 20 of them dummies (403 and 14 before).
    * - Figure
      - Schematic
      - Before (a406dc0)
-     - After (051de19)
+     - After (ea94c7a)
    * - xm1p and xm1n ad, um2
      - 23.2
      - 34.8
@@ -592,19 +593,19 @@ fingers in the extraction, 20 of them dummies (403 and 14 before).
    * - Wiring on fp / fn, fF
      -
      - 74.1 / 69.8
-     - 62.9 / 61.5
+     - 62.9 / 61.3
    * - Wiring on inp / inn, fF
      -
      - 30.9 / 29.0
-     - 30.5 / 29.9
+     - 30.4 / 29.8
    * - Wiring on outp / outn, fF
      -
      - 242.0 / 227.3
-     - 248.1 / 247.8
+     - 248.7 / 248.3
    * - Wiring on xp / xn, fF
      -
      - 67.2 / 61.9
-     - 76.8 / 74.8
+     - 76.4 / 75.0
    * - Wiring on up / un, fF
      -
      - 17.5 / 14.9
@@ -612,11 +613,11 @@ fingers in the extraction, 20 of them dummies (403 and 14 before).
    * - Coupling inn to fp / inp to fn, fF
      -
      - 3.05 / 0.17
-     - 0.30 / 0.26
+     - 0.29 / 0.26
    * - All wiring capacitors, pF
      -
      - 2.39
-     - 2.59
+     - 2.60
 
 .. list-table:: Loop figures at tt before and after, extracted op-amp
    :header-rows: 1
@@ -624,39 +625,50 @@ fingers in the extraction, 20 of them dummies (403 and 14 before).
    * - Run
      - Figure
      - Before (a406dc0)
-     - After (051de19)
+     - After (ea94c7a)
    * - opamp_loop, light load (signoff sim of the op-amp's configuration)
      - Phase margin, GBW
      - 58.51 deg, 284.2 MHz
-     - 59.59 deg, 285.0 MHz
+     - 59.58 deg, 284.3 MHz
    * - opamp_loop, heavy load
      - Phase margin, GBW
      - 70.30 deg, 339.4 MHz
-     - 71.43 deg, 342.0 MHz
+     - 71.40 deg, 341.2 MHz
    * - opamp_loop
      - Common-mode phase margin
      - 60.50 deg
-     - 60.79 deg
+     - 60.25 deg
    * - stability, in the filter (signoff sim of the filter's configuration)
      - Phase margin, GBW
      - 51.99 deg, 297.2 MHz
-     - 53.05 deg, 298.9 MHz
+     - 53.05 deg, 298.3 MHz
    * - stability, in the filter
      - Common-mode phase margin
      - 54.78 deg
-     - 53.68 deg
+     - 53.12 deg
 
 The margin gained about one degree, much less than the 7 degrees that all the
 wiring costs. Most of the 63 fF left on fp couples to the other terminals of
 the devices on fp (tail 22.5 fF, inp 9.7 fF, ssp 7.6 fF and xp 6.2 fF), whose
 columns run beside fp's inside each device, so the placement moves it little.
-The xp and xn nodes gained about 10 fF, which we put down to the taller block:
+The xp and xn nodes gained 9 and 13 fF, which we put down to the taller block:
 their trunks run from the PMOS cascodes in the third row to the Miller
-capacitors in the bottom row. The common-mode margin in the filter fell by 1.1
+capacitors in the bottom row. The common-mode margin in the filter fell by 1.7
 degrees. The sink gates on cmg are now four instances in two rows, and cmg
-carries 60.7 fF against 45.0 fF (18 fF of it to vss and sdb). The fold loads are drawn as single fingers, which doubles
+carries 63.9 fF against 45.0 fF (27.6 fF of it to vss and sdb, against
+16.1 fF). With the two single-finger CMFB diodes side by side in the bias row
+instead of at its ends, a trial on a copy of commit ea94c7a brought cmg to
+55 fF and the in-place common-mode margin to 53.89 degrees, but fp rose by
+1.8 fF and the differential margin fell to 52.74 degrees (signoff sim of the
+stability bench at tt), so the diodes stay at the ends. The fold loads are drawn as single fingers, which doubles
 their drain junction on up and un (6.38 against 3.19 um2), and the cascodes'
 split sources give fp 8.7 um2 against the schematic's 7.25.
+
+The nulling devices have no shared centroid. Drawn as two half-width fingers a
+side, p then n in one output row and n then p in the other, they passed LVS in
+a trial extraction of commit 051de19's script, but zp rose from 37 to 53 fF,
+because zp then runs from the output rows to the capacitors. They stay one
+instance a side in the bias row, mirrored about the centre line.
 
 Finger merge stopped at a scaled perimeter
    The first extraction of the new rows wrote a dummy's source perimeter as
@@ -678,10 +690,11 @@ Twin tracks side by side
 Trunks of single nets beside one twin
    Local trunks at the 1 um pitch let the ctail trunk run beside fp's and not
    fn's (3.2 against 0.2 fF), and xp coupled 6.9 fF to spp with trunks 2 um
-   apart. Trunks now keep 3 um apart, which leaves 4.5 fF.
+   apart. Trunks now keep 3 um apart, and fp and fn couple 0.75 and 0.82 fF
+   to ctail, xp 0.19 fF to spp.
 
 Output devices in eight pieces
    Drawing each output device as four two-finger instances in a row of its
    own (N P P N P N N P) gave xp eight gate stubs and a fifth channel, and xp
    rose to 85 fF. As two four-finger instances a side in the sink and cascode
-   rows, next to the cascode drains that drive them, xp is 77 fF.
+   rows, next to the cascode drains that drive them, xp is 76 fF.
