@@ -568,8 +568,9 @@ foreach pair $twins {
 
 # Tracks of a channel, top to bottom: the twins in an order that reads the same
 # backwards with p and n exchanged, so every twin has the mirror image of the
-# other's neighbours. The nets without a twin go in the middle, where they keep
-# the most sensitive pairs, next to them, from coupling p to n.
+# other's neighbours. The nets without a twin go in the middle, so that no track
+# runs beside its own twin, and the most sensitive pairs go next to them, where
+# their two stubs differ least in length.
 set twin_priority {inp fp xp zp up cma cmr sca ssp spp outp}
 proc track_order {nets flip} {
     global twin_net twin_priority
