@@ -647,6 +647,34 @@ fingers in the extraction, 20 of them dummies (403 and 14 before).
      - 54.78 deg
      - 53.12 deg
 
+At the other two corners the differential margin also gained about one degree,
+and the common-mode margin in the filter lost up to 1.5 degrees. The before
+column comes from a copy of commit a406dc0 with its own layout and extraction.
+
+.. list-table:: Phase margins at slow_cold and fast_hot, extracted op-amp
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Before (a406dc0)
+     - After (ea94c7a)
+   * - opamp_loop, differential / common-mode
+     - slow_cold
+     - 58.88 / 64.24 deg
+     - 59.94 / 63.77 deg
+   * - opamp_loop, differential / common-mode
+     - fast_hot
+     - 54.61 / 55.90 deg
+     - 55.67 / 55.82 deg
+   * - stability in the filter, differential / common-mode
+     - slow_cold
+     - 55.07 / 54.88 deg
+     - 56.14 / 53.34 deg
+   * - stability in the filter, differential / common-mode
+     - fast_hot
+     - 47.13 / 55.38 deg
+     - 48.20 / 53.80 deg
+
 The margin gained about one degree, much less than the 7 degrees that all the
 wiring costs. Most of the 63 fF left on fp couples to the other terminals of
 the devices on fp (tail 22.5 fF, inp 9.7 fF, ssp 7.6 fF and xp 6.2 fF), whose
