@@ -675,22 +675,24 @@ column comes from a copy of commit a406dc0 with its own layout and extraction.
      - 47.13 / 55.38 deg
      - 48.20 / 53.80 deg
 
-The margin gained about one degree, much less than the 7 degrees that all the
-wiring costs. Most of the 63 fF left on fp couples to the other terminals of
+At every corner the differential margin gained about one degree, much less
+than the 7 degrees that all the wiring costs at tt. Most of the 63 fF left on fp couples to the other terminals of
 the devices on fp (tail 22.5 fF, inp 9.7 fF, ssp 7.6 fF and xp 6.2 fF), whose
 columns run beside fp's inside each device, so the placement moves it little.
 The xp and xn nodes gained 9 and 13 fF, which we put down to the taller block:
 their trunks run from the PMOS cascodes in the third row to the Miller
-capacitors in the bottom row. The common-mode margin in the filter fell by 1.7
-degrees. The sink gates on cmg are now four instances in two rows, and cmg
-carries 63.9 fF against 45.0 fF (27.6 fF of it to vss and sdb, against
-16.1 fF). With the two single-finger CMFB diodes side by side in the bias row
-instead of at its ends, a trial on a copy of commit ea94c7a brought cmg to
-55 fF and the in-place common-mode margin to 53.89 degrees, but fp rose by
-1.8 fF and the differential margin fell to 52.74 degrees (signoff sim of the
-stability bench at tt), so the diodes stay at the ends. The fold loads are drawn as single fingers, which doubles
-their drain junction on up and un (6.38 against 3.19 um2), and the cascodes'
-split sources give fp 8.7 um2 against the schematic's 7.25.
+capacitors in the bottom row. The fold loads are drawn as single fingers,
+which doubles their drain junction on up and un (6.38 against 3.19 um2), and
+the cascodes' split sources give fp 8.7 um2 against the schematic's 7.25.
+
+The common-mode margin in the filter fell by 1.7 degrees at tt. The sink gates
+on cmg are now four instances in two rows, and cmg carries 63.9 fF against
+45.0 fF (27.6 fF of it to vss and sdb, against 16.1 fF). With the two
+single-finger CMFB diodes side by side in the bias row instead of at its ends,
+a trial on a copy of commit ea94c7a brought cmg to 55 fF and the in-place
+common-mode margin to 53.89 degrees, but fp rose by 1.8 fF and the
+differential margin fell to 52.74 degrees (signoff sim of the stability bench
+at tt), so the diodes stay at the ends.
 
 The nulling devices have no shared centroid. Drawn as two half-width fingers a
 side, p then n in one output row and n then p in the other, they passed LVS in
