@@ -1,16 +1,16 @@
 """Merge the parallel fingers of an extracted netlist into one device each.
 
-The drawn op-amp is extracted finger by finger (424 MOS against the schematic's
-47), which makes every whole-filter transient about eight times slower. Fingers
-with the same model, w, l, gate and bulk whose drain and source join the same two
-nets are one device drawn in parts, so they are written as one instance in the
-schematic's form: w the fingers' total, nf their number, and ad, as, pd and ps
-the totals of the fingers, so the junction area and perimeter, and every
-extracted capacitor, stay as Magic found them. The kit's mismatch term scales
-with 1/sqrt(w l mult) of an instance, so a total w draws the same spread as the
-separate fingers, where ngspice's m would give every finger one draw of a single
-finger's spread. A finger whose drain is the other's source is turned round
-before its areas are added.
+The drawn op-amp is extracted finger by finger (409 MOS, 20 of them dummies,
+against the schematic's 32), which makes every whole-filter transient about eight
+times slower. Fingers with the same model, w, l, gate and bulk whose drain and
+source join the same two nets are one device drawn in parts, so they are written
+as one instance in the schematic's form: w the fingers' total, nf their number,
+and ad, as, pd and ps the totals of the fingers, so the junction area and
+perimeter, and every extracted capacitor, stay as Magic found them. The kit's
+mismatch term scales with 1/sqrt(w l mult) of an instance, so a total w draws the
+same spread as the separate fingers, where ngspice's m would give every finger
+one draw of a single finger's spread. A finger whose drain is the other's source
+is turned round before its areas are added.
 
 With --schematic, a merged device takes the name of the schematic device with the
 same model, gate, bulk and drain and source nets (the extraction keeps the
@@ -22,9 +22,19 @@ The output is generated; it lives under build/ and is not committed.
 """
 
 import argparse
+import re
 import sys
 
 GEOMETRY = ("ad", "as", "pd", "ps")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE number with its scale suffix (Magic writes a long perimeter as 1.15248k)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def is_mos(words):
@@ -69,7 +79,7 @@ def merge(lines, names=None):
         for key in order:
             name, drain, gate, source, bulk, model, w, l, count, sums = groups[key]
             geometry = " ".join(f"{g}={sums[g]:.8g}" for g in GEOMETRY)
-            width = float(w) * count
+            width = number(w) * count
             out.append(f"{name} {drain} {gate} {source} {bulk} {model} w={width:.8g} l={l} nf={count} {geometry}")
         groups.clear()
         order.clear()
@@ -104,7 +114,7 @@ def merge(lines, names=None):
         turned = drain != group[1]
         for g in GEOMETRY:
             source_side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[g] if turned else g
-            group[9][g] += float(values.get(source_side, "0"))
+            group[9][g] += number(values.get(source_side, "0"))
         group[8] += 1
     if order:
         raise ValueError("MOS lines after the last .ends")
