@@ -13,46 +13,59 @@ integrators and the other blocks on their schematics.
 Pins
 ----
 
+Logic pins are CMOS levels of the one supply, 0 to VDD. The pins bench
+(``signoff sim signoff/ola_leapfrog.toml pins --corner tt,slow_cold,fast_hot``
+at commit 4bde523, schematic) gives the pull-down current and the vcm figures
+below.
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
+     - Voltage range
      - Description
    * - inp, inn
      - in
-     - Differential input, driver of 25 Ohm per side, common mode within 0.1 V
-       of vcm
+     - Common mode within 0.1 V of vcm, 0.8 V differential peak-to-peak at
+       0 dB
+     - Differential input, driver of 25 Ohm per side
    * - outp, outn
      - out
+     - vcm +/- 0.2 V a side at full scale (0.8 V differential peak-to-peak)
      - Differential output, for a load of up to 1 pF per side and 20 kOhm
        differential
    * - vcm
      - out
-     - Common-mode reference, 0.36 VDD, for the driving stage (high impedance,
-       about 92 kOhm at tt in a schematic operating point of ola_bias, so it
-       drives MOS gates only)
+     - 0.36 VDD: 0.583, 0.648 and 0.713 V at slow_cold, tt and fast_hot
+     - Common-mode reference for the driving stage. Its output resistance is
+       84 to 99 kOhm (92 kOhm at tt), so it drives MOS gates only
    * - tp, tn
      - out
-     - Test pins, each loaded by 10 pF in the tester, held at vcm when the bus
-       is off
+     - Within the tapped node's swing, vcm when the bus is off
+     - Test pins, each loaded by 10 pF in the tester
    * - bw_sel
      - in
+     - 0 to VDD
      - 0 for 10 MHz, 1 for 5 MHz
    * - gain1, gain0
      - in
+     - 0 to VDD
      - Gain code: 0, 6, 12 or 18 dB for codes 0 to 3
    * - tck, tdi, tld, trst_n
      - in
+     - 0 to VDD
      - Test clock, data, update strobe and asynchronous reset, each with a weak
-       on-chip pull-down (4.6 to 6.8 uA when driven high, from an operating point
-       of the pull-down alone at the three corners)
+       on-chip pull-down that draws 4.6 to 6.8 uA (5.7 uA at tt) when the pin
+       is driven high
    * - tdo
      - out
+     - 0 to VDD
      - Test register serial output
    * - vdd, vss
      - supply
-     - 1.62 to 1.98 V, one domain for analog and logic
+     - 1.62 to 1.98 V
+     - One domain for analog and logic
 
 Operating conditions
 --------------------
@@ -163,7 +176,9 @@ Test bus transfer
 
 Each tap is 5.33 kOhm of res_high_po and an lvt transmission gate of about
 120 Ohm at tt into the shared bus, so with the tester's 10 pF the path from a
-node to its pin is a pole near 2.8 MHz. The table gives the transfer from the
+node to its pin is a pole at 2.91 MHz at tt, 2.66 MHz at slow_cold and
+3.25 MHz at fast_hot (``tap_block`` bench, same run as the pins bench,
+schematic of ola_tap). The table gives the transfer from the
 differential source (behind 25 Ohm per side) to the test pins at the 0 dB,
 10 MHz setting.
 
@@ -362,7 +377,8 @@ Tester's procedure
 7. Clear the register with trst_n before leaving the test mode.
 
 The raw reading without the ratio carries the path's spread over process
-(about 1.6 dB at 8.7 MHz), so only the ratio suits a check of ripple on a die.
+(about 1.6 dB at 8.7 MHz for a single pole moving from 2.66 to 3.25 MHz, as in
+the ``tap_block`` bench above), so only the ratio suits a check of ripple on a die.
 What remains in the ratio with the common mode driven from vcm is about
 0.05 dB of the input tap's own loading, plus the mismatch of the taps'
 isolation resistors, about 0.04 dB at three sigma near the band edge since

@@ -299,8 +299,8 @@ shifts 0x9B (1, 1, 0, 1, 1, 0, 0, 1) and gives one ``tck`` edge with ``tld``
 high. The main output steps by 5.95, 5.88 and 5.98 dB at tt, slow_cold and
 fast_hot in the ``testmode`` bench, which shifts that word through the
 gate-level register. What the tester reads on ``tp - tn`` is the node's transfer
-times a pole of the isolation and gate into the 10 pF pin, near 2.8 MHz. The
-datasheet gives each node's transfer at the tester's frequencies, and every node
+times a pole of the isolation and gate into the 10 pF pin, near 3 MHz (the
+datasheet gives it at each corner). The datasheet gives each node's transfer at the tester's frequencies, and every node
 is within 0.5 dB of it at 100 kHz and 1 MHz at every corner. For a ripple check
 on a die the tester divides by the input tap's reading at the same frequency,
 which cancels the pole and its spread over process.

@@ -111,8 +111,9 @@ Second review of the plan
      - Estimates for a cell's own wires go inside its schematic, where
        extraction replaces them. Estimates for wires between cells stay in the
        parent netlist until the parent is drawn.
-     - Not built yet: the op-amp layout is listed in ``signoff/pending`` with
-       this rule.
+     - The drawn op-amp carries no estimated wire loads of its own (its
+       extraction gives them), while ``ola_filter`` keeps the estimates for
+       the wires between cells; every filter bench, with the extracted op-amp.
 
 Review of the input tap
 -----------------------
