@@ -229,7 +229,7 @@ def write_table(output):
         "run for the crossings of passives against transistors, because neither bounds every block.",
         "The low supply takes headroom, while at ff the phase margin can be smaller at the high supply.",
         "",
-        f"Run: ``make crossings`` on {date}, commit {commit}, judged by signoff as {', '.join(kinds)}.",
+        f"Run: ``make crossings`` on {date}, commit {commit}. {runrecord.kinds_sentence(kinds)}",
         "The benches ran once at each corner with no mismatch samples (``signoff sim ... --samples 0``",
         "on a configuration under ``build/`` that adds these corners to the project's own).",
         runrecord.netlist_sentence(run_folder),

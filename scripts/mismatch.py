@@ -162,8 +162,8 @@ def write_table(output, counts, partial=False):
         "gain step and the dynamic range. Each sample draws the kit's device mismatch (every MOS, every",
         "res_high_po unit and every MIM unit on its own) at the corner's process, supply and temperature.",
         "",
-        f"Run: ``make mismatch``, started on {date} at commit {commit}, judged by signoff as "
-        f"{', '.join(sorted(kinds))}.",
+        f"Run: ``make mismatch``, started on {date} at commit {commit}. "
+        f"{runrecord.kinds_sentence(sorted(kinds))}",
         runrecord.netlist_sentence(os.path.join(runrecord.ROOT, FOLDER, CORNERS[0])),
         "The stability, gain-step and",
         "dynamic-range rows are rows of this run's own configuration with the locked rows' bounds,",

@@ -124,6 +124,14 @@ def given_netlists(config=CONFIG):
     return {cell["name"] for cell in data.get("cell", []) if cell.get("extracted")}
 
 
+def kinds_sentence(kinds):
+    """What signoff's wording of the rows means, given the netlist kinds that it printed."""
+    if "schematic" in kinds:
+        return ("signoff words these rows as met on the schematic, as it does while any block runs on its "
+                "schematic, and the next sentence says which ones did.")
+    return f"signoff words these rows as met on the {', '.join(kinds)} netlists."
+
+
 def netlist_sentence(run_folder, config=CONFIG):
     """Which blocks a run simulated from an extracted layout, from the cells/ folder signoff left."""
     cells_folder = os.path.join(run_folder, "cells")

@@ -55,3 +55,8 @@ def test_a_value_printed_twice_is_read_when_both_agree(tmp_path):
     figures = runrecord.read_figures(log, ["startup"], ["tt", "fast_hot"])
     assert figures[("startup", "tt")] == {"iref_ua": 23.2, "vcm_v": 0.5832}
     assert isinstance(figures[("startup", "fast_hot")], str)
+
+
+def test_kinds_sentence_explains_the_schematic_wording():
+    assert "while any block runs on its schematic" in runrecord.kinds_sentence(["extracted", "schematic"])
+    assert runrecord.kinds_sentence(["extracted"]) == "signoff words these rows as met on the extracted netlists."
