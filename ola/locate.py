@@ -88,7 +88,7 @@ def currents(die, readings, integrator, frequencies=FREQUENCIES):
     branch_factor = die.branch_factors[integrator - 1]
 
     branch = resistor * die.branches(s, integrator - 1)
-    flows = [branch * (-output - error), -s * resistor * die.summing_capacitance * error]
+    flows = [branch * (-output - error), -s * resistor * die.summing_capacitance[integrator - 1] * error]
 
     for node, sign in INPUTS[integrator]:
         # the pins drive the string alone, because the driver's 25 Ohm is outside them

@@ -29,6 +29,7 @@ LEAD_UNIT = 378.005
 MIM_UNIT = 850.369e-15
 DESIGN_RESISTOR = RESISTOR_UNIT / 2
 DESIGN_CAPACITORS = (2.5511e-12, 3.0537e-12, 4.3967e-12, 3.0537e-12, 2.5511e-12)
+DESIGN_SIDES = (20.47, 22.41, 26.92, 22.41, 20.47)
 DESIGN_LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
 SUMMING_WIRE = 15e-15
 BANK_SWITCH = 30.0
@@ -37,8 +38,39 @@ DRIVER = 25.0
 ISOLATION = 16.0e3 / 3
 
 
+# per side at each summing node, from the blocks deck of the model bench at tt on the
+# extracted op-amp (signoff sim signoff/ola_leapfrog.toml model --corner tt): each
+# op-amp's differential input as a capacitance to ground, one capacitor bank switched
+# off, and the gain bank at each code
+DESIGN_INPUT_CAPACITANCES = (195.8e-15,) * 5
+DESIGN_BANK_CAPACITANCES = (23.72e-15,) * 5
+DESIGN_GAIN_CAPACITANCES = (54.66e-15, 64.01e-15, 83.02e-15, 120.8e-15)
+
+
 class ModelError(ValueError):
     """A parameter of the model is missing or out of its range."""
+
+
+def counted(name, values, default, count):
+    if values is None:
+        values = default
+    try:
+        values = tuple(values)
+    except TypeError as error:
+        raise ModelError(f"{name} must be {count} values, not {values!r}") from error
+    if len(values) != count:
+        raise ModelError(f"{name} must be {count} values, not {len(values)}")
+    return tuple(nonnegative(name, value) for value in values)
+
+
+def nonnegative(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{name} is not a number: {value!r}") from error
+    if not math.isfinite(value) or value < 0:
+        raise ModelError(f"{name} must be finite and not negative, not {value!r}")
+    return value
 
 
 def positive(name, value):
@@ -121,8 +153,6 @@ class Amplifier:
         return {"noise_white": white, "noise_corner_hz": max(low / white - 1, 0.0) * low_hz}
 
 
-IDEAL = Amplifier()
-
 # the five op-amps in place at tt as the model bench fits them on the extracted
 # op-amp (signoff sim signoff/ola_leapfrog.toml model --corner tt, at commit 28cc3dc)
 DESIGN_AMPLIFIERS = (
@@ -146,7 +176,7 @@ class Filter:
     capacitors: tuple = field(default=None)
     lead: tuple = (0.0,) * 5
     bank_lead: tuple = field(default=None)
-    summing_capacitance: float = 0.0
+    summing_capacitance: tuple = (0.0,) * 5
     dc_gain: float = 1e6
     gbw_hz: float = 1e12
     amplifiers: tuple = field(default=None)
@@ -168,6 +198,12 @@ class Filter:
             positive(f"capacitor {index + 1}", value)
         if any(value < 0 for value in self.lead):
             raise ModelError("a lead resistor cannot be negative")
+        if np.ndim(self.summing_capacitance) == 0:
+            self.summing_capacitance = (self.summing_capacitance,) * 5
+        self.summing_capacitance = tuple(nonnegative(f"summing capacitance {index + 1}", value)
+                                         for index, value in enumerate(self.summing_capacitance))
+        if len(self.summing_capacitance) != 5:
+            raise ModelError("five summing-node capacitances are needed")
         if self.bank_lead is None:
             self.bank_lead = tuple(self.lead)
         if self.amplifiers is None:
@@ -183,11 +219,13 @@ class Filter:
 
     @classmethod
     def at(cls, resistor_factor=1.0, capacitor_factor=1.0, lead_factor=1.0, amplifiers=None, gain_code=0,
-           double=False, temperature=27.0, switch_factor=1.0, strings=None):
+           double=False, temperature=27.0, switch_factor=1.0, strings=None, input_capacitances=None,
+           bank_capacitances=None, gain_capacitances=None, bank_switches=None):
         """The built filter with its filter resistors, lead resistors and capacitors each moved by their own factor.
 
         strings, when given, are the four codes' input strings with their switches as measured,
-        in place of the design's string moved by the resistor factor.
+        in place of the design's string moved by the resistor factor. The summing-node
+        capacitances and the bank switches default to the design's at tt.
         """
         resistor_factor = positive("resistor_factor", resistor_factor)
         capacitor_factor = positive("capacitor_factor", capacitor_factor)
@@ -195,7 +233,6 @@ class Filter:
         switch_factor = positive("switch_factor", switch_factor)
         if gain_code not in (0, 1, 2, 3):
             raise ModelError(f"gain code {gain_code!r} is not 0 to 3")
-        switch = BANK_SWITCH * switch_factor
         if strings is None:
             string = (DESIGN_RESISTOR / 2 ** (gain_code + 1) - GAIN_SWITCHES[gain_code] - DRIVER) * resistor_factor \
                 + GAIN_SWITCHES[gain_code] * switch_factor
@@ -203,15 +240,28 @@ class Filter:
             string = positive(f"string of code {gain_code}", strings[gain_code])
         else:
             raise ModelError("four input strings are needed, one for each gain code")
+
+        # summing nodes
+        inputs = counted("input capacitances", input_capacitances, DESIGN_INPUT_CAPACITANCES, 5)
+        banks = counted("bank capacitances", bank_capacitances, DESIGN_BANK_CAPACITANCES, 5)
+        gains = counted("gain bank capacitances", gain_capacitances, DESIGN_GAIN_CAPACITANCES, 4)
+        # The switched-off bank's capacitance stays when the bank is on, because most of it is
+        # the switch's own junction and overlap on the summing node.
+        summing = [SUMMING_WIRE + inputs[k] + banks[k] for k in range(5)]
+        summing[0] += gains[gain_code]
+
+        if bank_switches is None:
+            switches = (BANK_SWITCH * switch_factor,) * 5
+        else:
+            switches = tuple(positive(f"bank switch {k + 1}", value)
+                             for k, value in enumerate(counted("bank switches", bank_switches, None, 5)))
         return cls(resistor=DESIGN_RESISTOR * resistor_factor,
                    capacitors=tuple(value * capacitor_factor for value in DESIGN_CAPACITORS),
                    lead=tuple(value * lead_factor for value in DESIGN_LEADS),
-                   bank_lead=tuple((value - BANK_SWITCH) * lead_factor + switch for value in DESIGN_LEADS),
-                   summing_capacitance=SUMMING_WIRE, amplifiers=amplifiers, gain_code=gain_code,
+                   bank_lead=tuple((value - BANK_SWITCH) * lead_factor + switch
+                                   for value, switch in zip(DESIGN_LEADS, switches)),
+                   summing_capacitance=tuple(summing), amplifiers=amplifiers, gain_code=gain_code,
                    string=string, double=double, temperature=temperature)
-
-    def amplifier(self, s):
-        return self.amplifiers[0].gain(s)
 
     def input_resistor(self):
         """String plus switch plus the driver, per side: R / 2^(code+1) at the design values."""
@@ -233,7 +283,7 @@ class Filter:
         for k in range(5):
             conductance = 1 / (self.resistor * self.branch_factors[k])
             branch = self.branches(s, k)
-            on_summing[k, k] -= branch + s * self.summing_capacitance
+            on_summing[k, k] -= branch + s * self.summing_capacitance[k]
             on_outputs[k, k] -= branch
             for j, sign in INPUTS[k]:
                 on_summing[k, k] -= conductance

@@ -15,10 +15,15 @@ from ola import measure, model
 from ola.command import environment, simulate
 
 POSITIONS = range(1, 6)
+BAND_HZ = 10e6
+LOADS = ("input_capacitances", "bank_capacitances", "gain_capacitances", "bank_switches")
 
 
 def filter_sizes(root):
-    """Each integrator's MIM unit side and lead resistance, from the filter's .param lines."""
+    """Each integrator's MIM unit side and lead resistance, from the filter's .param lines.
+
+    Both must be the model's design values, since the model's capacitors and leads are those.
+    """
     path = os.path.join(root, "spice", "ola_filter.spice")
     with open(path) as handle:
         text = handle.read()
@@ -28,6 +33,8 @@ def filter_sizes(root):
         leads = tuple(float(values[f"lead{k}"]) for k in POSITIONS)
     except KeyError as missing:
         raise measure.MeasureError(f"{path} sets no {missing}") from missing
+    if sides != model.DESIGN_SIDES:
+        raise measure.MeasureError(f"{path} has MIM unit sides {sides} um, the model {model.DESIGN_SIDES}")
     if leads != model.DESIGN_LEADS:
         raise measure.MeasureError(f"{path} has leads {leads}, the model {model.DESIGN_LEADS}")
     return sides, leads
@@ -77,9 +84,21 @@ def blocks_deck(header, netlist, sides, leads):
         lines += [
             f"vgain{code} gin{code} vg 0.01",
             f"xgain{code} gin{code} vg gsum{code} vg {pins} vdd 0 ola_gainbank",
-            f"vgsum{code} gsum{code} vg 0",
+            f"vgsum{code} gsum{code} vg dc 0 ac 1",
         ]
     lines += [
+        "",
+        "* one capacitor bank of each integrator off and one on, their summing side driven",
+    ]
+    for k in POSITIONS:
+        lines += [
+            f"xbankoff{k} vg vg boff{k} vg 0 vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
+            f"vbankoff{k} boff{k} vg dc 0 ac 1",
+            f"xbankon{k} vg vg bon{k} vg vdd vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
+            f"vbankon{k} bon{k} vg dc 0 ac 1",
+        ]
+    lines += [
+        "",
         "vtapin tin vg 0.01",
         "xtapon tin vg tbus vg vdd vdd 0 ola_tap",
         "vtapbus tbus vg 0",
@@ -126,11 +145,24 @@ def blocks_deck(header, netlist, sides, leads):
         "let mim_f = abs(imag(i(vcunit))) / (2 * pi * frequency)",
         "wrdata mim.dat real(mim_f)",
     ]
+    # With only the p input driven, the current into it less the current into the n
+    # input is what a differential drive draws from each side, because the pair is
+    # symmetric. The switch is read across its terminals inside the bank, so a bank
+    # drawn with other node names stops the deck rather than giving a wrong value.
     for k in POSITIONS:
         lines += [
             f"let a{k} = (v(o{k}p) - v(o{k}n)) / (v(in{k}p) - v(in{k}n))",
             f"wrdata amp{k}.dat real(a{k}) imag(a{k})",
+            f"let yin{k} = i(vin{k}n) - i(vin{k}p)",
+            f"wrdata input{k}.dat real(yin{k}) imag(yin{k})",
+            f"let yoff{k} = -i(vbankoff{k})",
+            f"wrdata bankoff{k}.dat real(yoff{k}) imag(yoff{k})",
+            f"let zswitch{k} = (v(bon{k}) - v(xbankon{k}.leadp)) / -i(vbankon{k})",
+            f"wrdata switch{k}.dat real(zswitch{k}) imag(zswitch{k})",
         ]
+    for code in range(4):
+        lines += [f"let ygain{code} = -i(vgsum{code})",
+                  f"wrdata gainbank{code}.dat real(ygain{code}) imag(ygain{code})"]
     for k in POSITIONS:
         lines += [
             f"noise v(o{k}p,o{k}n) vin{k}p dec 20 10k 10meg",
@@ -168,6 +200,47 @@ def complex_table(path, name):
     return table["frequency"], table[f"real({name})"] + 1j * table[f"imag({name})"]
 
 
+def at_frequency(frequency, values, at_hz):
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    if frequency.size < 2 or not frequency[0] <= at_hz <= frequency[-1]:
+        raise measure.MeasureError(f"the sweep does not cover {at_hz:g} Hz")
+    return complex(np.interp(at_hz, frequency, values.real) + 1j * np.interp(at_hz, frequency, values.imag))
+
+
+def capacitance(frequency, admittance, at_hz=BAND_HZ):
+    """Capacitance of an admittance at one frequency, Im(Y) / omega; it must be capacitive."""
+    value = at_frequency(frequency, admittance, at_hz).imag / (2 * math.pi * at_hz)
+    if not math.isfinite(value) or value <= 0:
+        raise measure.MeasureError(f"the admittance is not capacitive at {at_hz:g} Hz ({value:g} F)")
+    return value
+
+
+def resistance(frequency, impedance, at_hz=BAND_HZ):
+    """Real part of an impedance at one frequency; it must be positive."""
+    value = at_frequency(frequency, impedance, at_hz).real
+    if not math.isfinite(value) or value <= 0:
+        raise measure.MeasureError(f"the impedance has no positive resistance at {at_hz:g} Hz ({value:g} Ohm)")
+    return value
+
+
+def summing_loads(folder):
+    """Per-side capacitances on the summing nodes and the bank switches' on resistance."""
+    table = lambda name, vector: complex_table(os.path.join(folder, f"{name}.dat"), vector)
+    return {
+        "input_capacitances": tuple(capacitance(*table(f"input{k}", f"yin{k}")) for k in POSITIONS),
+        "bank_capacitances": tuple(capacitance(*table(f"bankoff{k}", f"yoff{k}")) for k in POSITIONS),
+        "gain_capacitances": tuple(capacitance(*table(f"gainbank{code}", f"ygain{code}")) for code in range(4)),
+        "bank_switches": tuple(resistance(*table(f"switch{k}", f"zswitch{k}")) for k in POSITIONS),
+    }
+
+
+def measured_filter(factors, amplifiers, paths, **settings):
+    """The model at one corner with every block figure that the blocks deck measured."""
+    loads = {name: paths[name] for name in LOADS}
+    return model.Filter.at(amplifiers=tuple(amplifiers), strings=paths["strings"], **factors, **loads, **settings)
+
+
 def block_figures(folder, log):
     """Factors, fitted op-amps and the measured input strings and test path from the blocks deck."""
     mim = measure.read_table(os.path.join(folder, "mim.dat"), ["frequency", "real(mim_f)"])
@@ -184,7 +257,7 @@ def block_figures(folder, log):
         noise_figures = model.Amplifier.fit_noise(noise["frequency"], noise["inoise_spectrum"])
         amplifiers.append(model.Amplifier.fit(frequency, response, **noise_figures))
     paths = {"strings": tuple(echoed(log, f"gain_string{code}_ohm") for code in range(4)),
-             "tap_ohm": echoed(log, "tap_path_ohm")}
+             "tap_ohm": echoed(log, "tap_path_ohm"), **summing_loads(folder)}
     return figures, amplifiers, paths
 
 
@@ -213,8 +286,7 @@ def main():
         frequency, response = complex_table(os.path.join(whole, "response.dat"), "h")
         transistors = measure.response_figures(frequency, response)
 
-        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=temperature,
-                                       strings=paths["strings"], **factors)
+        filter_model = measured_filter(factors, amplifiers, paths, temperature=temperature)
         predicted = measure.response_figures(frequency, filter_model.response(frequency))
         dynamic_range = filter_model.dynamic_range_db()
     except (measure.MeasureError, model.ModelError, OSError, KeyError, ValueError) as error:
@@ -226,11 +298,17 @@ def main():
     print(f"transistor_f3db_mhz = {transistors['f3db_mhz']:.5g}")
     print(f"model_f3db_mhz = {predicted['f3db_mhz']:.5g}")
     print(f"model_ripple_db = {predicted['ripple_db']:.4g}")
+    print(f"transistor_ripple_db = {transistors['ripple_db']:.4g}")
+    print(f"ripple_error_db = {abs(predicted['ripple_db'] - transistors['ripple_db']):.4g}")
     print(f"model_dr_db = {dynamic_range:.4g}")
     for name, value in factors.items():
         print(f"{name} = {value:.5g}")
     print(f"gain_string0_ohm = {paths['strings'][0]:.5g}")
     print(f"tap_path_ohm = {paths['tap_ohm']:.5g}")
+    print(f"opamp_input_ff = {1e15 * max(paths['input_capacitances']):.4g}")
+    print(f"bank_off_ff = {1e15 * max(paths['bank_capacitances']):.4g}")
+    print(f"gain_bank0_ff = {1e15 * paths['gain_capacitances'][0]:.4g}")
+    print(f"bank_switch_ohm = {max(paths['bank_switches']):.4g}")
     print(f"opamp_gbw_mhz = {min(amplifier.gbw_hz for amplifier in amplifiers) / 1e6:.4g}")
     print(f"opamp_dc_gain_db = {20 * math.log10(min(amplifier.dc_gain for amplifier in amplifiers)):.4g}")
     print(f"opamp_excess_phase_deg = {max(amplifier.excess_phase_deg(10e6) for amplifier in amplifiers):.4g}")

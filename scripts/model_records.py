@@ -78,13 +78,14 @@ def spreads(corners, samples):
 def drawn_filter(tt, sigma, generator, temperature=27.0):
     """One die: global R, C and lead factors, op-amp GBW following 1/RC with its own
     untracked part, and every branch, capacitor and op-amp with its own mismatch."""
-    factors, amplifiers, _ = tt
+    factors, amplifiers, paths = tt
     resistor = 1 + sigma["resistor"] * generator.standard_normal()
     capacitor = 1 + sigma["capacitor"] * generator.standard_normal()
     lead = 1 + sigma["lead"] * (resistor - 1) / sigma["resistor"]
     tracking = (1 + sigma["gbw_untracked"] * generator.standard_normal()) / (resistor * capacitor)
+    loads = {name: paths[name] for name in model_bench.LOADS}
     drawn = model.Filter.at(resistor_factor=resistor, capacitor_factor=capacitor, lead_factor=lead,
-                            temperature=temperature)
+                            temperature=temperature, **loads)
     drawn.capacitors = tuple(value * (1 + sigma["capacitor_mismatch"] * generator.standard_normal())
                              for value in drawn.capacitors)
     drawn.lead = tuple(value * (1 + sigma["lead_mismatch"] * generator.standard_normal()) for value in drawn.lead)
@@ -122,9 +123,8 @@ def settings(corners):
         factors, amplifiers, paths = corners[corner]
         for double in (False, True):
             for code in range(4):
-                filter_model = model.Filter.at(amplifiers=tuple(amplifiers), gain_code=code, double=double,
-                                               temperature=TEMPERATURES[corner], strings=paths["strings"],
-                                               **factors)
+                filter_model = model_bench.measured_filter(factors, amplifiers, paths, gain_code=code,
+                                                           double=double, temperature=TEMPERATURES[corner])
                 values = figures(filter_model)
                 window = F3DB_5MHZ if double else F3DB
                 met = window[0] <= values["f3db_mhz"] <= window[1] and values["ripple_db"] <= RIPPLE
@@ -138,8 +138,7 @@ def noise_rows(corners):
     rows = []
     for corner in CORNERS:
         factors, amplifiers, paths = corners[corner]
-        filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=TEMPERATURES[corner],
-                                       strings=paths["strings"], **factors)
+        filter_model = model_bench.measured_filter(factors, amplifiers, paths, temperature=TEMPERATURES[corner])
         noise, shares = filter_model.output_noise()
         groups = {"filter resistors": 0.0, "lead resistors": 0.0, "op-amps": 0.0, "input string": 0.0}
         for name, share in shares.items():
@@ -154,6 +153,9 @@ def noise_rows(corners):
 
 def write(run, output):
     date, commit = runrecord.load_identity(FOLDER)
+    agreement = next((row["max"] for row in runrecord.rows() if row["name"] == "model_ripple_agreement"), None)
+    if agreement is None:
+        raise RecordError(f"{runrecord.CONFIG} has no row model_ripple_agreement")
     corners = corner_blocks(os.path.join(run, "corners"))
     samples = mismatch_blocks(os.path.join(run, "mismatch"))
     sigma = spreads(corners, samples)
@@ -191,6 +193,8 @@ def write(run, output):
         f"{len(samples)} mismatch samples at tt. Temperature sits inside the corners' global draw. The",
         "corner crossings record holds RC extremes beyond the two locked corners,",
         "such as ss at 85 C with R and C high, which this draw reaches only far out in its tails.",
+        "Every die keeps the summing-node capacitances (op-amp inputs, banks and gain switches) and",
+        "the bank switches that the model bench measured at tt.",
         "",
         list_table(["Quantity", "Sigma (%)", "Source"], [
             ["Filter resistor, global", f"{100 * sigma['resistor']:.2f}", "corners"],
@@ -216,6 +220,10 @@ def write(run, output):
         ]),
         "",
         f"{both.sum()} of {f3db.size} dies meet both ({100 * both.mean():.1f}%).",
+        "",
+        f"The highest ripple of the {f3db.size} dies, {ripple.max():.3f} dB, is the model's. The model bench holds",
+        f"the model's ripple within {agreement:g} dB of the transistors' at each corner (row model_ripple_agreement),",
+        "and the transistors' own ripple with mismatch is in the mismatch record.",
     ]
     if failures:
         lines += ["", f"{len(failures)} draws gave no figures: " +

@@ -49,9 +49,10 @@ def test_path_pole():
 
 
 # Op-amps fitted by the model bench at tt on the schematic op-amp, as (DC gain, GBW,
-# second pole), and the whole filter's AC on transistors with that op-amp and with
-# its Miller capacitors doubled, which took the fitted GBW from 366 to 189 MHz
-# (signoff sim signoff/ola_leapfrog.toml model --corner tt --samples 0 --schematic).
+# second pole), the summing-node loads it measured, and the whole filter's AC on
+# transistors with that op-amp and with its Miller capacitors doubled, which took the
+# fitted GBW from 366 to 189 MHz and left the loads as they were
+# (signoff sim signoff/ola_leapfrog.toml model --corner tt --schematic).
 SCHEMATIC_AMPLIFIERS = (
     (12950, 3.6664e+08, 3.4987e+08),
     (12950, 3.6649e+08, 2.9235e+08),
@@ -59,29 +60,55 @@ SCHEMATIC_AMPLIFIERS = (
     (12950, 3.6649e+08, 2.9235e+08),
     (10250, 3.6002e+08, 2.5573e+08),
 )
+SCHEMATIC_LOADS = {
+    "input_capacitances": (158.3e-15,) * 5,
+    "bank_capacitances": (23.72e-15,) * 5,
+    "gain_capacitances": (54.66e-15, 64.01e-15, 83.02e-15, 120.8e-15),
+    "bank_switches": (29.03, 29.12, 29.25, 29.12, 29.03),
+}
+HALF_GBW_AMPLIFIERS = (
+    (12928, 1.8895e+08, 1.7733e+09),
+    (12928, 1.8888e+08, 9.4623e+08),
+    (12928, 1.887e+08, 4.2129e+08),
+    (12928, 1.8888e+08, 9.4623e+08),
+    (10239, 1.8596e+08, 6.6841e+08),
+)
 TRANSISTORS = {"f3db_mhz": 9.8216, "ripple_db": 0.1493}
 TRANSISTORS_HALF_GBW = {"f3db_mhz": 9.8107, "ripple_db": 1.4108}
 
+# The model bench's own row holds the ripple to 0.01 dB of the transistors'. The
+# transistor figures come from the response bench's 100 points a decade, which miss
+# the top of a sharp peak by about as much, so the model is read on the same points.
+RIPPLE_TOLERANCE = 0.01
+BENCH_SWEEP = np.logspace(5, 8, 301)
 
-def fitted(scale=1.0):
-    amplifiers = tuple(model.Amplifier(dc_gain=gain, gbw_hz=gbw * scale, second_pole_hz=pole)
-                       for gain, gbw, pole in SCHEMATIC_AMPLIFIERS)
-    return model.Filter.at(amplifiers=amplifiers)
+
+def fitted(figures=SCHEMATIC_AMPLIFIERS, **loads):
+    amplifiers = tuple(model.Amplifier(dc_gain=gain, gbw_hz=gbw, second_pole_hz=pole) for gain, gbw, pole in figures)
+    return model.Filter.at(amplifiers=amplifiers, **{**SCHEMATIC_LOADS, **loads})
 
 
 def test_fitted_opamps_give_the_transistor_corner():
-    figures = measure.response_figures(SWEEP, fitted().response(SWEEP))
+    figures = measure.response_figures(BENCH_SWEEP, fitted().response(BENCH_SWEEP))
     assert figures["f3db_mhz"] == pytest.approx(TRANSISTORS["f3db_mhz"], rel=0.03)
-    assert figures["ripple_db"] == pytest.approx(TRANSISTORS["ripple_db"], abs=0.1)
+    assert figures["ripple_db"] == pytest.approx(TRANSISTORS["ripple_db"], abs=RIPPLE_TOLERANCE)
 
 
 def test_halving_gbw_moves_the_corner_as_the_transistors_do():
-    full = measure.response_figures(SWEEP, fitted().response(SWEEP))
-    half = measure.response_figures(SWEEP, fitted(0.5).response(SWEEP))
+    full = measure.response_figures(BENCH_SWEEP, fitted().response(BENCH_SWEEP))
+    half = measure.response_figures(BENCH_SWEEP, fitted(HALF_GBW_AMPLIFIERS).response(BENCH_SWEEP))
     shift = half["f3db_mhz"] / full["f3db_mhz"] - 1
     transistor_shift = TRANSISTORS_HALF_GBW["f3db_mhz"] / TRANSISTORS["f3db_mhz"] - 1
     assert shift == pytest.approx(transistor_shift, abs=0.003)
-    assert half["ripple_db"] == pytest.approx(TRANSISTORS_HALF_GBW["ripple_db"], abs=0.15)
+    assert half["ripple_db"] == pytest.approx(TRANSISTORS_HALF_GBW["ripple_db"], abs=RIPPLE_TOLERANCE)
+
+
+@pytest.mark.parametrize("figures, transistors", [(SCHEMATIC_AMPLIFIERS, TRANSISTORS),
+                                                 (HALF_GBW_AMPLIFIERS, TRANSISTORS_HALF_GBW)])
+def test_ripple_without_the_input_capacitance_is_off(figures, transistors):
+    bare = fitted(figures, input_capacitances=(0.0,) * 5)
+    figures = measure.response_figures(BENCH_SWEEP, bare.response(BENCH_SWEEP))
+    assert abs(figures["ripple_db"] - transistors["ripple_db"]) > 2 * RIPPLE_TOLERANCE
 
 
 def test_spread_factors_move_the_corner_as_one_over_rc():
@@ -145,15 +172,79 @@ def test_missing_block_figure_fails(tmp_path):
         model_bench.block_figures(str(tmp_path), "resistor_unit_ohm = 16000\nlead_unit_ohm = 378\n")
 
 
+def test_capacitance_of_an_admittance():
+    from ola import model_bench
+    frequency = np.logspace(3, 9, 241)
+    omega = 2 * np.pi * frequency
+    found = model_bench.capacitance(frequency, 2e-6 + 1j * omega * 150e-15)
+    assert found == pytest.approx(150e-15, rel=1e-3)
+    larger = model_bench.capacitance(frequency, 2e-6 + 1j * omega * 300e-15)
+    assert larger == pytest.approx(2 * found, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        model_bench.capacitance(frequency, 2e-6 - 1j / (omega * 1e-6))
+    with pytest.raises(measure.MeasureError):
+        model_bench.capacitance(frequency[:100], 1j * omega[:100] * 150e-15)
+
+
+def test_resistance_of_an_impedance():
+    from ola import model_bench
+    frequency = np.logspace(3, 9, 241)
+    impedance = 30.0 + 1j * 2 * np.pi * frequency * 1e-12
+    assert model_bench.resistance(frequency, impedance) == pytest.approx(30.0, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        model_bench.resistance(frequency, -impedance)
+    with pytest.raises(measure.MeasureError):
+        model_bench.resistance(frequency, np.full(frequency.size, np.nan + 0j))
+
+
+def test_summing_loads_need_every_table(tmp_path):
+    from ola import model_bench
+    with pytest.raises(measure.MeasureError):
+        model_bench.summing_loads(str(tmp_path))
+
+
+def test_summing_capacitance_reaches_its_own_node():
+    base = model.Filter.at(input_capacitances=(0.0,) * 5)
+    loaded = model.Filter.at(input_capacitances=(0.0, 0.0, 200e-15, 0.0, 0.0))
+    assert loaded.summing_capacitance[2] - base.summing_capacitance[2] == pytest.approx(200e-15)
+    assert loaded.summing_capacitance[:2] == base.summing_capacitance[:2]
+    coded = [model.Filter.at(gain_code=code, gain_capacitances=(1e-15, 2e-15, 3e-15, 4e-15)) for code in range(4)]
+    assert [filter_model.summing_capacitance[0] - coded[0].summing_capacitance[0] for filter_model in coded] \
+        == pytest.approx([0.0, 1e-15, 2e-15, 3e-15])
+
+
+@pytest.mark.parametrize("settings", [
+    {"input_capacitances": (150e-15,) * 4},
+    {"bank_capacitances": (-1e-15,) * 5},
+    {"gain_capacitances": ("wide",) * 4},
+    {"bank_switches": (30.0, 30.0, 0.0, 30.0, 30.0)},
+])
+def test_garbled_summing_load_fails(settings):
+    with pytest.raises(model.ModelError):
+        model.Filter.at(**settings)
+
+
+def test_bank_switch_sits_in_the_bank_branch():
+    measured = model.Filter.at(bank_switches=(20.0, 20.0, 20.0, 20.0, 40.0))
+    design = model.Filter.at()
+    assert measured.bank_lead[0] == pytest.approx(design.bank_lead[0] - 10.0)
+    assert measured.bank_lead[4] == pytest.approx(design.bank_lead[4] + 10.0)
+    assert measured.lead == design.lead
+
+
 def test_model_bench_reads_the_filter_sizes(tmp_path):
     from ola import model_bench
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     sides, leads = model_bench.filter_sizes(root)
-    assert sides == (20.47, 22.41, 26.92, 22.41, 20.47)
+    assert sides == model.DESIGN_SIDES
     assert leads == model.DESIGN_LEADS
     (tmp_path / "spice").mkdir()
     with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
         text = handle.read().replace("lead3=109", "lead3=1090")
     (tmp_path / "spice" / "ola_filter.spice").write_text(text)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="leads"):
+        model_bench.filter_sizes(str(tmp_path))
+    (tmp_path / "spice" / "ola_filter.spice").write_text(text.replace("lead3=1090", "lead3=109")
+                                                         .replace("side3=26.92", "side3=22.41"))
+    with pytest.raises(measure.MeasureError, match="MIM unit sides"):
         model_bench.filter_sizes(str(tmp_path))
