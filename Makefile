@@ -181,9 +181,18 @@ mismatch: $(MISMATCH)/tt.time $(MISMATCH)/slow_cold.time $(MISMATCH)/fast_hot.ti
 		--slow-cold $(MISMATCH_slow_cold) --fast-hot $(MISMATCH_fast_hot)
 
 # The tester's fault localisation on the healthy die at three corners and on each
-# planted slip of tests/faults/locate, each in a copy under build/locate. Not part of CI.
+# planted slip of tests/faults/locate, each in a copy under build/locate, and on
+# mismatch samples of the healthy die at slow_cold, which set its tolerance. The
+# sample count fits about 20 minutes on two cores. Not part of CI.
+LOCATE_SAMPLES ?= 240
+LOCATE_SEED ?= 11
+
 locate: setup extract
-	$(PYTHON) scripts/locate.py --jobs $(JOBS) --output doc/fault_localisation.rst
+	mkdir -p $(BUILD)/locate
+	signoff sim signoff/ola_leapfrog.toml taps_tester --corner slow_cold --samples $(LOCATE_SAMPLES) \
+		--seed $(LOCATE_SEED) -j $(JOBS) --out $(BUILD)/locate/mismatch > $(BUILD)/locate/mismatch.log 2>&1
+	$(PYTHON) scripts/localisation_record.py --jobs $(JOBS) --mismatch $(BUILD)/locate/mismatch \
+		--corner slow_cold --seed $(LOCATE_SEED) --output doc/fault_localisation.rst
 
 FORCE:
 

@@ -11,10 +11,11 @@ from ola import measure, model, post
 FREQUENCIES = (100e3, 1e6, 3e6)
 NODES = (1, 2, 3, 4, 5)
 
-# The healthy die reads within 1.5% of its fitted transfers at tt, slow_cold and
-# fast_hot (Fault localisation, Healthy die), most of it in integrator 1's equation.
-# 2% is that plus a third.
-TOLERANCE = 0.02
+# Mismatch moves a healthy die's readings by more than the corners do. Over 240
+# mismatch samples at slow_cold the deviation was 2.25% on average with a sigma of
+# 0.66% and 4.19% at most (Fault localisation, Healthy dies with mismatch), so 5%
+# sits four sigma above the mean and a fifth above the worst sample.
+TOLERANCE = 0.05
 
 # RC factors searched, in steps of 0.001
 RC_FACTORS = np.linspace(0.5, 2.0, 1501)
@@ -148,7 +149,7 @@ def main():
     try:
         verdict = locate(tester_readings(post.run_folder()))
     except measure.MeasureError as error:
-        print(f"locate: {error}", file=sys.stderr)
+        print(f"localisation: {error}", file=sys.stderr)
         return 1
     print(f"rc_factor = {verdict.rc_factor:.6g}")
     print(f"deviation_pct = {100 * verdict.deviation:.6g}")

@@ -5,20 +5,25 @@ import dataclasses
 import numpy as np
 import pytest
 
-from ola import locate, measure
+from ola import localisation, measure
 
 
 def die_with_capacitor(integrator, factor, rc_factor=1.0):
-    die = locate.at_rc_factor(locate.design(), rc_factor)
+    die = localisation.at_rc_factor(localisation.design(), rc_factor)
     capacitors = list(die.capacitors)
     capacitors[integrator - 1] *= factor
     return dataclasses.replace(die, capacitors=tuple(capacitors))
 
 
-@pytest.mark.parametrize("integrator", locate.NODES)
+# Listed misses: a fifth more or less capacitance in a damped integrator moves the
+# readings by 3.3 to 4.4%, inside the 5% that the healthy die's mismatch needs.
+END_MISS = pytest.mark.xfail(strict=True, reason="within the tolerance that mismatch sets")
+
+
+@pytest.mark.parametrize("integrator", [pytest.param(1, marks=END_MISS), 2, 3, 4, pytest.param(5, marks=END_MISS)])
 @pytest.mark.parametrize("factor", [0.8, 1.2])
 def test_changed_capacitor_is_named(integrator, factor):
-    verdict = locate.locate(locate.readings_of(die_with_capacitor(integrator, factor)))
+    verdict = localisation.locate(localisation.readings_of(die_with_capacitor(integrator, factor)))
     assert not verdict.passed
     assert verdict.named == integrator
     assert verdict.rc_factor == pytest.approx(1.0, abs=2e-3)
@@ -26,14 +31,14 @@ def test_changed_capacitor_is_named(integrator, factor):
 
 
 def test_fault_is_named_on_a_slow_die():
-    verdict = locate.locate(locate.readings_of(die_with_capacitor(3, 0.8, rc_factor=1.2)))
+    verdict = localisation.locate(localisation.readings_of(die_with_capacitor(3, 0.8, rc_factor=1.2)))
     assert verdict.named == 3
     assert verdict.rc_factor == pytest.approx(1.2, abs=2e-3)
 
 
 @pytest.mark.parametrize("rc_factor", [0.8, 1.2])
 def test_healthy_die_passes_at_either_end(rc_factor):
-    verdict = locate.locate(locate.readings_of(locate.at_rc_factor(locate.design(), rc_factor)))
+    verdict = localisation.locate(localisation.readings_of(localisation.at_rc_factor(localisation.design(), rc_factor)))
     assert verdict.passed
     assert verdict.named is None
     assert verdict.rc_factor == pytest.approx(rc_factor, abs=2e-3)
@@ -41,21 +46,21 @@ def test_healthy_die_passes_at_either_end(rc_factor):
 
 
 def healthy():
-    return locate.readings_of(locate.design())
+    return localisation.readings_of(localisation.design())
 
 
 def test_missing_node_fails():
     readings = healthy()
     del readings[4]
     with pytest.raises(measure.MeasureError):
-        locate.locate(readings)
+        localisation.locate(readings)
 
 
 def test_missing_frequency_fails():
     readings = healthy()
     readings[2] = readings[2][:2]
     with pytest.raises(measure.MeasureError):
-        locate.locate(readings)
+        localisation.locate(readings)
 
 
 @pytest.mark.parametrize("bad", [np.nan, 0.0, "n/a", None])
@@ -65,7 +70,7 @@ def test_garbled_reading_fails(bad):
     values[1] = bad
     readings[5] = values
     with pytest.raises(measure.MeasureError):
-        locate.locate(readings)
+        localisation.locate(readings)
 
 
 def write_tap(folder, node, frequencies, values):
@@ -79,13 +84,13 @@ def test_tester_readings_divide_by_the_input_tap(tmp_path):
     path = 0.5 / (1 + 1j * frequencies / 3e6)
     expected = healthy()
     indices = [0, 9, 29]
-    for node in locate.NODES:
+    for node in localisation.NODES:
         full = np.ones(frequencies.size, dtype=complex)
         full[indices] = expected[node]
         write_tap(tmp_path, node, frequencies, full * path)
     write_tap(tmp_path, 6, frequencies, path)
-    readings = locate.tester_readings(str(tmp_path))
-    for node in locate.NODES:
+    readings = localisation.tester_readings(str(tmp_path))
+    for node in localisation.NODES:
         assert np.allclose(readings[node], expected[node], rtol=1e-9)
 
 
@@ -94,12 +99,12 @@ def test_tester_readings_need_every_tap(tmp_path):
     for node in (1, 2, 3, 5, 6):
         write_tap(tmp_path, node, frequencies, np.ones(frequencies.size))
     with pytest.raises(measure.MeasureError):
-        locate.tester_readings(str(tmp_path))
+        localisation.tester_readings(str(tmp_path))
 
 
 def test_tester_readings_need_the_three_frequencies(tmp_path):
     frequencies = np.arange(1, 21) * 100e3
-    for node in locate.NODES + (6,):
+    for node in localisation.NODES + (6,):
         write_tap(tmp_path, node, frequencies, np.ones(frequencies.size))
     with pytest.raises(measure.MeasureError):
-        locate.tester_readings(str(tmp_path))
+        localisation.tester_readings(str(tmp_path))

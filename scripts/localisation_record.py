@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Planted slips and the healthy die through the tester's fault localisation, and doc/fault_localisation.rst."""
+"""The tester's fault localisation on the healthy die, its mismatch samples and planted slips, into doc/fault_localisation.rst."""
 
 import argparse
 import concurrent.futures
@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import runrecord  # noqa: E402
 from runrecord import RecordError, list_table  # noqa: E402
 
-from ola import model, locate, measure  # noqa: E402
+from ola import localisation, measure, model  # noqa: E402
 
 FOLDER = "build/locate"
 PATCHES = "tests/faults/locate"
@@ -94,8 +94,8 @@ def simulate(case):
             raise RecordError(f"{log} does not end as a finished signoff sim")
         if "ola_opamp" in finished[0]:
             raise RecordError(f"{log}: the op-amp was simulated from its schematic")
-        case.readings = locate.tester_readings(os.path.join(case.folder, "run", "spec", BENCH, case.corner))
-        case.verdict = locate.locate(case.readings)
+        case.readings = localisation.tester_readings(os.path.join(case.folder, "run", "spec", BENCH, case.corner))
+        case.verdict = localisation.locate(case.readings)
     except (RecordError, measure.MeasureError, OSError) as error:
         case.failure = str(error)
     return case
@@ -145,15 +145,15 @@ def example_text(case):
     if case.failure:
         return [f"The example slip ({case.name}) gave no reading: {case.failure}.", ""]
     verdict = case.verdict
-    expected = locate.readings_of(locate.at_rc_factor(locate.design(), verdict.rc_factor))
-    readings = list_table(["Node"] + [frequency_name(f) for f in locate.FREQUENCIES],
-                          [[str(node)] + [polar(value) for value in case.readings[node]] for node in locate.NODES])
-    fitted = list_table(["Node"] + [frequency_name(f) + ", expected" for f in locate.FREQUENCIES],
-                        [[str(node)] + [polar(value) for value in expected[node]] for node in locate.NODES])
+    expected = localisation.readings_of(localisation.at_rc_factor(localisation.design(), verdict.rc_factor))
+    readings = list_table(["Node"] + [frequency_name(f) for f in localisation.FREQUENCIES],
+                          [[str(node)] + [polar(value) for value in case.readings[node]] for node in localisation.NODES])
+    fitted = list_table(["Node"] + [frequency_name(f) + ", expected" for f in localisation.FREQUENCIES],
+                        [[str(node)] + [polar(value) for value in expected[node]] for node in localisation.NODES])
     integrators = list_table(["Integrator", "Own RC factor", "Residual"],
                              [[str(k), f"{verdict.rc_factors[k]:.3f}", percent(verdict.residuals[k])]
-                              for k in locate.NODES])
-    factors = ", ".join(f"{verdict.rc_factors[k]:.3f}" for k in locate.NODES)
+                              for k in localisation.NODES])
+    factors = ", ".join(f"{verdict.rc_factors[k]:.3f}" for k in localisation.NODES)
     named = f"integrator {verdict.named}" if verdict.named else "no integrator"
     return [
         f"The example is ``{os.path.basename(case.patch)}``. {case.slip()} The tester reads these ratios",
@@ -165,7 +165,7 @@ def example_text(case):
         "",
         fitted,
         f"The worst reading is {percent(verdict.deviation)} off, against a tolerance of",
-        f"{percent(locate.TOLERANCE)}, so the die {'passes' if verdict.passed else 'fails'}. The residuals",
+        f"{percent(localisation.TOLERANCE)}, so the die {'passes' if verdict.passed else 'fails'}. The residuals",
         "of the five summing nodes at the fitted factor are:",
         "",
         integrators,
@@ -174,7 +174,84 @@ def example_text(case):
     ]
 
 
-def write_record(output, healthy, slips, date, commit, seconds, jobs):
+def by_frequency(case):
+    """Worst deviation over the nodes at each of the tester's frequencies."""
+    expected = localisation.readings_of(localisation.at_rc_factor(localisation.design(), case.verdict.rc_factor))
+    errors = np.array([np.abs(case.readings[node] / expected[node] - 1) for node in localisation.NODES])
+    return errors.max(axis=0)
+
+
+def residual_sentence(cases):
+    """Where the healthy die's residual and deviation lie, as the run gives them."""
+    judged = [case for case in cases if case.verdict]
+    largest = {case.corner: max(case.verdict.residuals, key=case.verdict.residuals.get) for case in judged}
+    if len(set(largest.values())) == 1:
+        integrator = next(iter(largest.values()))
+        where = (f"At every corner the largest residual is integrator {integrator}'s ("
+                 + ", ".join(f"{percent(case.verdict.residuals[integrator])} at {case.corner}" for case in judged)
+                 + ").")
+    else:
+        where = "The largest residual lies in " + ", ".join(
+            f"integrator {integrator}'s equation at {corner}" for corner, integrator in largest.items()) + "."
+    worst = max(judged, key=lambda case: case.verdict.deviation)
+    spread = by_frequency(worst)
+    return where + (f" At {worst.corner} the worst reading is off by "
+                    + ", ".join(f"{percent(value)} at {frequency_name(frequency)}"
+                                for value, frequency in zip(spread, localisation.FREQUENCIES)) + ".")
+
+
+def mismatch_verdicts(folder, corner):
+    """The localisation of every mismatch sample of one run of the tester's bench."""
+    cells = os.path.join(folder, "cells")
+    drawn = sorted(os.listdir(cells)) if os.path.isdir(cells) else []
+    if drawn != ["ola_opamp"]:
+        raise RecordError(f"the mismatch run in {folder} simulated {drawn or 'no'} extracted cells, "
+                          "not the op-amp alone")
+    spec = os.path.join(folder, "spec", BENCH)
+    names = sorted(name for name in os.listdir(spec) if name.startswith(f"{corner}_sample_")) \
+        if os.path.isdir(spec) else []
+    if not names:
+        raise RecordError(f"no {corner} samples in {spec}")
+    verdicts = []
+    for name in names:
+        try:
+            verdicts.append((name, localisation.locate(localisation.tester_readings(os.path.join(spec, name)))))
+        except measure.MeasureError as error:
+            raise RecordError(f"{name}: {error}") from error
+    return verdicts
+
+
+def mismatch_text(verdicts, corner, seed):
+    deviations = np.array([verdict.deviation for _, verdict in verdicts])
+    false_calls = [(name, verdict) for name, verdict in verdicts if not verdict.passed]
+    largest = [max(verdict.residuals, key=verdict.residuals.get) for _, verdict in verdicts]
+    counts = ", ".join(f"integrator {k} in {largest.count(k)}" for k in localisation.NODES if largest.count(k))
+    text = [
+        "Healthy dies with mismatch",
+        "--------------------------",
+        "",
+        f"The tolerance is set from {len(verdicts)} mismatch samples of the healthy die at {corner}, where",
+        "the nominal die reads furthest from the design's transfers (``signoff sim",
+        f"signoff/ola_leapfrog.toml {BENCH} --corner {corner} --samples {len(verdicts)} --seed {seed}``,",
+        "extracted op-amp, other blocks on their schematics).",
+        "",
+        list_table(["Figure", "Mean", "Sigma", "Highest"], [
+            ["Deviation", percent(deviations.mean()), percent(deviations.std(ddof=1)), percent(deviations.max())],
+        ]),
+        f"The largest residual lies with {counts}.",
+        "",
+    ]
+    if false_calls:
+        text += [f"{len(false_calls)} healthy samples read beyond the tolerance and would be called faulty: "
+                 + "; ".join(f"{name} ({percent(verdict.deviation)}, integrator {verdict.named})"
+                             for name, verdict in false_calls) + ".", ""]
+    else:
+        text += [f"No sample reads beyond the tolerance of {percent(localisation.TOLERANCE)}, so none would be called "
+                 "faulty.", ""]
+    return text, false_calls
+
+
+def write_record(output, healthy, slips, date, commit, seconds, jobs, mismatch):
     for case in healthy + slips:
         cells = os.path.join(case.folder, "run", "cells")
         drawn = sorted(os.listdir(cells)) if os.path.isdir(cells) else []
@@ -187,7 +264,7 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
     misses = [case for case in slips if case.failure or case.verdict.named != case.planted]
 
     text = [
-        ".. generated by scripts/locate.py (make locate); edit the script, not this file",
+        ".. generated by scripts/localisation.py (make locate); edit the script, not this file",
         "",
         "Fault localisation",
         "==================",
@@ -196,8 +273,8 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
         "output (taps 1 to 5) and the input pins (tap 6) on tp and tn while the filter runs, and the",
         "tester divides each node's reading by tap 6's at the same frequency. The path from a node to the",
         "pins is the same for every tap, so the ratio is the node's own transfer from the input pins.",
-        f"The tester reads at {', '.join(frequency_name(f) for f in locate.FREQUENCIES[:-1])} and "
-        f"{frequency_name(locate.FREQUENCIES[-1])}, all at the 10 MHz, 0 dB setting.",
+        f"The tester reads at {', '.join(frequency_name(f) for f in localisation.FREQUENCIES[:-1])} and "
+        f"{frequency_name(localisation.FREQUENCIES[-1])}, all at the 10 MHz, 0 dB setting.",
         "",
         "Procedure",
         "---------",
@@ -213,7 +290,7 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
         "   that balances it best over the three frequencies, and the die's factor is the median of the",
         "   five, so one faulty integrator cannot pull it.",
         "2. Judge the die. The design's node transfers at that factor are the expected readings, and the",
-        f"   die passes when every reading is within {percent(locate.TOLERANCE)} of its expected value",
+        f"   die passes when every reading is within {percent(localisation.TOLERANCE)} of its expected value",
         "   (the magnitude of reading / expected - 1, which covers gain and phase). The tolerance is set",
         "   from the healthy die below.",
         "3. Name the integrator. Each summing node's residual is what is left of its KCL over the sum of",
@@ -221,7 +298,7 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
         "   integrator with the largest residual.",
         "",
         "The design's transfers come from the filter model of the built filter at tt: the netlist's",
-        f"capacitors and lead resistors, filter resistors of {locate.design().resistor / 1e3:.3g} kOhm and the",
+        f"capacitors and lead resistors, filter resistors of {localisation.design().resistor / 1e3:.3g} kOhm and the",
         "five op-amps as the model bench fits them in place on the extracted op-amp at tt (DC gain",
         f"{20 * math.log10(min(a.dc_gain for a in model.DESIGN_AMPLIFIERS)):.0f} dB or more, GBW "
         f"{min(a.gbw_hz for a in model.DESIGN_AMPLIFIERS) / 1e6:.0f} MHz or more).",
@@ -249,11 +326,11 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
     ]
     if worst_healthy is not None:
         text += [f"The healthy die's worst deviation is {percent(worst_healthy)}, against the tolerance of",
-                 f"{percent(locate.TOLERANCE)}. Most of it is in integrator 1's equation and alike at the three",
-                 "frequencies. The gain bank's switch would fit that, since it sits in integrator 1's input",
-                 "branch and its resistance does not follow the RC factor, but no run has checked it.", ""]
-    text += ["False calls: " + (", ".join(case.corner for case in false_calls) if false_calls else "none") + ".",
-             "", "Worked example", "--------------", ""]
+                 f"{percent(localisation.TOLERANCE)}. " + residual_sentence(healthy), ""]
+    text += ["False calls: " + (", ".join(case.corner for case in false_calls) if false_calls else "none") + ".", ""]
+    verdicts, corner, seed = mismatch
+    sampled, sampled_calls = mismatch_text(verdicts, corner, seed)
+    text += sampled + ["Worked example", "--------------", ""]
     text += example_text(next(case for case in slips if case.name == EXAMPLE))
     text += [
         "Planted slips",
@@ -277,23 +354,26 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs):
     ]
     with open(os.path.join(runrecord.ROOT, output), "w") as handle:
         handle.write("\n".join(text).rstrip() + "\n")
-    return false_calls, misses
+    return false_calls + [name for name, _ in sampled_calls], misses
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--output", default="doc/fault_localisation.rst")
+    parser.add_argument("--mismatch", required=True, help="run folder of the taps_tester bench with mismatch samples")
+    parser.add_argument("--corner", default="slow_cold", help="corner of the mismatch samples")
+    parser.add_argument("--seed", type=int, required=True, help="seed of the mismatch samples")
     arguments = parser.parse_args()
 
     patches = sorted(glob.glob(os.path.join(runrecord.ROOT, PATCHES, "*.patch")))
     if not patches:
-        print(f"locate: no patches in {PATCHES}", file=sys.stderr)
+        print(f"localisation_record: no patches in {PATCHES}", file=sys.stderr)
         return 1
     healthy = [Case(f"healthy_{corner}", corner) for corner in HEALTHY_CORNERS]
     slips = [Case(os.path.basename(path)[:-len(".patch")], SLIP_CORNER, os.path.abspath(path)) for path in patches]
     if EXAMPLE not in [case.name for case in slips]:
-        print(f"locate: the example slip {EXAMPLE} has no patch", file=sys.stderr)
+        print(f"localisation_record: the example slip {EXAMPLE} has no patch", file=sys.stderr)
         return 1
 
     try:
@@ -301,7 +381,7 @@ def main():
         if run(["git", "status", "--porcelain", "--untracked-files=all", "--", PATCHES], runrecord.ROOT):
             commit += " with uncommitted changes to the planted slips"
     except RecordError as error:
-        print(f"locate: {error}", file=sys.stderr)
+        print(f"localisation_record: {error}", file=sys.stderr)
         return 1
 
     start = time.monotonic()
@@ -310,9 +390,11 @@ def main():
     seconds = time.monotonic() - start
 
     try:
-        false_calls, misses = write_record(arguments.output, healthy, slips, date, commit, seconds, arguments.jobs)
+        mismatch = (mismatch_verdicts(arguments.mismatch, arguments.corner), arguments.corner, arguments.seed)
+        false_calls, misses = write_record(arguments.output, healthy, slips, date, commit, seconds, arguments.jobs,
+                                           mismatch)
     except RecordError as error:
-        print(f"locate: {error}", file=sys.stderr)
+        print(f"localisation_record: {error}", file=sys.stderr)
         return 1
     for case in healthy:
         print(f"{case.name}: " + (case.failure or f"rc {case.verdict.rc_factor:.3f}, deviation "
