@@ -307,7 +307,10 @@ def write_record(output, healthy, slips, date, commit, seconds, jobs, mismatch):
         f"capacitors and lead resistors, filter resistors of {localisation.design().resistor / 1e3:.3g} kOhm and the",
         "five op-amps as the model bench fits them in place on the extracted op-amp at tt (DC gain",
         f"{20 * math.log10(min(a.dc_gain for a in model.DESIGN_AMPLIFIERS)):.0f} dB or more, GBW "
-        f"{min(a.gbw_hz for a in model.DESIGN_AMPLIFIERS) / 1e6:.0f} MHz or more).",
+        f"{min(a.gbw_hz for a in model.DESIGN_AMPLIFIERS) / 1e6:.0f} MHz or more). Each summing node",
+        "carries its op-amp's input, a switched-off bank and, on integrator 1, the gain bank, as",
+        f"the model bench measures them at tt ({1e15 * max(model.DESIGN_INPUT_CAPACITANCES):.0f} fF a side for "
+        "the op-amp).",
         "",
         "Run",
         "---",
