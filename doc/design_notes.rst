@@ -530,3 +530,102 @@ Parasitics scaled in place of the kit's rules
    OpenRCX rules in libs.tech/openlane, so the script now extracts with each.
    Their capacitances lie about 11% either side, and the slacks moved by 1 ps
    (2.309 and 0.194 ns with the scaling).
+
+Model ripple
+------------
+
+The model's -3 dB corner agreed with the transistors' within 0.3%, but its
+ripple read low: 0.162, 0.166 and 0.192 dB against 0.201, 0.171 and 0.286 dB
+on the transistors at tt, slow_cold and fast_hot (model bench at commit
+a406dc0, extracted op-amp). The row on the corner could not show it, so the
+model bench now prints the transistors' ripple beside the model's, and row
+model_ripple_agreement holds the two within 0.01 dB.
+
+Summing nodes without the op-amp's input
+   The model put only the 15 fF wire estimate on each summing node. A
+   capacitance there adds phase lag to its integrator much as a slower
+   op-amp does, so the ripple peaks grow. The blocks deck of the model bench
+   now measures, at the corner, each op-amp's differential input in place as
+   a capacitance a side, one switched-off capacitor bank of each integrator
+   and the gain bank at each code, all from their AC currents at 10 MHz, and
+   the bank switch's on resistance across its own terminals. The model adds
+   them to the wire on each summing node and puts the measured switch in the
+   bank branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, extracted op-amp, commit 81b21bc)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Op-amp input, a side (fF)
+     - 195.8
+     - 172.0
+     - 230.5
+   * - Capacitor bank switched off, a side (fF)
+     - 23.7
+     - 25.2
+     - 22.3
+   * - Gain bank at 0 dB, a side (fF)
+     - 54.7
+     - 57.6
+     - 51.1
+   * - Bank switch on (Ohm)
+     - 29.3
+     - 38.5
+     - 25.2
+   * - Ripple, transistors (dB)
+     - 0.201
+     - 0.171
+     - 0.286
+   * - Ripple, model (dB)
+     - 0.202
+     - 0.169
+     - 0.288
+   * - Ripple, model without the op-amp inputs (dB)
+     - 0.167
+     - 0.160
+     - 0.198
+
+The schematic op-amp reads 158.3 fF a side at tt, so the drawn layout's
+wiring adds about 37 fF. The -3 dB corner error fell from 0.29% to 0.01% at
+tt. With the op-amps' Miller capacitors doubled on the schematic (model
+bench at tt with ``--schematic`` on a copy with xccp and xccn repeated), the
+transistors read 1.411 dB of ripple and the model 1.413 dB, where the model
+without the op-amp inputs gave 1.273 dB. ``tests/test_model.py`` holds both
+cases at 0.01 dB. At 18 dB the model records at commit 54d455f give 0.429,
+0.406 and 0.482 dB at tt, slow_cold and fast_hot, against 0.428, 0.412 and
+0.474 dB from the last full sign-off run (commit baff3e3). The model had
+given 0.424, 0.444 and 0.401 dB.
+
+Bias degeneration of two units in the model
+   The planted fault fault_circuit_model was held only to the transistors'
+   ripple. Run on a patched copy of commit bb94ddc (extracted op-amp), the
+   model bench gives the model's own
+   ripple as 0.996, 0.973 and 1.059 dB at tt, slow_cold and fast_hot
+   (transistors 0.992, 0.970 and 1.050 dB), past the specification's 0.5 dB
+   at every corner, so a second fault entry holds the same patch to row
+   model_ripple.
+
+Localisation tolerance from three dies
+   The tester's tolerance of 2% came from the nominal die at three corners.
+   With 240 mismatch samples of the healthy die at slow_cold (``signoff sim
+   signoff/ola_leapfrog.toml taps_tester --corner slow_cold --samples 240
+   --seed 11``, extracted op-amp, about 19 minutes on two cores, rerun by
+   ``make locate`` at commit 161afb8), the worst reading was 2.25% off on
+   average, with a sigma of 0.66% and 4.19% at most, so 143 of the 240
+   healthy dies would have been called faulty. The largest residual lay in
+   integrator 1's equation in 190 of them. The tolerance is now 5%, and none
+   of the samples reaches it.
+
+Planted slips inside the new tolerance
+   At 5% two of the five planted slips of ``make locate`` (commit 161afb8)
+   pass: the lead
+   resistor typed ten times too large in integrator 3 and the MIM unit left
+   out in integrator 4 read 2.76 and 4.96% off at tt, where 2% caught them.
+   On model dies, a fifth more or less capacitance in integrator 1 or 5
+   moves the readings by only 3.3 to 4.4%, and the four tests of those
+   cases stay in as listed misses. A verdict on the residuals would not
+   save integrator 3's slip either, since its residual of 1.74% lies just
+   above the healthy samples' largest, 1.50%. No fix yet.
