@@ -5,6 +5,9 @@ xdut inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 b
 
 .include $ROOT/benches/fixture_loads.spice
 
+* integrating capacitors and leads at their drawn values
+.param cscale=1
+
 * controls, each set by a parameter of 0 or 1
 vbw5 bw5 0 {vdd*bw5}
 vg0 g0 0 {vdd*(gaincode==0)}

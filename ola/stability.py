@@ -5,6 +5,7 @@ that op-amp's outputs reach the filter through probe sources, runs ngspice, and
 prints the smallest phase margins.
 """
 
+import argparse
 import os
 import re
 import sys
@@ -21,6 +22,7 @@ RUNS = {
     "cmi": "icm=1",
 }
 MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
+SCALE = re.compile(r"^\.param\s+cscale\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 def probed_opamp(text):
@@ -74,6 +76,16 @@ def probed_filter(text, position):
     words = found.group(1).split()
     text = text[:found.start()] + found.group(1) + "ola_integrator_probed" + (found.group(3) or "") + text[found.end():]
     return text, words[3], words[4]
+
+
+def scaled_fixture(fixture, scale):
+    """The fixture with its capacitor scale set; the fixture must hold the default of 1."""
+    if scale <= 0:
+        raise measure.MeasureError(f"capacitor scale {scale} is not positive")
+    text, count = SCALE.subn(f".param cscale={scale:g}", fixture)
+    if count != 1:
+        raise measure.MeasureError(f"the fixture sets cscale=1 {count} times, not once")
+    return text
 
 
 def node(name):
@@ -140,7 +152,15 @@ def checked(function, frequency, loop, where):
         raise measure.MeasureError(f"{where}: {error}") from error
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m ola.stability")
+    parser.add_argument("--scale", type=float, default=1.0,
+                        help="factor on every integrating capacitor, dividing its lead (cscale)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     root = os.getcwd()
     margins, common, crossings = [], [], {}
     try:
@@ -155,6 +175,7 @@ def main():
         with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
             fixture = "".join(line for line in handle
                               if not (line.lower().startswith(".include") and "/spice/" in line))
+        fixture = scaled_fixture(fixture, options.scale)
 
         for position in POSITIONS:
             for setting in SETTINGS:
@@ -175,6 +196,7 @@ def main():
         return 1
 
     shift = max(abs(crossings[(position, 1)] / crossings[(position, 0)] - 1) for position in POSITIONS)
+    print(f"capacitor scale {options.scale:g}", file=sys.stderr)
     print(f"pm_deg = {min(margins):.4g}")
     print(f"cm_pm_deg = {min(common):.4g}")
     print(f"gbw_mhz = {min(crossings.values()) / 1e6:.4g}")

@@ -91,3 +91,37 @@ def test_failed_simulation_raises(tmp_path):
     with pytest.raises(measure.MeasureError):
         command.simulate(str(tmp_path / "run"), "broken", "broken deck\nx1 a b no_such_subcircuit\n.end\n")
     assert (tmp_path / "run" / "broken.log").exists()
+
+
+FIXTURE = """xdut inp inn outp outn vcm ola_filter
+* integrating capacitors and leads at their drawn values
+.param cscale=1
+vbw5 bw5 0 {vdd*bw5}
+"""
+
+
+def test_scale_replaces_the_fixture_default():
+    text = stability.scaled_fixture(FIXTURE, 1.46)
+    assert ".param cscale=1.46\n" in text
+    assert ".param cscale=1\n" not in text
+    assert stability.scaled_fixture(FIXTURE, 1.0) == FIXTURE
+
+
+def test_scale_defaults_to_one():
+    assert stability.arguments([]).scale == 1.0
+    assert stability.arguments(["--scale", "1.46"]).scale == 1.46
+
+
+def test_fixture_without_scale_fails():
+    with pytest.raises(measure.MeasureError):
+        stability.scaled_fixture(FIXTURE.replace(".param cscale=1\n", ""), 1.46)
+
+
+def test_fixture_with_two_scales_fails():
+    with pytest.raises(measure.MeasureError):
+        stability.scaled_fixture(FIXTURE + ".param cscale=1\n", 1.46)
+
+
+def test_scale_must_be_positive():
+    with pytest.raises(measure.MeasureError):
+        stability.scaled_fixture(FIXTURE, 0)
