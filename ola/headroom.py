@@ -1,8 +1,9 @@
-"""Saturation margin of every op-amp and bias device, and overdrive of the virtual-ground switches.
+"""Saturation margin of every op-amp and bias device, and overdrive of the virtual-ground switches and nulling devices.
 
 Command bench: it reads the device list from the netlist that signoff supplies,
 takes the filter's operating point at 18 dB with both capacitor banks on and the
-input common mode 0.1 V above and below VCM, and prints the smallest margin.
+input common mode 0.1 V above and below VCM, then with every op-amp output driven
+0.25 V either side of VCM for the nulling devices, and prints the smallest margin.
 """
 
 import os
@@ -22,6 +23,11 @@ NOT_SATURATED = {
         "xmst": "start-up kick device, off once the reference runs",
     },
 }
+
+# triode nulling devices of the op-amp, judged by their overdrive at the top of the swing
+NULLING = {"xmzp", "xmzn"}
+SWING = 0.25
+GAIN_18DB = 10 ** (18 / 20)
 
 SWITCHES = [f"xdut.xgain.xsw{side}3" for side in "pn"] + \
     [f"xdut.xint{k}.xbank.xsw{side}" for k in range(1, 6) for side in "pn"]
@@ -49,11 +55,16 @@ def checked_devices(text):
     """(instance path, model, kind) for every device to judge; kind is saturation or switch."""
     chosen = []
     for name, model, gate in devices(text, "ola_opamp"):
-        # a gate on a supply makes the device a triode resistor (the nulling devices)
-        if gate in ("vdd", "vss"):
-            continue
+        if name.lower() in NULLING:
+            kind = "nulling"
+        elif gate in ("vdd", "vss"):
+            raise measure.MeasureError(f"ola_opamp device {name} has its gate on {gate} and no margin to judge")
+        else:
+            kind = "saturation"
         for position in range(1, 6):
-            chosen.append((f"xdut.xint{position}.xamp.{name}", model, "saturation"))
+            chosen.append((f"xdut.xint{position}.xamp.{name}", model, kind))
+    if sum(kind == "nulling" for _, _, kind in chosen) != 5 * len(NULLING):
+        raise measure.MeasureError("ola_opamp lacks a nulling device")
     for name, model, _ in devices(text, "ola_bias"):
         if name not in NOT_SATURATED["ola_bias"]:
             chosen.append((f"xdut.xbias.{name}", model, "saturation"))
@@ -67,40 +78,108 @@ def vector(path, model, quantity):
     return f"@m.{path}.m{model}[{quantity}]"
 
 
-def deck(header, netlist, fixture, chosen, offset):
+def quantities(kind):
+    if kind == "saturation":
+        return ("vds", "vdsat")
+    if kind == "nulling":
+        return ("vgs", "vth", "vbs")
+    return ("vgs", "vth")
+
+
+def deck(header, netlist, fixture, chosen, offset, difference=0.0):
+    title = f"headroom with the input common mode {offset:+.1f} V from VCM"
+    if difference:
+        title = f"headroom with {difference:+.4f} V differential drive"
     lines = [
-        f"headroom with the input common mode {offset:+.1f} V from VCM",
+        title,
         f".include {header}",
         f".include {netlist}",
         ".param bw5=1 gaincode=3 node=0",
         f".include {fixture}",
         "vsupply vdd 0 {vdd}",
-        f"vdrvp drvp 0 {{0.36*vdd{offset:+.2f}}}",
-        f"vdrvn drvn 0 {{0.36*vdd{offset:+.2f}}}",
+        f"vdrvp drvp 0 {{0.36*vdd{offset + difference / 2:+.5f}}}",
+        f"vdrvn drvn 0 {{0.36*vdd{offset - difference / 2:+.5f}}}",
         ".control",
         "op",
+        "print v(vcm)",
     ]
     for path, model, kind in chosen:
-        quantities = ("vds", "vdsat") if kind == "saturation" else ("vgs", "vth")
-        for quantity in quantities:
+        for quantity in quantities(kind):
             lines.append(f"print {vector(path, model, quantity)}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def margins(log, chosen):
+def read_values(log):
     values = {}
-    for match in re.finditer(r"^(@m\.\S+\[\w+\])\s*=\s*(\S+)", log, re.MULTILINE):
+    for match in re.finditer(r"^(@m\.\S+\[\w+\]|v\(vcm\))\s*=\s*(\S+)", log, re.MULTILINE):
         values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def looked_up(values, path, model, names):
+    try:
+        return [values[vector(path, model, quantity).lower()] for quantity in names]
+    except KeyError as missing:
+        raise measure.MeasureError(f"no value for {missing} in the log") from missing
+
+
+def margins(log, chosen):
+    values = read_values(log)
     result = []
     for path, model, kind in chosen:
-        quantities = ("vds", "vdsat") if kind == "saturation" else ("vgs", "vth")
-        try:
-            first, second = (values[vector(path, model, quantity).lower()] for quantity in quantities)
-        except KeyError as missing:
-            raise measure.MeasureError(f"no value for {missing} in the log") from missing
+        first, second = looked_up(values, path, model, quantities(kind)[:2])
         result.append((abs(first) - abs(second), path, kind))
     return result
+
+
+def swing_levels(logs, chosen):
+    """Overdrive of each nulling device where its output sits highest, as (overdrive, path, level above VCM).
+
+    The body is on vss, so the source (the output) is -vbs. The two logs drive the
+    filter in opposite directions, and each device is taken from the one that puts
+    its own output above VCM.
+    """
+    tables = [read_values(log) for log in logs]
+    result = []
+    for path, model, kind in chosen:
+        if kind != "nulling":
+            continue
+        best = None
+        for values in tables:
+            if "v(vcm)" not in values:
+                raise measure.MeasureError("no value for v(vcm) in the log")
+            gate, threshold, body = looked_up(values, path, model, quantities(kind))
+            level = -body - values["v(vcm)"]
+            if best is None or level > best[2]:
+                best = (gate - threshold, path, level)
+        result.append(best)
+    if not result:
+        raise measure.MeasureError("no nulling devices to judge")
+    return result
+
+
+def swing(header, netlist, fixture, chosen, folder):
+    """Nulling-device overdrives with every op-amp output at least SWING above VCM on one side.
+
+    The filter's DC node gains are all near one at 18 dB, so a differential drive
+    of 2 SWING / gain puts each output near SWING. A second pass scales the drive
+    so that the lowest of them reaches it.
+    """
+    nulling = [item for item in chosen if item[2] == "nulling"]
+    drive = 2 * SWING / GAIN_18DB
+    for attempt in ("first", "scaled"):
+        logs = [simulate(os.path.join(folder, f"swing_{attempt}_{name}"), "headroom",
+                         deck(header, netlist, fixture, nulling, 0.0, sign * drive))
+                for name, sign in (("up", 1), ("down", -1))]
+        found = swing_levels(logs, nulling)
+        lowest = min(level for _, _, level in found)
+        if lowest <= 0:
+            raise measure.MeasureError(f"an op-amp output stayed {1e3 * lowest:.0f} mV from VCM under drive")
+        drive *= SWING / lowest
+    if lowest < SWING - 0.002:
+        raise measure.MeasureError(f"the lowest output reached only {1e3 * lowest:.0f} mV above VCM")
+    return found
 
 
 def main():
@@ -109,13 +188,19 @@ def main():
         header, netlist, folder = environment()
         with open(netlist) as handle:
             chosen = checked_devices(handle.read())
+        biased = [item for item in chosen if item[2] != "nulling"]
         worst = []
         for case, offset in CASES.items():
-            log = simulate(os.path.join(folder, case), "headroom", deck(header, netlist, fixture, chosen, offset))
-            found = margins(log, chosen)
+            log = simulate(os.path.join(folder, case), "headroom", deck(header, netlist, fixture, biased, offset))
+            found = margins(log, biased)
             for margin, path, kind in sorted(found)[:3]:
                 print(f"{case}: {path} ({kind}) {1e3 * margin:.0f} mV", file=sys.stderr)
             worst.append(min(found))
+        found = swing(header, netlist, fixture, chosen, folder)
+        for margin, path, level in sorted(found)[:3]:
+            print(f"swing: {path} (nulling) {1e3 * margin:.0f} mV, output {1e3 * level:.0f} mV above VCM",
+                  file=sys.stderr)
+        worst.append(min((margin, path, "nulling") for margin, path, _ in found))
     except (measure.MeasureError, OSError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1

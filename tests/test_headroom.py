@@ -6,7 +6,9 @@ from ola import headroom, measure
 
 NETLIST = """.subckt ola_opamp inp inn outp outn vcm ibias vdd vss
 xm1p fp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35
-xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+xmzp zp vzp outp vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5
+xmzn zn vzn outn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5
+xmzrp vzp vzp outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 X167 tail tail tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8
 xrsp outp cms vss sky130_fd_pr__res_high_po_0p35 l=215
 .ends ola_opamp
@@ -29,7 +31,10 @@ def test_devices_chosen():
     chosen = headroom.checked_devices(NETLIST)
     paths = [path for path, _, _ in chosen]
     assert "xdut.xint3.xamp.xm1p" in paths
-    assert not any(path.endswith("xmzp") for path in paths)
+    kinds = {path: kind for path, _, kind in chosen}
+    assert kinds["xdut.xint5.xamp.xmzn"] == "nulling"
+    assert kinds["xdut.xint1.xamp.xmzrp"] == "saturation"
+    assert sum(kind == "nulling" for kind in kinds.values()) == 10
     # a drawn dummy, gate, drain and source on tail, carries no current
     assert not any(path.endswith("X167") for path in paths)
     assert "xdut.xbias.xmo1" in paths
@@ -37,14 +42,32 @@ def test_devices_chosen():
     assert sum(kind == "switch" for _, _, kind in chosen) == 12
 
 
+def test_gate_on_a_supply_fails():
+    # the nulling device as it was, gate on vdd, under a name the bench does not know
+    netlist = NETLIST.replace("xmzn zn vzn outn vss", "xmzn zn vzn outn vss\nxmzq zq vdd outn vss")
+    with pytest.raises(measure.MeasureError):
+        headroom.checked_devices(netlist)
+
+
+def test_missing_nulling_device_fails():
+    netlist = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("xmzn"))
+    with pytest.raises(measure.MeasureError):
+        headroom.checked_devices(netlist)
+
+
 def log_for(chosen, values):
     lines = []
     for path, model, kind in chosen:
-        first, second = values(path, kind)
-        quantities = ("vds", "vdsat") if kind == "saturation" else ("vgs", "vth")
-        lines.append(f"{headroom.vector(path, model, quantities[0])} = {first:e}")
-        lines.append(f"{headroom.vector(path, model, quantities[1])} = {second:e}")
+        for quantity, value in zip(headroom.quantities(kind), values(path, kind)):
+            lines.append(f"{headroom.vector(path, model, quantity)} = {value:e}")
     return "\n".join(lines)
+
+
+def swing_log(chosen, vcm, outputs, overdrives):
+    """A log with each nulling device's source at vcm + outputs[path] and vgs - vth = overdrives[path]."""
+    nulling = [item for item in chosen if item[2] == "nulling"]
+    log = log_for(nulling, lambda path, kind: (0.5 + overdrives[path], 0.5, -(vcm + outputs[path])))
+    return f"v(vcm) = {vcm:e}\n" + log
 
 
 def test_margins_pick_the_worst_device_and_sign():
@@ -62,6 +85,43 @@ def test_margins_pick_the_worst_device_and_sign():
     assert margin == pytest.approx(0.030)
     found = {item[1]: item[0] for item in headroom.margins(log_for(chosen, values), chosen)}
     assert found["xdut.xint2.xbank.xswn"] == pytest.approx(0.040)
+
+
+def test_swing_takes_each_device_where_its_output_is_high():
+    chosen = headroom.checked_devices(NETLIST)
+    paths = [path for path, _, kind in chosen if kind == "nulling"]
+    first, second = "xdut.xint2.xamp.xmzp", "xdut.xint2.xamp.xmzn"
+    # drive up: xmzp's output 0.25 V high with 80 mV of overdrive, xmzn's low with 400 mV
+    up = swing_log(chosen, 0.65, {path: 0.25 if path == first else -0.25 for path in paths},
+                   {path: 0.08 if path == first else 0.40 for path in paths})
+    # drive down: the other way round, and xmzn keeps 120 mV at the top
+    down = swing_log(chosen, 0.65, {path: -0.25 if path == first else 0.26 for path in paths},
+                     {path: 0.45 if path == first else 0.12 for path in paths})
+    for logs in ([up, down], [down, up]):
+        found = {path: (margin, level) for margin, path, level in headroom.swing_levels(logs, chosen)}
+        assert found[first][0] == pytest.approx(0.08)
+        assert found[first][1] == pytest.approx(0.25)
+        assert found[second][0] == pytest.approx(0.12)
+        assert found[second][1] == pytest.approx(0.26)
+        assert min(margin for margin, _ in found.values()) == pytest.approx(0.08)
+
+
+def test_swing_without_vcm_fails():
+    chosen = headroom.checked_devices(NETLIST)
+    paths = [path for path, _, kind in chosen if kind == "nulling"]
+    log = swing_log(chosen, 0.65, dict.fromkeys(paths, 0.25), dict.fromkeys(paths, 0.1))
+    broken = "\n".join(line for line in log.splitlines() if not line.startswith("v(vcm)"))
+    with pytest.raises(measure.MeasureError):
+        headroom.swing_levels([log, broken], chosen)
+
+
+def test_swing_missing_device_fails():
+    chosen = headroom.checked_devices(NETLIST)
+    paths = [path for path, _, kind in chosen if kind == "nulling"]
+    log = swing_log(chosen, 0.65, dict.fromkeys(paths, 0.25), dict.fromkeys(paths, 0.1))
+    broken = "\n".join(line for line in log.splitlines() if "xint4.xamp.xmzn" not in line)
+    with pytest.raises(measure.MeasureError):
+        headroom.swing_levels([broken, log], chosen)
 
 
 def test_missing_value_fails():
