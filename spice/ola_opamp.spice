@@ -15,10 +15,14 @@ xm11p outp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=100 ad=145 as=147
 xm11n outn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1050 ; about 0.5 mA, 20x ref
 
 * nmos reference and cascode gates
+* The vcp diode copies the fold load's source resistor and sits near the loads'
+* current density, so vcp follows their vsg and IR drop. A small diode alone ran
+* at an overdrive of 0.5 to 1 V, and vcp fell as ibias rose at low R.
 xmnb vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos reference diode, long for matching
 xmcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; long diode, sets fold nodes at 0.27 to 0.48 V
 xmcps vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=1 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 10 uA from the vcp diode
-xmcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; at the loads' length, so vcp follows their vsg over corners
+xrcp vdd scp vss sky130_fd_pr__res_high_po_1p41 l=122 ; 6.7x xrpp at 1/5 of its current, the loads' drop plus 70 mV
+xmcpd vcp vcp scp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; loads' length at 4.4x their current density
 
 * fold load gate
 * Part of the fold load current follows the CMFB a-side, so the loads rise when the
@@ -27,7 +31,7 @@ xmcpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.1
 xmnf vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; fixed part of the load diode current
 xmnp vbp cma snp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CMFB-steered part, a-side mirror 1/11
 xrnp snp vss vss sky130_fd_pr__res_high_po_1p41 l=88.2 ; degeneration scaled with xmnp
-xmpd vbp vbp spd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; load diode, 1/2.75 of a load
+xmpd vbp vbp spd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; load diode, 1/2.75 of a load
 xrpd vdd spd vss sky130_fd_pr__res_high_po_1p41 l=52.6 ; degeneration 2.75x the load resistor
 
 * input pair, n-well on the common source
@@ -41,24 +45,30 @@ xrsp ssp vss vss sky130_fd_pr__res_high_po_1p41 l=2.5 ; about 0.85 kOhm, suppres
 xrsn ssn vss vss sky130_fd_pr__res_high_po_1p41 l=2.5 ; about 0.85 kOhm, suppresses sink 1/f
 
 * cascodes and fold loads
-xmncp xp vcn fp vss sky130_fd_pr__nfet_01v8 w=40 l=0.4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; L 0.4 for gain, gm keeps the fold pole past 1 GHz
-xmncn xn vcn fn vss sky130_fd_pr__nfet_01v8 w=40 l=0.4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; L 0.4 for gain, gm keeps the fold pole past 1 GHz
+xmncp xp vcn fp vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 ; weak inversion, narrow to keep the fold pole high
+xmncn xn vcn fn vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9 ; weak inversion, narrow to keep the fold pole high
 xmpcp xp vcp up vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; raises load impedance for gain
 xmpcn xn vcp un vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; raises load impedance for gain
-xmplp up vbp spp vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 ; about 50 uA fold current, long for 1/f
-xmpln un vbp spn vdd sky130_fd_pr__pfet_01v8_lvt w=22 l=1 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16 ; about 50 uA fold current, long for 1/f
+xmplp up vbp spp vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; about 50 uA fold current, long for 1/f, wide for vdsat
+xmpln un vbp spn vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 ; about 50 uA fold current, long for 1/f, wide for vdsat
 xrpp vdd spp vss sky130_fd_pr__res_high_po_1p41 l=18.3 ; about 4.5 kOhm, sets load noise near 4kT/R
 xrpn vdd spn vss sky130_fd_pr__res_high_po_1p41 l=18.3 ; about 4.5 kOhm, sets load noise near 4kT/R
 
 * Miller compensation
-* The nulling device sits on the output side, where its gate drive follows vcm
-* instead of the x node. At L = 0.5 its threshold is about 0.1 V below that at
-* L = 0.15, so it stays on at the top of the output swing at slow_cold, and its
-* resistance spreads only 7% over corners.
+* The nulling device's gate comes from a diode replica whose source is on the
+* same output, so both have one threshold and the nulling overdrive is the
+* replica's. That overdrive follows the output stage's, so the resistance stays
+* near 5.9 / gm2 over corners and over the swing. With the gate on vdd it ran
+* from 420 to 1290 Ohm with supply and temperature. At the top of the swing at
+* 1.62 V the replica's current source runs out of room and the gate rises to vdd.
 xccp xp zp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1 ; about 0.47 pF, sets GBW with gm1
 xccn xn zn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1 ; about 0.47 pF, sets GBW with gm1
-xmzp zp vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; triode nulling resistor, 740 to 790 Ohm
-xmzn zn vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; triode nulling resistor, 740 to 790 Ohm
+xmzp zp vzp outp vss sky130_fd_pr__nfet_01v8_lvt w=23.6 l=0.8 nf=2 ad=3.422 as=6.844 pd=24.18 ps=48.36 ; triode, about 800 Ohm at tt
+xmzn zn vzn outn vss sky130_fd_pr__nfet_01v8_lvt w=23.6 l=0.8 nf=2 ad=3.422 as=6.844 pd=24.18 ps=48.36 ; triode, about 800 Ohm at tt
+xmzrp vzp vzp outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nulling device's length, 1/11.8 of its width
+xmzrn vzn vzn outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nulling device's length, 1/11.8 of its width
+xmzbp vzp ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 10 uA, 2/5 of ref
+xmzbn vzn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 10 uA, 2/5 of ref
 
 * output stage
 xm9p outp xp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; gm2 about 7 mS at 0.5 mA
@@ -82,8 +92,8 @@ xcrg cmr vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 ; copy of xcsg
 * common-mode error amplifier
 xrcb ctail scb vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
 xrca ctail sca vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
-xmcb cmg cms scb ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; 1.5x the input pair's current density, which raises its vds at fast_hot
-xmca cma cmr sca ctail sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; matches xmcb
+xmcb cmg cms scb vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=0.5 nf=6 ad=9.918 as=13.224 pd=70.14 ps=93.52 ; well on vdd and L 0.5 raise vth, for vds at ff and 1.62 V
+xmca cma cmr sca vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=0.5 nf=6 ad=9.918 as=13.224 pd=70.14 ps=93.52 ; matches xmcb
 xmdb cmg cmg sdb vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.25 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 ; 1/3.75 of a sink
 xmda cma cma sda vss sky130_fd_pr__nfet_01v8_lvt w=22.4 l=0.25 nf=4 ad=3.248 as=4.872 pd=23.56 ps=35.34 ; wide, keeps the a-side drain low at fast_hot
 xrdb sdb vss vss sky130_fd_pr__res_high_po_1p41 l=12.7 ; 3.75x the sink resistor
