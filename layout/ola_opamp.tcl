@@ -13,26 +13,30 @@ set mos_table {
     xmnb   nfet_01v8     4    1    1   vbn   vbn   vss   vss
     xmcn   nfet_01v8     1.25 4    1   vcn   vcn   vss   vss
     xmcps  nfet_01v8     1.6  1    1   vcp   vbn   vss   vss
-    xmcpd  pfet_01v8_lvt 0.5  1    1   vcp   vcp   vdd   vdd
+    xmcpd  pfet_01v8_lvt 2    1    1   vcp   vcp   scp   vdd
     xmnf   nfet_01v8     2.4  1    1   vbp   vbn   vss   vss
     xmnp   nfet_01v8_lvt 2    0.25 1   vbp   cma   snp   vss
-    xmpd   pfet_01v8_lvt 8    1    1   vbp   vbp   spd   vdd
+    xmpd   pfet_01v8_lvt 16   1    2   vbp   vbp   spd   vdd
     xm1p   pfet_01v8_lvt 160  0.35 16  fp    inp   tail  tail
     xm1n   pfet_01v8_lvt 160  0.35 16  fn    inn   tail  tail
     xmsp   nfet_01v8_lvt 48   0.25 8   fp    cmg   ssp   vss
     xmsn   nfet_01v8_lvt 48   0.25 8   fn    cmg   ssn   vss
-    xmncp  nfet_01v8     40   0.4  8   xp    vcn   fp    vss
-    xmncn  nfet_01v8     40   0.4  8   xn    vcn   fn    vss
+    xmncp  nfet_01v8     24   0.3  8   xp    vcn   fp    vss
+    xmncn  nfet_01v8     24   0.3  8   xn    vcn   fn    vss
     xmpcp  pfet_01v8_lvt 40   0.5  4   xp    vcp   up    vdd
     xmpcn  pfet_01v8_lvt 40   0.5  4   xn    vcp   un    vdd
-    xmplp  pfet_01v8_lvt 22   1    2   up    vbp   spp   vdd
-    xmpln  pfet_01v8_lvt 22   1    2   un    vbp   spn   vdd
-    xmzp   nfet_01v8_lvt 4.8  0.5  1   zp    vdd   outp  vss
-    xmzn   nfet_01v8_lvt 4.8  0.5  1   zn    vdd   outn  vss
+    xmplp  pfet_01v8_lvt 44   1    4   up    vbp   spp   vdd
+    xmpln  pfet_01v8_lvt 44   1    4   un    vbp   spn   vdd
+    xmzp   nfet_01v8_lvt 23.6 0.8  2   zp    vzp   outp  vss
+    xmzn   nfet_01v8_lvt 23.6 0.8  2   zn    vzn   outn  vss
+    xmzrp  nfet_01v8_lvt 2    0.8  1   vzp   vzp   outp  vss
+    xmzrn  nfet_01v8_lvt 2    0.8  1   vzn   vzn   outn  vss
+    xmzbp  pfet_01v8     20   1    2   vzp   ibias vdd   vdd
+    xmzbn  pfet_01v8     20   1    2   vzn   ibias vdd   vdd
     xm9p   nfet_01v8     80   0.3  8   outp  xp    vss   vss
     xm9n   nfet_01v8     80   0.3  8   outn  xn    vss   vss
-    xmcb   pfet_01v8_lvt 48   0.35 6   cmg   cms   scb   ctail
-    xmca   pfet_01v8_lvt 48   0.35 6   cma   cmr   sca   ctail
+    xmcb   pfet_01v8_lvt 68.4 0.5  6   cmg   cms   scb   vdd
+    xmca   pfet_01v8_lvt 68.4 0.5  6   cma   cmr   sca   vdd
     xmdb   nfet_01v8_lvt 12.8 0.25 2   cmg   cmg   sdb   vss
     xmda   nfet_01v8_lvt 22.4 0.25 4   cma   cma   sda   vss
 }
@@ -52,6 +56,7 @@ set res_table {
     xrca  1p41 4.2   1 ctail sca
     xrdb  1p41 12.7  1 sdb  vss
     xrda  1p41 6.73  1 sda  vss
+    xrcp  1p41 122   4 vdd  scp
 }
 
 # cap_mim_m3_1: name side top bottom
@@ -76,23 +81,23 @@ set cap_table {
 set rows {
     {{} {{xm11p 50} {xmtail 20} {xm11n 50 m}}}
     {{} {{xm11p 50} {xmtail 20} {xm11n 50 m}}}
-    {{} {{xmcmt 9} {xmbn 5} {xmpcp 4 s} {xmplp 1} {xmpln 1 m} {xmpcn 4 s m} {xmref 5 m} {xmcmt 9 m}}}
-    {{} {{xmbc 2} {xmpd 1} {xmpln 1} {xmplp 1 m} {xmcpd 1 m}}}
+    {{} {{xmcmt 9} {xmbn 5} {xmpcp 4 s} {xmplp 2} {xmpln 2 m} {xmpcn 4 s m} {xmref 5 m} {xmcmt 9 m}}}
+    {{} {{xmzbp 2} {xmbc 2} {xmpd 2} {xmpln 2} {xmplp 2 m} {xmcpd 1 m} {xmzbn 2 m}}}
     {{well tail} {{xm1p 4 d s} {xm1n 4 s} {xm1p 4 s} {xm1p 4 s} {xm1n 4 s}
         {xm1p 4 s m} {xm1n 4 s m} {xm1n 4 s m} {xm1p 4 s m} {xm1p 4 d s m}}}
     {{} {{xm9p 4 s} {xmncp 4 s} {xmsp 4 s} {xmsn 4 s m} {xmncn 4 s m} {xm9n 4 s m}}}
     {{} {{xm9n 4 s} {xmncn 4 s} {xmsn 4 s} {xmsp 4 s m} {xmncp 4 s m} {xm9p 4 s m}}}
-    {{well ctail} {{xmca 3 d} {xmca 3} {xmcb 3 m} {xmca 3 d m}}}
-    {{well ctail} {{xmca 3 d} {xmcb 3} {xmca 3 m} {xmca 3 d m}}}
-    {{} {{xmdb 1} {xmzp 1} {xmnb 1} {xmcn 1} {xmnf 1} {xmda 4} {xmnp 1} {xmcps 1} {xmzn 1 m} {xmdb 1 m}}}
-    {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrdb} {xrcb m} {xrsn m} {xrpn m} {xrsnn m}}}
+    {{well vdd} {{xmca 3 d} {xmca 3} {xmcb 3 m} {xmca 3 d m}}}
+    {{well vdd} {{xmca 3 d} {xmcb 3} {xmca 3 m} {xmca 3 d m}}}
+    {{} {{xmdb 1} {xmzp 2} {xmzrp 1} {xmnb 1} {xmcn 1} {xmnf 1} {xmda 4} {xmnp 1} {xmcps 1} {xmzrn 1 m} {xmzn 2 m} {xmdb 1 m}}}
+    {{} {{xrsnp} {xrpp} {xrsp} {xrca} {xrda} {xrnp} {xrref} {xrpd} {xrcp} {xrdb} {xrcb m} {xrsn m} {xrpn m} {xrsnn m}}}
     {{} {{xccp} {xcsp} {xcrp} {xcsg} {xcrg} {xcrn m} {xcsn m} {xccn m}}}
 }
 
 # matched devices, p side first; their nets pair up terminal by terminal
 set twins {
     {xm1p xm1n} {xmca xmcb} {xmsp xmsn} {xmncp xmncn} {xmpcp xmpcn} {xmplp xmpln}
-    {xm9p xm9n} {xm11p xm11n} {xmzp xmzn} {xrsp xrsn} {xrpp xrpn} {xrsnp xrsnn}
+    {xm9p xm9n} {xm11p xm11n} {xmzp xmzn} {xmzrp xmzrn} {xmzbp xmzbn} {xrsp xrsn} {xrpp xrpn} {xrsnp xrsnn}
     {xrca xrcb} {xccp xccn} {xcsp xcsn}
 }
 
