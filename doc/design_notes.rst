@@ -530,3 +530,229 @@ Parasitics scaled in place of the kit's rules
    OpenRCX rules in libs.tech/openlane, so the script now extracts with each.
    Their capacitances lie about 11% either side, and the slacks moved by 1 ps
    (2.309 and 0.194 ns with the scaling).
+
+Op-amp over the corner crossings
+--------------------------------
+
+The op-amp was reworked so that the stability and headroom rows hold at the
+thirteen crossings as well as at the three corners, in both settings, with
+the integrating capacitors at their drawn value and at 1.46 times it, the top
+of the tuning range. Every figure in this section comes from the schematic,
+from ``signoff sim`` with a configuration that drops the drawn op-amp and adds
+the crossings as scripts/crossings.py writes them. The figures before the
+rework are from commit a406dc0 and those after it from commit e981964.
+
+The tuning codes do not exist yet, so the bench parameter ``cscale`` stands in
+for them. It multiplies every integrating capacitor and its 5 MHz copy and
+divides their lead resistors, and the fixtures set it to 1. The stability
+bench takes it as ``python3 -m ola.stability --scale 1.46``. The capacitor
+side is scaled through the kit's MIM edge bias, so the capacitance and not
+only the drawn area goes up by the factor.
+
+Nulling resistance followed the supply and temperature
+   With their gate on VDD, xmzp and xmzn ran from 420 Ohm at ff_cold_1v98 to
+   1290 Ohm at ss_rclow_hot_1v62, while 1/gm2 stayed between 113 and 166 Ohm
+   (operating point of the headroom bench's deck with the input at VCM).
+   Above the zero, the first stage's gain flattens near gm1 (Rz - 1/gm2), and
+   where that product passed one the crossover ran out to 855 MHz. The
+   stability bench read 34.9 degrees at ss_rclow_hot_1v62 (op-amp 3, 5 MHz
+   setting) against 60.4 degrees at tt. The gate of each nulling device now
+   comes from a diode-connected lvt copy (xmzrp, xmzrn) whose source is on the
+   same output and which draws 10 uA from the ibias mirror (xmzbp, xmzbn). The
+   nulling device and its copy share the threshold and body effect, so the
+   nulling overdrive is the copy's, which follows the output stage's. The
+   product gm1 (Rz - 1/gm2) now stays between 0.75 and 1.03 at all sixteen
+   corners, against 0.35 to 1.72 before.
+
+Fold pole close to the crossover at low RC
+   With the nulling fixed, op-amp 5 kept only 49.8 degrees at
+   ss_rclow_cold_1v98 with cscale at 1.46, at a crossover of 463 MHz. The
+   fold nodes carry the pair's and the sinks' drains and the cascodes'
+   sources, and their pole does not move with RC. The NMOS cascodes run in
+   weak inversion, where gm hardly depends on width, so going from 40/0.4 to
+   24/0.3 took capacitance off the fold nodes at little cost in gm. That case
+   now reads 54.9 degrees. The fold nodes sit a little lower, and the sinks
+   keep 54 mV at ff_rchigh_cold_1v98.
+
+CMFB pair in triode at ff and 1.62 V
+   xmcb was 69 mV into triode at ff_hot_1v62. Its source follows VCM plus
+   the lvt threshold, which is only about 0.13 V at ff and 85 C, while its
+   drain sits near 0.75 V on the sink diode. The pair's n-well is now on VDD,
+   and the pair is 68.4/0.5 in place of 48/0.35 (the same W/L), because the
+   lvt PMOS threshold rises with length. Together they raise the source by
+   about 0.2 V at ff_hot_1v62. The current source xmcmt keeps its margin at
+   slow_cold, where the pair's source is highest, and the CMFB pair no
+   longer shows among the three smallest margins at any corner.
+
+vcp did not follow the fold loads
+   The 0.5/1 vcp diode ran at 36 times the loads' current density, with 0.5
+   to 1 V of overdrive. Its vsg grew with ibias, so at low R vcp fell and
+   left xmcps 12 mV and the cascodes xmpcp and xmpcn 16 to 20 mV at the hot
+   1.62 V crossings. The diode is now 2/1, at 4.4 times the loads' density,
+   and sits under its own res_high_po (xrcp), which drops the loads' IR plus
+   about 70 mV. vcp now tracks the loads' source and vsg, and the loads and
+   cascodes share what room there is.
+
+Fold loads out of room at ff with high R
+   xmplp and xmpln had 35 to 44 mV at ff_rchigh_cold and ff_rchigh_hot_1v98.
+   Their overdrive was 0.36 V, set by a 22/1 device at 50 to 66 uA, so their
+   vdsat took most of the room between the source resistor and the cascode.
+   They are now 44/1 with their diode xmpd at 16/1, so the current is
+   unchanged and vdsat falls by about 90 mV.
+
+Nulling device at the top of the swing
+   The headroom bench used to leave out every device with its gate on a
+   supply, which was exactly the nulling device. It now also drives the
+   filter so that each op-amp output sits 0.25 V above VCM and judges the
+   nulling device's vgs - vth there. With the replica at L = 0.5 and 5 uA,
+   slow_cold read 41 mV, because the replica's current source runs out of
+   room at the top of the swing at 1.62 V and the gate cannot pass VDD. The
+   nulling device and replica are now at L = 0.8, where the lvt threshold is
+   about 20 mV lower, and the replica's current is 10 uA, so its source stays
+   nearer VDD. slow_cold now reads 53 mV. A length of 1 um gave more but
+   cost 2 to 3 degrees of margin through the larger device.
+
+The devices that changed, per op-amp, are listed below. Five devices were
+added (four MOS and one resistor), and no device was removed.
+
+.. list-table:: Devices added or changed in ola_opamp
+   :header-rows: 1
+
+   * - Device
+     - Before
+     - After
+   * - xmzp, xmzn
+     - nfet_01v8_lvt 4.8/0.5, gate on vdd
+     - nfet_01v8_lvt 23.6/0.8, nf 2, gate on vzp (vzn), drain zp (zn), source outp (outn), body vss
+   * - xmzrp, xmzrn
+     - (new)
+     - nfet_01v8_lvt 2/0.8, drain and gate vzp (vzn), source outp (outn), body vss
+   * - xmzbp, xmzbn
+     - (new)
+     - pfet_01v8 20/1, nf 2, drain vzp (vzn), gate ibias, source and n-well vdd
+   * - xrcp
+     - (new)
+     - res_high_po_1p41, l = 122, vdd to scp, body vss
+   * - xmcpd
+     - pfet_01v8_lvt 0.5/1, source vdd
+     - pfet_01v8_lvt 2/1, source scp, n-well vdd
+   * - xmplp, xmpln
+     - pfet_01v8_lvt 22/1, nf 2
+     - pfet_01v8_lvt 44/1, nf 4
+   * - xmpd
+     - pfet_01v8_lvt 8/1
+     - pfet_01v8_lvt 16/1, nf 2
+   * - xmcb, xmca
+     - pfet_01v8_lvt 48/0.35, nf 6, n-well on ctail
+     - pfet_01v8_lvt 68.4/0.5, nf 6, n-well on vdd
+   * - xmncp, xmncn
+     - nfet_01v8 40/0.4, nf 8
+     - nfet_01v8 24/0.3, nf 8
+
+.. list-table:: Phase margins and headroom after the rework (schematic, commit e981964)
+   :header-rows: 1
+
+   * - Corner
+     - PM, cscale 1 (deg)
+     - PM, cscale 1.46 (deg)
+     - CM PM, 1 / 1.46 (deg)
+     - Headroom (mV)
+   * - tt
+     - 64.3 (op-amp 5, 5 MHz setting)
+     - 64.3 (op-amp 5, 5 MHz setting)
+     - 63.3 / 63.3
+     - 93 (xmpln, input CM +0.1 V)
+   * - slow_cold
+     - 67.0 (op-amp 5, 5 MHz setting)
+     - 67.1 (op-amp 5, 5 MHz setting)
+     - 63.2 / 63.2
+     - 53 (xmzn, output VCM + 0.25 V)
+   * - fast_hot
+     - 58.7 (op-amp 5, 5 MHz setting)
+     - 58.4 (op-amp 5, 5 MHz setting)
+     - 62.6 / 62.6
+     - 72 (bias xmc1, input CM +0.1 V)
+   * - ss_hot_1v62
+     - 67.8 (op-amp 5, 5 MHz setting)
+     - 67.8 (op-amp 5, 5 MHz setting)
+     - 65.9 / 65.9
+     - 81 (xmpln, input CM +0.1 V)
+   * - ss_hot_1v98
+     - 67.6 (op-amp 5, 5 MHz setting)
+     - 67.6 (op-amp 5, 5 MHz setting)
+     - 66.3 / 66.3
+     - 101 (xmpln, input CM +0.1 V)
+   * - ff_cold_1v62
+     - 59.5 (op-amp 5, 5 MHz setting)
+     - 59.4 (op-amp 5, 5 MHz setting)
+     - 59.1 / 59.1
+     - 79 (xmzn, output VCM + 0.25 V)
+   * - ff_cold_1v98
+     - 59.2 (op-amp 5, 5 MHz setting)
+     - 59.1 (op-amp 5, 5 MHz setting)
+     - 59.3 / 59.3
+     - 91 (xmsn, input CM -0.1 V)
+   * - ff_hot_1v62
+     - 59.1 (op-amp 5, 5 MHz setting)
+     - 58.9 (op-amp 5, 5 MHz setting)
+     - 62.8 / 62.8
+     - 64 (xmpcn, input CM +0.1 V)
+   * - ss_rclow_cold_1v62
+     - 55.3 (op-amp 5, 5 MHz setting)
+     - 55.2 (op-amp 5, 5 MHz setting)
+     - 56.7 / 56.7
+     - 57 (xmzn, output VCM + 0.25 V)
+   * - ss_rclow_cold_1v98
+     - 55.0 (op-amp 5, 5 MHz setting)
+     - 54.9 (op-amp 5, 5 MHz setting)
+     - 57.0 / 57.0
+     - 86 (xmpln, input CM +0.1 V)
+   * - ss_rclow_hot_1v62
+     - 55.0 (op-amp 5, 5 MHz setting)
+     - 54.7 (op-amp 5, 5 MHz setting)
+     - 59.4 / 59.4
+     - 75 (xmpln, input CM +0.1 V)
+   * - ss_rclow_hot_1v98
+     - 54.7 (op-amp 5, 5 MHz setting)
+     - 54.5 (op-amp 5, 5 MHz setting)
+     - 59.7 / 59.7
+     - 102 (xmpln, input CM +0.1 V)
+   * - ff_rchigh_cold_1v62
+     - 71.0 (op-amp 5, 5 MHz setting)
+     - 71.1 (op-amp 5, 5 MHz setting)
+     - 64.7 / 64.7
+     - 56 (xmsn, input CM -0.1 V)
+   * - ff_rchigh_cold_1v98
+     - 70.9 (op-amp 5, 5 MHz setting)
+     - 71.0 (op-amp 5, 5 MHz setting)
+     - 64.9 / 64.9
+     - 54 (xmsn, input CM +0.1 V)
+   * - ff_rchigh_hot_1v62
+     - 71.5 (op-amp 5, 5 MHz setting)
+     - 71.6 (op-amp 5, 5 MHz setting)
+     - 68.2 / 68.2
+     - 62 (bias xmc1, input CM +0.1 V)
+   * - ff_rchigh_hot_1v98
+     - 71.3 (op-amp 5, 5 MHz setting)
+     - 71.4 (op-amp 5, 5 MHz setting)
+     - 68.3 / 68.3
+     - 63 (bias xmc1, input CM +0.1 V)
+
+Op-amp 5 in the 5 MHz setting sets the phase margin at every corner, and the
+RC-low crossings are the worst, at 54.5 degrees with cscale at 1.46
+(ss_rclow_hot_1v98, 456 MHz). cscale moves the smallest margin at any corner
+by 0.3 degree at most, because the leads fall as the capacitors rise. The largest crossover shift
+between the settings is 9.8% (fast_hot, cscale 1). The smallest headroom
+margins are the nulling devices at the top of the swing at slow_cold (53 mV)
+and the sinks at ff_rchigh_cold_1v98 (54 mV), and the layout should keep
+wiring off the fold nodes, where the drawn op-amp lost about half its margin.
+
+The rows at the three corners, on the schematic at commit e981964, read as
+follows. Power is 13.69 mW at tt (power bench), dynamic range 67.37, 68.39
+and 67.40 dB (noise bench), ripple 0.150, 0.177 and 0.175 dB with f3db at
+9.82, 8.14 and 12.23 MHz (ac bench), and IM3 -91.6, -81.8 and -95.1 dBc (im3
+bench), at tt, slow_cold and fast_hot. At 18 dB and slow_cold the corner is
+8.023 MHz and the ripple 0.444 dB, against 8.025 MHz and 0.442 dB before the
+rework (ac18 bench, commit a406dc0), so the change leaves the 18 dB setting's
+small margin where it was. The model bench agrees with the transistors to
+0.23% at tt.
