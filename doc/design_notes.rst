@@ -755,4 +755,6 @@ bench), at tt, slow_cold and fast_hot. At 18 dB and slow_cold the corner is
 8.023 MHz and the ripple 0.444 dB, against 8.025 MHz and 0.442 dB before the
 rework (ac18 bench, commit a406dc0), so the change leaves the 18 dB setting's
 small margin where it was. The model bench agrees with the transistors to
-0.23% at tt.
+0.23, 0.32 and 0.21% at the three corners. The bus, gains, gains_bus,
+recovery, testmode, taps, taps_edge and block rows also hold there, the
+closest being the tap transfer at 0.335 dB (taps bench, slow_cold).
