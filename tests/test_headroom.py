@@ -1,5 +1,7 @@
 """Device choice and margins of the headroom bench."""
 
+import re
+
 import pytest
 
 from ola import headroom, measure
@@ -129,3 +131,36 @@ def test_missing_value_fails():
     log = log_for(chosen[1:], lambda path, kind: (0.5, 0.2))
     with pytest.raises(measure.MeasureError):
         headroom.margins(log, chosen)
+
+
+def fake_filter(chosen, gains, stuck=False):
+    """A stand-in for ngspice: each nulling device's output moves gains[path] times the drive's half."""
+    def simulate(folder, name, text):
+        drive = float(re.search(r"vdrvp drvp 0 \{0.36\*vdd([+-][0-9.]+)\}", text).group(1)) * 2
+        nulling = [item for item in chosen if item[2] == "nulling"]
+        outputs = {path: 0.0 if stuck else gains[path] * headroom.GAIN_18DB * drive / 2 for path, _, _ in nulling}
+        # overdrive falls 1:1 with the output level, from 300 mV at VCM
+        return swing_log(chosen, 0.65, outputs, {path: 0.3 - outputs[path] for path in outputs})
+    return simulate
+
+
+def test_swing_drive_brings_the_lowest_output_to_its_level(monkeypatch):
+    chosen = headroom.checked_devices(NETLIST)
+    paths = [path for path, _, kind in chosen if kind == "nulling"]
+    # node gains of 0.8 to 1.2, with the sign alternating, so one pass alone falls short
+    gains = {path: (0.8 + 0.1 * (index % 5)) * (-1) ** index for index, path in enumerate(paths)}
+    monkeypatch.setattr(headroom, "simulate", fake_filter(chosen, gains))
+    found = headroom.swing("header", "netlist", "fixture", chosen, "folder")
+    levels = {path: level for _, path, level in found}
+    # the deck writes the drive to 10 uV, so the levels land within a fraction of a mV
+    assert min(levels.values()) == pytest.approx(headroom.SWING, abs=5e-4)
+    assert max(levels.values()) == pytest.approx(headroom.SWING * 1.2 / 0.8, abs=5e-4)
+    margin, path, level = min(found)
+    assert margin == pytest.approx(0.3 - headroom.SWING * 1.2 / 0.8, abs=5e-4)
+
+
+def test_swing_with_a_stuck_output_fails(monkeypatch):
+    chosen = headroom.checked_devices(NETLIST)
+    monkeypatch.setattr(headroom, "simulate", fake_filter(chosen, {}, stuck=True))
+    with pytest.raises(measure.MeasureError):
+        headroom.swing("header", "netlist", "fixture", chosen, "folder")
