@@ -9,9 +9,8 @@ pins while the filter runs. This note explains why the circuit looks the way it
 does. The pins, settings and the tester's procedure are in the datasheet, and
 the failures met on the way are in the design notes.
 
-Unless a figure says otherwise, it comes from the last full sign-off run
-(``.ci/run`` on a clean clone of commit dc31faf), with the drawn op-amp
-extracted in all five integrators and every other block on its schematic.
+The sign-off figures at each corner are on the verification page, from the last
+full sign-off run, and any other figure here names the run that made it.
 
 Leapfrog synthesis
 ------------------
@@ -198,9 +197,15 @@ pair reached only about 47 dB (gm/gds of the pair is about 10), and a telescopic
 stage did not fit at fast_hot. The folded stage gives 78 dB in place at tt
 (design notes, schematic). The second stage is an NMOS common source (80/0.3 um)
 on a 1000 um PMOS load of about 0.5 mA per side. Each 0.47 pF MIM Miller
-capacitor runs from the cascode node through an lvt NMOS in triode (4.8/0.5 um,
-gate at VDD, 740 to 790 Ohm over corners) placed on the output side, where its
-gate drive follows VCM. Source degeneration on the sinks and loads keeps the
+capacitor runs from the cascode node through an lvt NMOS in triode (23.6/0.8 um)
+on the output side. Its gate comes from a small diode-connected copy (2/0.8 um)
+whose source sits on the same output and which a 10 uA PMOS from the reference
+mirror feeds. Both devices have one threshold, so the nulling device's overdrive
+is the copy's, which follows the output stage's, and its resistance stays near
+5.9/gm2 over corners and over the swing. With the gate tied to VDD, as first
+built, the resistance ran from 420 to 1290 Ohm with supply and temperature and
+the zero moved into the loop at the slow, hot, low-RC crossings (design notes, Op-amp
+over the corner crossings). Source degeneration on the sinks and loads keeps the
 input noise near 6.1 nV/rtHz at 10 MHz with a 1/f corner near 250 kHz (design
 notes, schematic).
 
@@ -213,9 +218,12 @@ error amplifier is an lvt PMOS pair with NMOS diode loads. Its sense side
 of the fold loads' current, which then rises when the outputs sit high and falls
 when they sit low. Together with the sinks this brings the outputs back to VCM
 from either rail, even with the input pair cut off, which the ``recovery`` bench
-shows from all op-amps at VDD. The common-mode margin is 54.78, 54.88 and
-55.38 degrees and the differential margin 51.99, 55.07 and 47.13 degrees at tt,
-slow_cold and fast_hot, test bus on.
+shows from all op-amps at VDD. The error amplifier's pair has its n-well on VDD and L = 0.5 um, which raises
+its threshold so that its source stays high enough above ``cmg`` at ff and
+1.62 V. The margins of both loops in place at each corner are on the
+verification page (rows stability and cm_stability), and at the corner
+crossings, also with every integrating capacitor 1.46 times larger as the
+tuning codes will make it, in the corner crossings record.
 
 VCM is 0.36 VDD (0.58 V at 1.62 V, 0.65 V at 1.8 V), tapped from a divider of 25
 filter units and decoupled by 7.2 pF of MIM. It answers the first row of the
@@ -226,8 +234,8 @@ pair (\|Vth\| = 0.65 V there), with its n-well on the common source, fits under
 VDD with VCM near a third of the supply, and the lower rail then sets the output
 swing. The ``headroom`` bench holds every saturated device 50 mV past Vdsat and
 every virtual-ground switch at 50 mV of overdrive, with the input common mode
-0.1 V either side of VCM at 18 dB, and reads 69.17, 64.06 and 53.22 mV at tt,
-slow_cold and fast_hot.
+0.1 V either side of VCM at 18 dB (row headroom_margin), and also the nulling
+devices' overdrive with each op-amp output driven 0.25 V above VCM.
 
 Capacitor and gain banks
 ------------------------
@@ -309,35 +317,45 @@ Drawn op-amp
 ------------
 
 The op-amp with its CMFB is drawn by ``layout/ola_opamp.tcl``, a Magic script
-that places the kit's device generators from one size table equal to the
-schematic and wires them with explicit paint. The block is 209 by 203 um, in
-rows, each half a mirror image of the other about the vertical centre line.
-Large devices are split into several generator instances, which LVS merges
-again.
+that places the kit's device generators from a device table equal to the
+schematic and a row table, and wires them with explicit paint. The block is 209
+by 282 um. Large devices are split into several generator instances, which LVS
+merges again, and each row's n-well net is an entry of the row table.
 
-The input pair is ten instances of four fingers in the order D P N P N N P N P D
-(P for ``xm1p``, N for ``xm1n``, D a dummy with gate, drain and source on
-``tail``), so both halves share one centroid. The pair sits on one n-well tied
-to ``tail``, away from the vdd wells. The CMFB pair is D A B B A D on its own
-well on ``ctail``. Each device has its generator's guard ring on its bulk, and
-only vss taps the substrate. In the first routed layout all nets ran out to a
-trunk in the side margins, which carried 2.76 pF of wiring and cost 7 to
-9 degrees of loop margin in the ``opamp_loop`` bench. Nets that are not ports
-now run on metal4 trunks beside their own stubs, which brought the wiring to
-2.39 pF (design notes, phase margin lost to wiring).
+The fold nodes carry what the schematic assumes. The input pair, the folding
+sinks, the cascodes and the output devices have their sources on the outer
+columns of each instance, so fp and fn take inner drain columns only, and the
+sinks and NMOS cascodes sit directly under the pair. A split pair is drawn so
+that both halves share one centroid and every n-side instance mirrors a p-side
+one: the input pair as D N P P N P N N P D in one row (D a dummy on ``tail``),
+and the sinks, NMOS cascodes, output devices, fold loads and the CMFB pair as a
+p-n row over an n-p row. The output PMOS loads, the PMOS cascodes, the nulling
+devices and their bias copies, and the matched resistors and capacitors are
+mirrored about the centre line. Each row's metal2 tracks read the same
+backwards with p and n exchanged, so each net of a pair has the mirror image of
+its twin's neighbours. ``scripts/placement_check.py`` reads the script's tables
+and checks equal centroids, dummies at both ends and mirrored twins, which LVS
+cannot see, and a planted swap of two pair instances
+(``tests/faults/layout_pair_swap.patch``) must fail it.
 
-Magic extracts the op-amp finger by finger, 424 MOS devices in all. We cannot
-merge the fingers with ngspice's m, because the kit's mismatch term scales with
-one instance's area and m would give sixteen fingers the spread of one. ``make
-extract`` instead merges each device's parallel fingers into one instance in the
-schematic's form (w the total, nf the count, junction areas and perimeters
-summed) and keeps all extracted capacitors. signoff matches that netlist against
-the schematic before the filter's benches use it. The function transient at tt
-went from 11.7 minutes to 144 s and read the same within 0.001 dB (design notes,
-signoff sim of the function bench). On its own, in the loads of integrators 3
-and 5 with the tap on, the drawn op-amp keeps 58.51, 58.88 and 54.6 degrees at
-tt, slow_cold and fast_hot (``signoff run signoff/ola_opamp.toml``, finger by
-finger).
+The redraw took the merged input pair's drain junction from 34.8 to the
+schematic's 23.2 um2 and the inn to fp coupling from 3.05 to 0.29 fF, but gave
+back only about one degree of loop margin at tt, because most of what is left
+on fp couples to the other terminals of its own devices (design notes, Op-amp
+layout on the fold nodes).
+
+Magic extracts the op-amp finger by finger, 422 MOS in all with the dummies,
+against 36 MOS in the schematic. We cannot merge the fingers with ngspice's m,
+because the kit's mismatch term scales with one instance's area and m would
+give sixteen fingers the spread of one. ``make extract`` instead merges each
+device's parallel fingers into one instance in the schematic's form (w the
+total, nf the count, junction areas and perimeters summed) and keeps all
+extracted capacitors. signoff matches that netlist against the schematic before
+the filter's benches use it. The op-amp's own configuration
+(``signoff/ola_opamp.toml``) signs the block off with DRC, LVS and one row: the
+drawn op-amp, finger by finger, as op-amp 5 sits in the filter in the 5 MHz
+setting with the tap on and biased from ``ola_bias``, which agrees with the
+stability bench's figure for that op-amp (verification page).
 
 Known limits
 ------------

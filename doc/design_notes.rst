@@ -353,7 +353,7 @@ Phase margin lost to wiring
    and fast_hot (signoff sim of the stability bench, extracted op-amp).
 
 Transients of the whole filter are eight times slower when extracted
-   The extracted op-amp has 424 MOS devices against 47 in the schematic,
+   The extracted op-amp had 403 MOS devices against 32 in the schematic,
    because every finger of a generated device is written as a device of its
    own, and 370 wiring capacitors. Five of them made the function transient at
    tt take 11.7 minutes of one core against about 1.5 on the schematic

@@ -319,8 +319,8 @@ op-amp.
        0.006 to 0.014 dB and the worst of 8 samples to 0.120 dB.
      - ``taps_edge`` bench, rows ``input_tap_band_edge`` and
        ``input_tap_band_edge_mismatch`` (8 samples at tt).
-   * - Magic writes every finger of the drawn op-amp as a device (424 MOS
-       against the schematic's 37), which made the filter's transients
+   * - Magic writes every finger of the drawn op-amp as a device (403 MOS
+       against the schematic's 32 at the time), which made the filter's transients
        about five times slower and the run about 70 minutes long.
        Merging fingers with ngspice's m would give a device one mismatch
        draw of a single finger's spread, since the kit's mismatch term

@@ -1,7 +1,7 @@
 """Merge the parallel fingers of an extracted netlist into one device each.
 
-The drawn op-amp is extracted finger by finger (409 MOS, 20 of them dummies,
-against the schematic's 32), which makes every whole-filter transient about eight
+The drawn op-amp is extracted finger by finger (422 MOS with the dummies,
+against the schematic's 36), which makes every whole-filter transient about eight
 times slower. Fingers with the same model, w, l, gate and bulk whose drain and
 source join the same two nets are one device drawn in parts, so they are written
 as one instance in the schematic's form: w the fingers' total, nf their number,
