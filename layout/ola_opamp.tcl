@@ -52,8 +52,8 @@ set res_table {
     xrsnp 0p35 215   8 outp cms
     xrsnn 0p35 215   8 outn cms
     xrref 0p35 107.4 4 vcm  cmr
-    xrcb  1p41 4.2   1 ctail scb
-    xrca  1p41 4.2   1 ctail sca
+    xrcb  1p41 12.6  3 ctail scb
+    xrca  1p41 12.6  3 ctail sca
     xrdb  1p41 12.7  1 sdb  vss
     xrda  1p41 6.73  1 sda  vss
     xrcp  1p41 122   4 vdd  scp

@@ -90,8 +90,8 @@ xcrn vcm cmr sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; copy of xcsn
 xcrg cmr vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 ; copy of xcsg
 
 * common-mode error amplifier
-xrcb ctail scb vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
-xrca ctail sca vss sky130_fd_pr__res_high_po_1p41 l=4.2 ; about 1.2 kOhm, lowers CMFB gm
+xrcb ctail scb vss sky130_fd_pr__res_high_po_1p41 l=12.6 ; about 3.6 kOhm, holds the CM loop's gain down for its margin at low RC
+xrca ctail sca vss sky130_fd_pr__res_high_po_1p41 l=12.6 ; matches xrcb
 xmcb cmg cms scb vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=0.5 nf=6 ad=9.918 as=13.224 pd=70.14 ps=93.52 ; well on vdd and L 0.5 raise vth, for vds at ff and 1.62 V
 xmca cma cmr sca vdd sky130_fd_pr__pfet_01v8_lvt w=68.4 l=0.5 nf=6 ad=9.918 as=13.224 pd=70.14 ps=93.52 ; matches xmcb
 xmdb cmg cmg sdb vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.25 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 ; 1/3.75 of a sink
