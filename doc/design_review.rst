@@ -400,3 +400,161 @@ benches at tt on the drawn op-amp, before (commit e6e244a, clean-clone
        ``recovery``, ``testmode`` and ``bus`` at tt, every figure as before
        (for example power 13.513 mW, tap error 0.015395 dB, sink margin
        505.93 mV, gain step through the bus 0.019866 dB).
+
+Second review of the design
+---------------------------
+
+The netlists, the layout, the model and the documents were read again against
+the corner crossings and the tuning loop that comes next, which raises every
+integrating capacitor to as much as 1.46 times nominal. Figures at the
+crossings are in the corner crossings record, and those at the three corners
+on the verification page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - ``make main`` on a fresh clone stops at the function bench, because
+       nothing builds the drawn op-amp's extraction first.
+     - high
+     - ``main`` depends on ``extract``, and README says that the designer's
+       one-bench loop needs ``make extract`` once.
+     - Both README commands on a fresh clone with an empty HOME.
+   * - ss, 85 C, 1.62 V, R and C low: 30.3 degrees on op-amp 5 in the 5 MHz
+       setting. The nulling devices have their gate on VDD, so their
+       resistance rises from about 750 to 1280 Ohm while gm2 hardly moves,
+       and the zero falls inside the loop.
+     - high
+     - The nulling gate comes from a diode-connected copy with its source on
+       the same output, fed by 10 uA from the reference mirror, so the
+       resistance follows 1/gm2 over corners and over the swing. The fold
+       cascodes are narrower, which moves the fold pole up.
+     - ``stability`` at the thirteen crossings (corner crossings record) and
+       the three corners (row stability).
+   * - ff, 85 C, 1.62 V: the CMFB pair 69 mV into triode. ss, 85 C, 1.62 V,
+       R and C low: xmcps at 12 mV, because the vcp diode runs at 36 times
+       the fold loads' current density. ff with R and C high: the fold loads
+       at 35 to 44 mV.
+     - high
+     - CMFB pair on a vdd n-well at L = 0.5 um, the vcp diode under a copy of
+       the loads' source resistor near their current density, and fold loads
+       twice as wide.
+     - ``headroom`` at the crossings and the three corners (row
+       headroom_margin).
+   * - The headroom bench skipped every device with its gate on a supply,
+       which is the nulling device that once turned off at the top of the
+       swing.
+     - medium
+     - The bench judges the nulling devices' overdrive with each output
+       driven 0.25 V above VCM, and fails on any other device whose gate is
+       on a supply.
+     - Row headroom_margin, and ``tests/test_headroom.py``.
+   * - The tuning codes load each op-amp with up to 1.46 C_k (2.9 C_k in the
+       5 MHz setting) exactly where the margin is lowest, and no bench could
+       show it before the trim arrays exist.
+     - medium
+     - The bench parameter ``cscale`` multiplies every integrating capacitor
+       and its 5 MHz copy and divides their lead resistors, and the stability
+       bench takes it as ``--scale``.
+     - ``stability_tuned`` (scale 1.46) at the crossings and the three
+       corners, corner crossings record.
+   * - With the mended op-amp drawn and extracted, the common-mode loop of
+       op-amp 5 kept only 42.5 degrees at ss, -40 C, 1.62 V with R and C low
+       (56.7 on the schematic), because the wider CMFB pair raised the loop's
+       gain and the wiring on cmg added a pole.
+     - high
+     - The CMFB pair's degeneration is three times longer (about 3.6 kOhm),
+       which lowers the loop's crossover.
+     - ``stability`` and ``stability_tuned`` at the crossings (corner
+       crossings record).
+   * - The layout put drains on the outer columns, so fp carried 32% more
+       junction than the schematic, and the CMFB row sat between the pair
+       and the sinks.
+     - medium
+     - Sources on the outer columns of the pair, sinks, cascodes and output
+       devices, with the sinks and cascodes directly under the pair.
+     - ``scripts/net_capacitance.py`` on the extraction: merged xm1p drain
+       23.2 um2 as in the schematic (design notes, Op-amp layout on the fold
+       nodes).
+   * - Every p-side net carried more wiring than its n-side twin, and inn
+       coupled 3.1 fF to fp against 0.2 fF from inp to fn, because each
+       channel ordered its tracks by first appearance.
+     - medium
+     - Each channel's tracks read the same backwards with p and n exchanged,
+       twin trunks sit at mirrored positions, and the fold loads and sinks
+       are interleaved in two-row quads.
+     - ``scripts/net_capacitance.py``: 0.29 and 0.26 fF (design notes).
+   * - The block row fed the op-amp an ideal 25 uA and loaded it as in the
+       10 MHz setting, so it read 6 degrees above op-amp 5 in place.
+     - medium
+     - ``ola/opamp_loop.py`` runs the drawn op-amp as op-amp 5 in the whole
+       filter, biased from ``ola_bias``, 5 MHz setting, tap on, with the
+       other four op-amps on their schematic.
+     - Row loop_phase_margin against the stability bench's op-amp 5: 51.86
+       against 52.0 degrees at tt before the op-amp was mended
+       (``signoff sim`` at commit 8ae0232); both now on the verification
+       page.
+   * - Nothing checked the placement's matching: equal centroids, dummies at
+       both ends and mirrored twins, which LVS cannot see.
+     - medium
+     - ``scripts/placement_check.py`` reads the script's tables.
+     - ``tests/test_placement_check.py`` with the planted swap
+       ``tests/faults/layout_pair_swap.patch``, which LVS accepts and the
+       check refuses.
+   * - The model carried 15 fF on each summing node against about 160 to
+       230 fF of op-amp input in place, so its ripple was 0.04 to 0.09 dB
+       low.
+     - medium
+     - The model bench measures each op-amp's input, the idle banks, the
+       gain bank and the bank switch at the corner, and the model uses them.
+     - Row model_ripple_agreement (at most 0.01 dB), and the model's
+       ripple without the op-amp inputs misses it at all three corners
+       (design notes, Model ripple).
+   * - fault_circuit_model failed only the transistors' ripple, so CI never
+       showed that it moves a figure of the model.
+     - medium
+     - Row model_ripple on the model's own ripple, and a second fault entry
+       with the same patch.
+     - Fault ``fault_circuit_model_figure`` in every sign-off run.
+   * - The model checked the lead resistors against the filter netlist but
+       not the MIM sides.
+     - low
+     - The model bench checks both and fails with the differing values.
+     - ``tests/test_model.py``.
+   * - The localisation's 2% tolerance came from three nominal dies. With
+       mismatch at slow_cold, 143 of 240 healthy dies would be called
+       faulty.
+     - high
+     - The tolerance is 5%, from the mismatch run's spread. Two of the five
+       planted slips (integrators 3 and 4) then pass and stay listed as
+       misses.
+     - ``make locate`` (fault localisation record), and the listed misses in
+       ``tests/test_localisation.py``.
+   * - The flow bench read neither check_setup nor the electrical checks, so
+       a dropped constraint or a slew, capacitance or fanout violation would
+       pass. check_setup did report trst_n without an input delay.
+     - medium
+     - The timing script writes both reports between a header and an end
+       line, the flow figures fail on a cut report, and trst_n has the
+       tester's input budget.
+     - Rows flow_constraints and flow_electrical, and
+       ``tests/test_flow_figures.py``.
+   * - The RTL bench's count of checks was printed but held to nothing, so a
+       shortened bench would pass.
+     - low
+     - Row rtl_checks.
+     - Every sign-off run.
+   * - The 18 dB string absorbs the driver's 25 Ohm, and nothing told a user
+       what another source does.
+     - low
+     - The datasheet gives the gains at 0, 25 and 50 Ohm.
+     - ``gains`` with ``--at rdrv=0,50`` at the three corners (datasheet).
+   * - The tap-enable fault carried an old copy of ``ola_tap``, so it was two
+       changes, not one slip.
+     - low
+     - Remade on the current cell, with only the gates swapped.
+     - Fault ``fault_tap_enable`` (tap error 117 dB at tt).
