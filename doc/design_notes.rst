@@ -1055,3 +1055,31 @@ small margin where it was. The model bench agrees with the transistors to
 0.23, 0.32 and 0.21% at the three corners. The bus, gains, gains_bus,
 recovery, testmode, taps, taps_edge and block rows also hold there, the
 closest being the tap transfer at 0.335 dB (taps bench, slow_cold).
+
+Common-mode margin lost in the extraction
+   With the reworked op-amp drawn and extracted, the common-mode loop of
+   op-amp 5 read 42.5 degrees at ss_rclow_cold_1v62 against 56.7 on the
+   schematic, and 50.6 degrees at tt (``stability`` in the crossings run of
+   commit ee2336c). Its loop gain stayed near 20 dB from 10 to 50 MHz and
+   crossed at 73 MHz, where the pole of ``cmg`` (the sink gates, the
+   degenerated diode and 64 fF of wiring) had already taken its phase. The
+   wider CMFB pair of the rework had raised that gain. Tripling the pair's
+   degeneration (xrca and xrcb from 4.2 to 12.6 um, about 3.6 kOhm) gave
+   52.0 degrees at ss_rclow_cold_1v62 and 56.3 at ff_cold_1v98, and doubling
+   it 47.8 degrees, with the headroom at ff_hot_1v62 and ff_rchigh_hot_1v62
+   unchanged (``signoff sim`` of the stability and headroom benches, extracted
+   op-amp). The differential margin moved up by about half a degree.
+
+Register flow
+-------------
+
+check_setup found trst_n without an input delay
+   Once the flow bench read check_setup's report, it counted one finding:
+   trst_n had a max-delay bound and a false hold path but no input delay.
+   It now has the tester's input budget as well, and the slacks did not
+   move (2.308 and 0.195 ns, ``make flow-figures``).
+
+OpenSTA's fanout count crashed the timing script
+   sta::max_fanout_violation_count, run before any other check of the
+   session, ended OpenROAD with signal 11 inside CheckFanouts. The script
+   now runs report_check_types first and takes the counts after it.
