@@ -38,8 +38,8 @@ class FigureError(Exception):
 
 def corner_model(spec, corner, **settings):
     factors, amplifiers, paths = model_bench.run_figures(os.path.join(spec, "model", corner))
-    filter_model = model.Filter.at(amplifiers=tuple(amplifiers), temperature=TEMPERATURES[corner],
-                                   strings=paths["strings"], **factors, **settings)
+    filter_model = model_bench.measured_filter(factors, amplifiers, paths, temperature=TEMPERATURES[corner],
+                                               **settings)
     return filter_model, model.TestPath(isolation=paths["tap_ohm"], gate=0.0)
 
 

@@ -57,7 +57,7 @@ the datasheet's curves and test-bus table.
 
 Longer runs stay outside CI, and each is recorded in `doc/`: `make crossings`
 (block benches at the thirteen corner crossings), `make mismatch`, `make
-model-records`, `make locate` (the tester's fault localisation) and `make
+model-records`, `make locate` (the tester's fault localisation, with 240 healthy dies with mismatch at slow_cold) and `make
 register-cells` (the register's kit cells from the kit's layout).
 
 ## Views
