@@ -361,10 +361,19 @@ Known limits
 ------------
 
 The corner follows one filter unit's RC product to within 0.3%, so at the
-crossings that CI does not run it leaves the window, from 7.21 MHz (ff devices,
+crossings that CI does not run it leaves the window, from 7.20 MHz (ff devices,
 R and C high, 85 C) to 13.87 MHz (ss devices, R and C low, -40 C), in the corner
 crossings record. No sizing holds 8.0 to 12.5 MHz over that spread, and the
-replica-RC tuning loop that comes later is the fix. The same record lists the
-stability misses above and a few headroom misses of the CMFB pair, the cascode
-bias and the fold loads. The model's agreement row and the register's flow rows
-are still open. All of these stand in ``signoff/pending`` with their reasons.
+replica-RC tuning loop that comes later is the fix. Every loop, headroom and
+switch figure holds at the crossings, also with the integrating capacitors at
+1.46 times nominal, but the thinnest margins sit there: op-amp 5's differential
+margin in the 5 MHz setting at ss with R and C low, and the nulling devices'
+overdrive at the top of the swing at slow_cold.
+
+The tester's localisation uses a 5% tolerance, which a mismatch run of healthy
+dies at slow_cold sets, and at that tolerance two of the five planted slips
+(in integrators 3 and 4) pass (fault localisation record).
+
+The register's kit cells are simulated from the kit's netlists, without
+junction areas or wiring, and ``make register-cells`` stands in. This and the
+crossings stand in ``signoff/pending`` with their reasons.
