@@ -1083,3 +1083,13 @@ OpenSTA's fanout count crashed the timing script
    sta::max_fanout_violation_count, run before any other check of the
    session, ended OpenROAD with signal 11 inside CheckFanouts. The script
    now runs report_check_types first and takes the counts after it.
+
+Phase margin at tt below the plan's 60 degrees
+   The plan budgets 60 degrees at tt and 45 at the worst corner. The drawn
+   op-amp, extracted, keeps 56.4 degrees at tt as op-amp 5 in the 5 MHz
+   setting with the tap on (row loop_phase_margin, full sign-off run at
+   commit 1b2fe7e), where the schematic keeps 64.3. The wiring of the drawn
+   block takes about 8 degrees, most of it on nodes inside the devices
+   (design notes, Op-amp layout on the fold nodes). The worst corner keeps
+   50.8 degrees and the worst crossing 46.3, so the 45-degree rows hold, but
+   the tt budget is missed by 3.6 degrees.

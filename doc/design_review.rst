@@ -494,10 +494,10 @@ on the verification page.
      - ``ola/opamp_loop.py`` runs the drawn op-amp as op-amp 5 in the whole
        filter, biased from ``ola_bias``, 5 MHz setting, tap on, with the
        other four op-amps on their schematic.
-     - Row loop_phase_margin against the stability bench's op-amp 5: 51.86
-       against 52.0 degrees at tt before the op-amp was mended
-       (``signoff sim`` at commit 8ae0232); both now on the verification
-       page.
+     - Row loop_phase_margin against the stability bench's op-amp 5 in the
+       5 MHz setting: 56.44, 59.52 and 50.80 degrees against 56.6, 59.6 and
+       51.0 at tt, slow_cold and fast_hot (full sign-off run at commit
+       1b2fe7e).
    * - Nothing checked the placement's matching: equal centroids, dummies at
        both ends and mirrored twins, which LVS cannot see.
      - medium
