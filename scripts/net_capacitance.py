@@ -10,7 +10,6 @@ Usage: python3 scripts/net_capacitance.py EXTRACTED.spice --schematic CELL.spice
 
 import argparse
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -19,14 +18,14 @@ import merge_fingers  # noqa: E402
 NETS = ["fp", "fn", "inp", "inn", "outp", "outn", "xp", "xn", "up", "un"]
 COUPLINGS = ["inn:fp", "inp:fn"]
 DEVICES = ["xm1p", "xm1n"]
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?f?", text.lower())
-    if not match:
-        raise ValueError(f"not a capacitance: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    """A capacitance in farads, with the SPICE scale suffixes that merge_fingers reads."""
+    try:
+        return merge_fingers.number(text)
+    except ValueError:
+        raise ValueError(f"not a capacitance: {text}") from None
 
 
 def capacitors(lines):
