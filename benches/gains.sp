@@ -1,12 +1,12 @@
 OLA Leapfrog gain codes at 1 MHz
-.param bw=0 code=0
+.param bw=0 gaincode=0
 .include $ROOT/benches/ac_drive.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3
-  alterparam code = $code
+  alterparam gaincode = $code
   reset
   save outp outn
   ac lin 1 1meg 1meg

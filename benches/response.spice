@@ -1,4 +1,4 @@
-* AC response of the main output at the setting given by bw and code
+* AC response of the main output at the setting given by bw and gaincode
 .include $ROOT/benches/ac_drive.spice
 
 .control
