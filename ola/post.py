@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from ola import measure, model
+from ola import measure, model, tune
 
 COMPLEX = ["real(h)", "imag(h)"]
 
@@ -97,6 +97,23 @@ def figures_function(folder):
         "gain7_db": 20 * math.log10(out[1] / drive[1]),
         "bus_db": 20 * math.log10(max(test[0], 1e-12) / drive[0]),
     }
+
+
+def figures_tuned_function(folder):
+    """The function figures and what the tuning run before the tones left: tune_done and the code."""
+    figures = figures_function(folder)
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError("SIGNOFF_VDD is not set to a number") from error
+    bits = [f"v(xdut.code{bit})" for bit in range(5, -1, -1)]
+    table = measure.read_table(os.path.join(folder, "tuning.dat"), ["time", "v(tune_done)"] + bits)
+    code = 0
+    for name in bits:
+        code = 2 * code + tune.logic_level(table[name][-1], supply)
+    figures["code"] = code
+    figures["tune_done"] = tune.logic_level(table["v(tune_done)"][-1], supply)
+    return figures
 
 
 def ramp_end(time, supply):
@@ -195,7 +212,8 @@ FIGURES = {
     "noise": figures_noise,
     "im3": figures_im3,
     "bus": figures_bus,
-    "function": figures_function,
+    "function": figures_tuned_function,
+    "recovery": figures_function,
     "testmode": figures_testmode,
     "taps": figures_taps,
     "taps_edge": figures_taps_edge,

@@ -63,6 +63,32 @@ def test_function_gains(tmp_path):
     assert figures["bus_db"] == pytest.approx(20 * math.log10(1e-4 / 0.05), abs=0.01)
 
 
+def write_tuning(path, code, done, supply=1.8):
+    time = np.linspace(0, 12.5e-6, 11)
+    columns = {"v(tune_done)": np.full(time.size, supply * done)}
+    for bit in range(5, -1, -1):
+        columns[f"v(xdut.code{bit})"] = np.full(time.size, supply * ((code >> bit) & 1))
+    write_transient(path, time, columns)
+
+
+def test_tuned_function_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time = np.linspace(0, 8e-6, 32001)
+    drive = 0.05 * (np.sin(2 * np.pi * 2e6 * time) + np.sin(2 * np.pi * 7e6 * time))
+    write_transient(tmp_path / "function.dat", time, {"drive": drive, "out": drive, "test": 0 * drive})
+    write_tuning(tmp_path / "tuning.dat", 0b110001, 1)
+    figures = post.figures_tuned_function(str(tmp_path))
+    assert figures["code"] == 49
+    assert figures["tune_done"] == 1
+    write_tuning(tmp_path / "tuning.dat", 0b100011, 0)
+    figures = post.figures_tuned_function(str(tmp_path))
+    assert figures["code"] == 35
+    assert figures["tune_done"] == 0
+    (tmp_path / "tuning.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        post.figures_tuned_function(str(tmp_path))
+
+
 def test_function_garbled_fails(tmp_path):
     (tmp_path / "function.dat").write_text(" time drive out test\n 0 0 0\n")
     with pytest.raises(measure.MeasureError):
