@@ -34,13 +34,20 @@ check-netlist: $(BUILD)/syn/ola_testreg.json setup
 	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output $(BUILD)/syn/ola_testreg.spice
 	diff -u spice/ola_testreg.spice $(BUILD)/syn/ola_testreg.spice
 
-# Icarus benches, printed as figures for signoff
+# Icarus benches of the register and the tuner, printed as figures for signoff: the
+# sums over both designs, then each design's own counts
+RTL_DESIGNS := ola_testreg ola_tune
+
 rtl-figures:
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $(BUILD)/rtl/bench.vvp tb/ola_testreg_tb.sv rtl/ola_testreg.sv
-	iverilog -g2012 -o $(BUILD)/rtl/reset.vvp tb/ola_testreg_reset.sv rtl/ola_testreg.sv
-	vvp -n $(BUILD)/rtl/bench.vvp | grep -E '^(checks|failures) = [0-9]+$$'
-	vvp -n $(BUILD)/rtl/reset.vvp | grep -E '^reset_unknowns = [0-9]+$$'
+	for design in $(RTL_DESIGNS); do \
+		iverilog -g2012 -o $(BUILD)/rtl/$$design.vvp tb/$${design}_tb.sv rtl/$$design.sv && \
+		iverilog -g2012 -o $(BUILD)/rtl/$${design}_reset.vvp tb/$${design}_reset.sv rtl/$$design.sv && \
+		vvp -n $(BUILD)/rtl/$$design.vvp > $(BUILD)/rtl/$$design.log && \
+		vvp -n $(BUILD)/rtl/$${design}_reset.vvp > $(BUILD)/rtl/$${design}_reset.log || exit 1; \
+	done
+	python3 scripts/rtl_figures.py $(foreach design,$(RTL_DESIGNS),--bench $(design)=$(BUILD)/rtl/$(design).log \
+		--reset $(design)=$(BUILD)/rtl/$(design)_reset.log)
 
 # Register through the stock OpenROAD flow on sky130hd. Every output stays under
 # build/flow, with a copy of the kit's DRC deck cut to one thread.
