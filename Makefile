@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 export TMPDIR ?= /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlist check-netlist rtl-figures flow flow-figures test signoff main clean layout layout-plot extract tables register-cells crossings mismatch model-records datasheet locate FORCE
+.PHONY: all setup netlist check-netlist rtl-figures gate-figures flow flow-figures test signoff main clean layout layout-plot extract tables register-cells crossings mismatch model-records datasheet locate FORCE
 
 # Python packages in a venv of the project's own
 setup: $(VENV)/.done
@@ -18,21 +18,29 @@ $(VENV)/.done: requirements.txt
 
 all: netlist
 
-# gate-level register for the transistor benches
+# gate-level register and tuner for the transistor benches
+GATE_DESIGNS := ola_testreg ola_tune
+
 $(BUILD)/syn/cells.lib:
 	mkdir -p $(BUILD)/syn
 	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
 
-$(BUILD)/syn/ola_testreg.json: rtl/ola_testreg.sv syn/synth.ys $(BUILD)/syn/cells.lib
-	yosys -q -l $(BUILD)/syn/yosys.log syn/synth.ys
+$(BUILD)/syn/%.json: rtl/%.sv syn/%.ys $(BUILD)/syn/cells.lib
+	yosys -q -l $(BUILD)/syn/$*.log syn/$*.ys
 
-netlist: $(BUILD)/syn/ola_testreg.json setup
-	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output spice/ola_testreg.spice
+netlist: $(foreach design,$(GATE_DESIGNS),$(BUILD)/syn/$(design).json) setup
+	for design in $(GATE_DESIGNS); do \
+		$(PYTHON) scripts/gatelevel_spice.py $(BUILD)/syn/$$design.json --top $$design \
+			--source rtl/$$design.sv --output spice/$$design.spice || exit 1; \
+	done
 
-# the committed gate-level netlist must be the one the RTL gives
-check-netlist: $(BUILD)/syn/ola_testreg.json setup
-	$(PYTHON) scripts/gatelevel_spice.py $< --top ola_testreg --source rtl/ola_testreg.sv --output $(BUILD)/syn/ola_testreg.spice
-	diff -u spice/ola_testreg.spice $(BUILD)/syn/ola_testreg.spice
+# the committed gate-level netlists must be the ones the RTL gives
+check-netlist: $(foreach design,$(GATE_DESIGNS),$(BUILD)/syn/$(design).json) setup
+	for design in $(GATE_DESIGNS); do \
+		$(PYTHON) scripts/gatelevel_spice.py $(BUILD)/syn/$$design.json --top $$design \
+			--source rtl/$$design.sv --output $(BUILD)/syn/$$design.spice && \
+		diff -u spice/$$design.spice $(BUILD)/syn/$$design.spice || exit 1; \
+	done
 
 # Icarus benches of the register and the tuner, printed as figures for signoff: the
 # sums over both designs, then each design's own counts
@@ -48,6 +56,23 @@ rtl-figures:
 	done
 	python3 scripts/rtl_figures.py $(foreach design,$(RTL_DESIGNS),--bench $(design)=$(BUILD)/rtl/$(design).log \
 		--reset $(design)=$(BUILD)/rtl/$(design)_reset.log)
+
+# The same benches on Yosys's netlists in the kit's functional cell models, outside
+# signoff, so that a mapping slip (a flop of the wrong edge, a lost set) shows.
+KIT_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+gate-figures: $(foreach design,$(RTL_DESIGNS),$(BUILD)/syn/$(design).json)
+	mkdir -p $(BUILD)/rtl/gates
+	for design in $(RTL_DESIGNS); do \
+		for bench in tb reset; do \
+			iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -o $(BUILD)/rtl/gates/$${design}_$$bench.vvp \
+				tb/$${design}_$$bench.sv $(BUILD)/syn/$$design.v $(KIT_VERILOG)/primitives.v \
+				$(KIT_VERILOG)/sky130_fd_sc_hd.v 2> $(BUILD)/rtl/gates/$${design}_$$bench.compile.log && \
+			vvp -n $(BUILD)/rtl/gates/$${design}_$$bench.vvp > $(BUILD)/rtl/gates/$${design}_$$bench.log || exit 1; \
+		done; \
+	done
+	python3 scripts/rtl_figures.py $(foreach design,$(RTL_DESIGNS),--bench $(design)=$(BUILD)/rtl/gates/$(design)_tb.log \
+		--reset $(design)=$(BUILD)/rtl/gates/$(design)_reset.log)
 
 # Register through the stock OpenROAD flow on sky130hd. Every output stays under
 # build/flow, with a copy of the kit's DRC deck cut to one thread.

@@ -23,6 +23,8 @@ module ola_tune (
     localparam int TRIAL_END = 20;
 
     // reset release in step with fref
+    // The first flop takes rst_n itself rather than a tied-high input, so the netlist
+    // needs no tie cell.
     logic reset_meta;
     logic reset_n;
 
@@ -31,7 +33,7 @@ module ola_tune (
             reset_meta <= 1'b0;
             reset_n    <= 1'b0;
         end else begin
-            reset_meta <= 1'b1;
+            reset_meta <= rst_n;
             reset_n    <= reset_meta;
         end
     end

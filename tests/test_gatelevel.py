@@ -1,10 +1,15 @@
 """Gate-level SPICE writer."""
 
 import json
+import os
 import subprocess
 import sys
 
 import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import gatelevel_spice  # noqa: E402
 
 LIBRARY = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 .ends
@@ -50,3 +55,33 @@ def test_unconnected_pin_fails(tmp_path):
     data = netlist()
     del data["modules"]["top"]["cells"]["u1"]["connections"]["A"]
     assert run(tmp_path, data).returncode != 0
+
+
+KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+PORTS = {
+    "ola_testreg": "tck tdi tld trst_n bw_sel gain1 gain0 code5 code4 code3 code2 code1 code0 tdo bw5 g0 g1 g2 g3 "
+                   "tap1 tap2 tap3 tap4 tap5 tap6 bus_off trim5 trim4 trim3 trim2 trim1 trim0 vdd vss",
+    "ola_tune": "fref tune rst_n above rst charge trial5 trial4 trial3 trial2 trial1 trial0 "
+                "code5 code4 code3 code2 code1 code0 done vdd vss",
+}
+
+
+@pytest.mark.parametrize("top", sorted(PORTS))
+def test_committed_netlist_ports_and_cells(top):
+    library = gatelevel_spice.cell_ports(KIT_CELLS)
+    lines = open(os.path.join(ROOT, "spice", f"{top}.spice")).read().splitlines()
+    assert lines[2] == f".subckt {top} {PORTS[top]}"
+    assert lines[-1] == f".ends {top}"
+    instances = [line.split() for line in lines[3:-1]]
+    assert instances
+    for words in instances:
+        assert words[-1] in library, words[-1]
+        pins = library[words[-1]]
+        assert len(words) == len(pins) + 2, words[0]
+        for pin, net in zip(pins, words[1:-1]):
+            if pin in gatelevel_spice.SUPPLIES:
+                assert net == gatelevel_spice.SUPPLIES[pin], (words[0], pin)
+    # every port reaches a cell
+    used = {net for words in instances for net in words[1:-1]}
+    assert set(PORTS[top].split()) - {"vdd", "vss"} <= used
