@@ -74,23 +74,23 @@ gate-figures: $(foreach design,$(RTL_DESIGNS),$(BUILD)/syn/$(design).json)
 	python3 scripts/rtl_figures.py $(foreach design,$(RTL_DESIGNS),--bench $(design)=$(BUILD)/rtl/gates/$(design)_tb.log \
 		--reset $(design)=$(BUILD)/rtl/gates/$(design)_reset.log)
 
-# Register through the stock OpenROAD flow on sky130hd. Every output stays under
+# Register and tuner through the stock OpenROAD flow on sky130hd. Every output stays under
 # build/flow, with a copy of the kit's DRC deck cut to one thread.
 FLOW_WORK := $(CURDIR)/$(BUILD)/flow
 FLOW_RUN = cd $(FLOW_WORK) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
-	DESIGN_CONFIG=$(CURDIR)/flow/ola_testreg/config.mk WORK_HOME=$(FLOW_WORK) \
+	DESIGN_CONFIG=$(CURDIR)/flow/ola_logic/config.mk WORK_HOME=$(FLOW_WORK) \
 	KLAYOUT_DRC_FILE=$(FLOW_WORK)/sky130hd.lydrc NUM_CORES=2
 
 flow: $(FLOW_WORK)/flow.done
 
-$(FLOW_WORK)/flow.done: rtl/ola_testreg.sv $(wildcard flow/ola_testreg/*)
+$(FLOW_WORK)/flow.done: rtl/ola_testreg.sv rtl/ola_tune.sv rtl/ola_logic.sv $(wildcard flow/ola_logic/*)
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
 	sed 's/^threads([0-9]*)/threads(1)/' $(FLOW_HOME)/platforms/sky130hd/drc/sky130hd.lydrc > $(FLOW_WORK)/sky130hd.lydrc
 	grep -q '^threads(1)' $(FLOW_WORK)/sky130hd.lydrc
 	@start=$$(date +%s); \
 	( $(FLOW_RUN) finish drc && \
-	  $(FLOW_RUN) run RUN_SCRIPT=$(CURDIR)/flow/ola_testreg/timing.tcl RUN_LOG_NAME_STEM=7_timing ) \
+	  $(FLOW_RUN) run RUN_SCRIPT=$(CURDIR)/flow/ola_logic/timing.tcl RUN_LOG_NAME_STEM=7_timing ) \
 		> $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log >&2; \
 		echo "flow failed, see $(FLOW_WORK)/flow.log" >&2; exit 1; }; \
 	echo "flow took $$(( $$(date +%s) - start )) s" >> $(FLOW_WORK)/flow.log

@@ -1,4 +1,4 @@
-"""Slack and violation figures of the register's routed layout, read from the flow's reports."""
+"""Slack and violation figures of the routed register and tuner, read from the flow's reports."""
 
 import json
 import os
@@ -66,7 +66,7 @@ def metric(metrics, key, path):
 
 
 def main(work):
-    base = os.path.join("sky130hd", "ola_testreg", "base")
+    base = os.path.join("sky130hd", "ola_logic", "base")
     reports = os.path.join(work, "reports", base)
     logs = os.path.join(work, "logs", base)
 

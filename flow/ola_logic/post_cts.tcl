@@ -1,6 +1,6 @@
 # timing repair against the built tree
 set ::clock_tree_built 1
-source $::env(OLA_TESTREG_SDC)
+source $::env(OLA_LOGIC_SDC)
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

@@ -1,4 +1,4 @@
-# routed register timed at the slow and fast corners
+# routed register and tuner timed at the slow and fast corners
 set results $::env(RESULTS_DIR)
 set reports $::env(REPORTS_DIR)
 
@@ -18,7 +18,7 @@ read_spef -corner slow $results/7_slow.spef
 read_spef -corner fast $results/7_fast.spef
 
 set ::clock_tree_built 1
-read_sdc $::env(OLA_TESTREG_SDC)
+read_sdc $::env(OLA_LOGIC_SDC)
 
 # Each report that may be empty when clean is written between a header and an
 # end line, so that a missing or cut report reads as such.
