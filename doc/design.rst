@@ -285,12 +285,14 @@ ratio of 8 mismatch samples from 0.223 to 0.120 dB (design notes, band-edge
 reading of the input tap, extracted op-amp).
 
 The register (``rtl/ola_testreg.sv``, gate level in sky130_fd_sc_hd cells in the
-benches) has eight bits. They shift in LSB first on the rising edge of ``tck``
+benches) has fifteen bits. They shift in LSB first on the rising edge of ``tck``
 while ``tld`` is low, and a rising edge with ``tld`` high copies them into the
 update register, which alone drives the decode. No analog switch moves while
-bits shift. ``trst_n`` clears both registers, and a weak pull-down on each
-tester pin keeps the register cleared when no tester is there, so the bus is off
-and ``bw_sel`` and the gain pins are in control.
+bits shift. The same edge loads the tuner's code into bits 13:8 of the shift
+register, so the tester can shift it out on ``tdo``. ``trst_n`` clears both
+registers, and a weak pull-down on each tester pin keeps the register cleared
+when no tester is there, so the bus is off and ``bw_sel``, the gain pins and the
+tuner are in control.
 
 ===== ========== ====================================================
 Bit   Name       Meaning
@@ -300,6 +302,8 @@ Bit   Name       Meaning
 5:4   gain_ovr   Gain code used when ovr is set
 6     bw_ovr     Bandwidth code used when ovr is set
 7     ovr        Override bw_sel and the gain pins
+13:8  trim_ovr   Trim code used when trim_sel is set
+14    trim_sel   Override the tuned code
 ===== ========== ====================================================
 
 For example, to watch integrator 3 with the gain forced to 6 dB, the tester
@@ -312,6 +316,53 @@ datasheet gives it at each corner). The datasheet gives each node's transfer at 
 is within 0.5 dB of it at 100 kHz and 1 MHz at every corner. For a ripple check
 on a die the tester divides by the input tap's reading at the same frequency,
 which cancels the pole and its spread over process.
+
+Tuner
+-----
+
+The tuner (``rtl/ola_tune.sv``, gate level in sky130_fd_sc_hd cells) runs the
+replica's successive approximation on ``fref``. A rising edge of ``tune`` passes
+two synchronising flops, and the run starts on the third ``fref`` edge after it.
+Each of the six trials, MSB first, raises its bit on the trial bus, which only
+the replica sees, and keeps it when the replica is still above its threshold
+after the charge, because the time constant is then still short. A trial is 21
+periods of ``fref``:
+
+====================== =========================================================
+Periods of the trial   What happens
+====================== =========================================================
+0 to 4                 ``rst`` high, the replica capacitor held discharged. The
+                       trial bus moves one period in, so it never moves while
+                       ``rst`` is low
+4 to 20                ``charge`` high for exactly 16 periods
+20                     The comparator decides on the rising edge at which
+                       ``charge`` falls, and the tuner takes ``above`` on the
+                       falling edge half a period later, in the middle of the
+                       latch's hold
+20 to 21               The decision is settled, and the next trial begins
+====================== =========================================================
+
+The six trials take 126 periods, so ``tune_done`` rises on the 129th ``fref``
+edge after ``tune`` rises (4.0 us at 32 MHz). The code steps once, on that
+edge, from the last good code to the new one. A tune edge during a run is
+ignored. If ``fref`` stops mid-run the tuner simply waits, with the last good
+code in place and ``tune_done`` low, and it carries on when ``fref`` returns. The
+trial that was charging then reads a longer charge, so the datasheet asks for
+``fref`` until ``tune_done`` rises, and a fresh run gives a good code. ``rst_n``
+low holds the tuner idle at code 26 with ``rst``, ``charge`` and ``tune_done``
+low. It asserts at once and is released through two flops on ``fref``, and a
+``tune`` held high across the release starts a run. For example, with the
+replica's RC at 0.9 of nominal, a trial reads above while 0.9 (0.675 + 0.0125
+code) is below one. The run keeps 32, drops 48, 40 and 36, keeps 34, drops 35
+and ends on code 34, at 0.990 of the target time constant.
+
+The tuner's bench (``tb/ola_tune_tb.sv``) runs it against a replica model that
+charges with the trial code's time constant and a comparator that shows an
+unknown value for 10 ns after each rising edge. A reference model of the
+sequence is compared with every output on every ``fref`` edge, over runs that
+end on each of the 64 codes and at both saturated ends, tune edges inside a
+run, ``rst_n`` during a charge and during a reset, and ``fref`` stopped with the
+clock high and low.
 
 Drawn op-amp
 ------------

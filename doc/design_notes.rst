@@ -1093,3 +1093,57 @@ Phase margin at tt below the plan's 60 degrees
    (design notes, Op-amp layout on the fold nodes). The worst corner keeps
    50.8 degrees and the worst crossing 46.3, so the 45-degree rows hold, but
    the tt budget is missed by 3.6 degrees.
+
+Tuner and the fifteen-bit register
+----------------------------------
+
+The tuner joins the register in the stock flow as ``ola_logic``
+(``rtl/ola_logic.sv``), which connects the tuner's code into the register as
+ola_leapfrog will. ``make flow-figures`` at commit 1f4a5c4 gives these figures
+from OpenSTA on the routed layout, at the kit's slow and fast views with a 5%
+derate, in 106 s for the whole flow (the register alone took about 90 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast
+     - 2.305 ns (bw_sel to bw5)
+   * - Worst hold slack, slow and fast
+     - 0.080 ns (removal of the tuner's synchronised reset at trial[0], fast)
+   * - Routing, antenna and DRC violations
+     - 0
+   * - check_setup findings, electrical violations
+     - 0, 0
+
+The comparator's input ``above``, 10 ns after the rising ``fref`` edge into the
+falling-edge flop, keeps 3.862 ns at slow. The tuned code reaches the shift
+register and the trim outputs across the clocks under a one-period bound on
+tck, with 5.91 ns to spare at trim[3] (slow).
+
+Tie cell refused by the netlist writer
+   The reset synchroniser's first flop first took a constant 1. Yosys mapped
+   it to a sky130_fd_sc_hd__conb_1 with only its HI pin used, and
+   ``scripts/gatelevel_spice.py`` stopped on the unconnected LO pin. The flop
+   now takes ``rst_n`` itself, which is high whenever the flop is out of
+   reset, so the netlist needs no tie cell.
+
+Isolation cells in the tuner's netlist
+   abc used seven sky130_fd_sc_hd__lpflow_isobufsrc_1 and one
+   lpflow_inputiso1p_1 as plain gates in the tuner. They belong to the kit's
+   multi-supply flow, which the stock flow leaves out. Both Yosys scripts now
+   pass ``-dont_use`` for the lpflow and probe cells, and the tuner maps to
+   121 cells of 1398.8 um2.
+
+Tuner bench compared outputs before reset
+   The first run of ``tb/ola_tune_tb.sv`` counted one failure at the first
+   ``fref`` edge, with every output unknown while the bench still held
+   ``rst_n`` unknown for power-up. The reset test covers that state, so the
+   bench now compares only once ``rst_n`` is known.
+
+Hold slack after the tuner joined
+   The worst hold slack fell from 0.195 to 0.080 ns. It is now the removal
+   check of the tuner's own synchronised reset at its flops at the fast view,
+   a path inside the fref domain, which the flow's hold repair does not treat.
+   It is met, and the register's own paths keep their margins.

@@ -16,7 +16,8 @@ It works from 1.62 to 1.98 V and from -40 to 85 C.
    └─ tap6                  tap1     tap2   tap3   tap4     tap5   5.33 kOhm + lvt gate each
                             └──────── test bus (held at VCM when off) ───────▶ tp/tn
  ola_bias: constant-gm reference on the filter's own R, five op-amp currents, VCM = 0.36 VDD
- ola_testreg: 8-bit serial register (tck, tdi, tld, trst_n) ─▶ bw5, g0..g3, tap1..tap6, bus_off
+ ola_testreg: 15-bit serial register (tck, tdi, tld, trst_n) ─▶ bw5, g0..g3, tap1..tap6, bus_off, trim
+ ola_tune: SAR tuner of the replica-RC loop on fref ─▶ code, read back through the register
 ```
 
 Each integrator is a two-stage Miller op-amp with an lvt PMOS input pair,
@@ -83,12 +84,12 @@ register-cells` (the register's kit cells from the kit's layout).
 
 | View | Where |
 |---|---|
-| Schematic, one subcircuit a file | `spice/` (`ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_integrator`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg`) |
+| Schematic, one subcircuit a file | `spice/` (`ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_integrator`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg` and `ola_tune`) |
 | Layout of the op-amp | `layout/ola_opamp.tcl`, a Magic script on the kit's device generators; `make layout` writes `build/layout/ola_opamp.gds`, pictured in `doc/ola_opamp_layout.png` |
 | Extracted netlist | `make extract` writes `build/extracted/ola_opamp.spice` (capacitance only) and `build/extracted/ola_opamp_merged.spice`, with each device's parallel fingers merged, which the filter's benches simulate |
 | Model | `ola/model.py`, fed by the `model` bench (`ola/model_bench.py`) |
-| Register | `rtl/ola_testreg.sv`, its Icarus benches in `tb/`, the Yosys script in `syn/` |
-| Flow | `flow/ola_testreg/`, the register through the stock OpenROAD flow on sky130hd (`make flow`) |
+| Register and tuner | `rtl/ola_testreg.sv` and `rtl/ola_tune.sv`, their Icarus benches in `tb/` (`make rtl-figures`, and `make gate-figures` on Yosys's netlists), the Yosys scripts in `syn/` |
+| Flow | `flow/ola_logic/`, the register and the tuner joined in `rtl/ola_logic.sv` through the stock OpenROAD flow on sky130hd (`make flow`) |
 | Benches | `benches/` (ngspice decks and their fixtures) and the command benches in `ola/` |
 | Sign-off | `signoff/`: the configurations, the locked limits and the pending list |
 | Documents | `doc/`: datasheet, verification, design description, design review, design notes, and the records of the longer runs |
