@@ -11,14 +11,15 @@ vdrvp drvp cmdrive sin(0 0.025 1meg {tramp})
 vdrvn drvn cmdrive sin(0 -0.025 1meg {tramp})
 
 * tester, 50 Ohm drivers with 1 ns edges
-* Word 0x9B shifts LSB first on eight rising tck edges from 4.15 us after the ramp,
-* then a ninth edge 0.8 us later with tld high copies it to the update register.
+* Word 0x009B (trim_sel clear) shifts LSB first on fifteen rising tck edges 50 ns
+* apart from 4.2 us after the ramp, then a sixteenth edge at 4.95 us with tld high
+* copies it to the update register. tdi and tld move on the falling edges.
 vtrst trst_drive 0 pwl(0 0 {5u+shift} 0 {5.001u+shift} {vdd})
-vtck tck_drive 0 pulse(0 {vdd} {5.15u+shift} 1n 1n 49n 100n 9)
-vtdi tdi_drive 0 pwl(0 0 {5.1u+shift} 0 {5.101u+shift} {vdd} {5.3u+shift} {vdd} {5.301u+shift} 0
-+ {5.4u+shift} 0 {5.401u+shift} {vdd} {5.6u+shift} {vdd} {5.601u+shift} 0 {5.8u+shift} 0
-+ {5.801u+shift} {vdd} {5.9u+shift} {vdd} {5.901u+shift} 0)
-vtld tld_drive 0 pwl(0 0 {5.9u+shift} 0 {5.901u+shift} {vdd} {6u+shift} {vdd} {6.001u+shift} 0)
+vtck tck_drive 0 pulse(0 {vdd} {5.2u+shift} 1n 1n 24n 50n 16)
+vtdi tdi_drive 0 pwl(0 0 {5.1u+shift} 0 {5.101u+shift} {vdd} {5.275u+shift} {vdd} {5.276u+shift} 0
++ {5.325u+shift} 0 {5.326u+shift} {vdd} {5.425u+shift} {vdd} {5.426u+shift} 0 {5.525u+shift} 0
++ {5.526u+shift} {vdd} {5.575u+shift} {vdd} {5.576u+shift} 0)
+vtld tld_drive 0 pwl(0 0 {5.925u+shift} 0 {5.926u+shift} {vdd} {5.975u+shift} {vdd} {5.976u+shift} 0)
 rtrst trst_drive trst_n 50
 rtck tck_drive tck 50
 rtdi tdi_drive tdi 50

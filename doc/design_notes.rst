@@ -1101,7 +1101,7 @@ The tuner joins the register in the stock flow as ``ola_logic``
 (``rtl/ola_logic.sv``), which connects the tuner's code into the register as
 ola_leapfrog will. ``make flow-figures`` at commit 1f4a5c4 gives these figures
 from OpenSTA on the routed layout, at the kit's slow and fast views with a 5%
-derate, in 106 s for the whole flow (the register alone took about 90 s):
+derate. The whole flow took 106 s.
 
 .. list-table::
    :header-rows: 1
@@ -1145,5 +1145,5 @@ Tuner bench compared outputs before reset
 Hold slack after the tuner joined
    The worst hold slack fell from 0.195 to 0.080 ns. It is now the removal
    check of the tuner's own synchronised reset at its flops at the fast view,
-   a path inside the fref domain, which the flow's hold repair does not treat.
-   It is met, and the register's own paths keep their margins.
+   a path inside the fref domain. It is met, though below the flow's 0.1 ns
+   hold margin.

@@ -2,7 +2,11 @@
 .subckt ola_leapfrog inp inn outp outn vcm tp tn bw_sel gain1 gain0 tck tdi tld trst_n tdo vdd vss
 
 xcore inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss ola_filter
-xreg tck tdi tld trst_n bw_sel gain1 gain0 tdo bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss ola_testreg
+
+* The code is tied to the nominal 26 (011010) until the tuner is placed, and the
+* filter has no trim inputs yet, so trim5 to trim0 end here.
+xreg tck tdi tld trst_n bw_sel gain1 gain0 vss vdd vdd vss vdd vss tdo bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off
++ trim5 trim4 trim3 trim2 trim1 trim0 vdd vss ola_testreg
 
 * weak pull-downs on the tester pins
 * Long channels hold each one to 4.6 to 6.8 uA when the tester drives the pin high,
