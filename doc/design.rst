@@ -306,11 +306,12 @@ Bit   Name       Meaning
 14    trim_sel   Override the tuned code
 ===== ========== ====================================================
 
-For example, to watch integrator 3 with the gain forced to 6 dB, the tester
-shifts 0x9B (1, 1, 0, 1, 1, 0, 0, 1) and gives one ``tck`` edge with ``tld``
-high. The main output steps by 5.95, 5.88 and 5.98 dB at tt, slow_cold and
-fast_hot in the ``testmode`` bench, which shifts that word through the
-gate-level register. What the tester reads on ``tp - tn`` is the node's transfer
+For example, to watch integrator 3 with the gain forced to 6 dB on the tuned
+code, the tester shifts 0x009B (1, 1, 0, 1, 1, 0, 0, 1 and seven zeros) and
+gives one ``tck`` edge with ``tld`` high. The main output steps by 5.95, 5.88
+and 5.97 dB at tt, slow_cold and fast_hot in the ``testmode`` bench, which
+shifts that word at 20 MHz through the gate-level register (``signoff sim`` at
+commit 3b49a1e, extracted op-amp, register on the kit's cell netlists). What the tester reads on ``tp - tn`` is the node's transfer
 times a pole of the isolation and gate into the 10 pF pin, near 3 MHz (the
 datasheet gives it at each corner). The datasheet gives each node's transfer at the tester's frequencies, and every node
 is within 0.5 dB of it at 100 kHz and 1 MHz at every corner. For a ripple check
