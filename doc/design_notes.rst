@@ -1122,6 +1122,33 @@ falling-edge flop, keeps 3.862 ns at slow. The tuned code reaches the shift
 register and the trim outputs across the clocks under a one-period bound on
 tck, with 5.91 ns to spare at trim[3] (slow).
 
+The tester benches now shift the fifteen-bit word 0x009B at 20 MHz, with the
+update edge where the eight-bit word had it, 4.95 us after the ramp, so the
+tone windows are unchanged. ``signoff sim`` at commit 3b49a1e (extracted op-amp,
+register on the kit's cell netlists) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Main step
+     - Node 3 on the pins against the datasheet
+   * - testmode, tt
+     - 5.953 dB
+     - 0.015 dB
+   * - testmode, slow_cold
+     - 5.882 dB
+     - 0.259 dB
+   * - testmode, fast_hot
+     - 5.974 dB
+     - 0.136 dB
+   * - testmode_slow, tt
+     - 6.018 dB
+     - 0.018 dB
+   * - testmode_slow, fast_hot
+     - 6.013 dB
+     - 0.135 dB
+
 Tie cell refused by the netlist writer
    The reset synchroniser's first flop first took a constant 1. Yosys mapped
    it to a sky130_fd_sc_hd__conb_1 with only its HI pin used, and
