@@ -1,5 +1,6 @@
 * whole filter with a DC supply, pins set by bw and gaincode, and a differential AC drive
 .include $ROOT/benches/fixture_leapfrog.spice
+.include $ROOT/benches/radio_idle.spice
 vsupply vdd 0 {vdd}
 vbw bw_sel 0 {vdd*bw}
 vgain1 gain1 0 {vdd*floor(gaincode/2)}

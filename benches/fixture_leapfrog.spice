@@ -2,7 +2,7 @@
 .include $ROOT/spice/ola_leapfrog.spice
 .include $ROOT/spice/ola_integrator.spice
 .include $ROOT/spice/ola_filter.spice
-xdut inp inn outp outn vcm tp tn bw_sel gain1 gain0 tck tdi tld trst_n tdo vdd 0 ola_leapfrog
+xdut inp inn outp outn vcm tp tn bw_sel gain1 gain0 tck tdi tld trst_n tdo rst_n fref tune tune_done vdd 0 ola_leapfrog
 
 .include $ROOT/benches/fixture_loads.spice
 

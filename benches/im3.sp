@@ -1,6 +1,7 @@
 OLA Leapfrog two-tone intermodulation, 4 and 5 MHz, 200 mV differential peak each
 .param cmoffset=0 tone4=0.1 tone5=0.1
 .include $ROOT/benches/fixture_leapfrog.spice
+.include $ROOT/benches/radio_idle.spice
 vsupply vdd 0 {vdd}
 vbw bw_sel 0 0
 vgain1 gain1 0 0

@@ -2,6 +2,7 @@ OLA Leapfrog recovery from every op-amp input and output at the supply
 * The supply is already up at t = 0 and the state is forced by initial conditions,
 * as a fast ramp can leave it when the output stages turn on before the pairs.
 .include $ROOT/benches/fixture_leapfrog.spice
+.include $ROOT/benches/radio_idle.spice
 vsupply vdd 0 {vdd}
 vcmdrive cmdrive 0 {0.36*vdd}
 

@@ -1,6 +1,7 @@
 * Supply ramp of tramp, then the tester's load of node 3 with gain override 01
 * and a 1 MHz tone, every event timed from the end of the ramp
 .include $ROOT/benches/fixture_leapfrog.spice
+.include $ROOT/benches/radio_idle.spice
 .param shift={tramp-1u}
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 .include $ROOT/benches/pins_default.spice
