@@ -4,9 +4,11 @@ ola_capbank block bench
 vsup vdd 0 {vdd}
 vcmsrc cm 0 {vcm}
 
+* Every bank is at the nominal trim code 26 (011010), which gives C_k.
+
 * on state, output driven, summing nodes held at VCM
 vouton outon cm 0 ac 1
-xon outon outon sumonp sumonn vdd vdd 0 ola_capbank lead=150
+xon outon outon sumonp sumonn vdd 0 vdd vdd 0 vdd 0 vdd 0 ola_capbank lead=150
 vsumonp sumonp cm 0
 vsumonn sumonn cm 0
 
@@ -18,28 +20,51 @@ xref3 ref cm sky130_fd_pr__cap_mim_m3_1 w=20.79 l=20.79
 
 * off state, load on the output and on the summing node
 voutoff outoff cm 0 ac 1
-xoffout outoff outoff sumoffp sumoffn 0 vdd 0 ola_capbank lead=150
+xoffout outoff outoff sumoffp sumoffn 0 0 vdd vdd 0 vdd 0 vdd 0 ola_capbank lead=150
 vsumoffp sumoffp cm 0
 vsumoffn sumoffn cm 0
 vsumac sumac cm 0 ac 1
-xoffsum cm cm sumac sumac 0 vdd 0 ola_capbank lead=150
+xoffsum cm cm sumac sumac 0 0 vdd vdd 0 vdd 0 vdd 0 ola_capbank lead=150
 
 * off state with the output 0.4 V either side of VCM
 vswingp swingp cm 0.4
 vswingn swingn cm -0.4
-xswing swingp swingn swsump swsumn 0 vdd 0 ola_capbank lead=150
+xswing swingp swingn swsump swsumn 0 0 vdd vdd 0 vdd 0 vdd 0 ola_capbank lead=150
 vswsump swsump cm 0
 vswsumn swsumn cm 0
 
-* on state, summing node 0.1 V above VCM
-vhigh high cm 0.1
-xhigh high high high high vdd vdd 0 ola_capbank lead=150
+* on state at code 63, so every trim switch is on, summing node 0.1 V above VCM
+xhigh high high high high vdd vdd vdd vdd vdd vdd vdd vdd 0 ola_capbank lead=150
 
 .control
 op
 let ov_mv = 1000 * (@m.xhigh.xswp.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xswp.msky130_fd_pr__nfet_01v8_lvt[vth])
 echo "cap_sw_overdrive_mv = $&ov_mv"
-let held_mv = 1000 * max(abs(v(xswing.topp) - v(swingp)), abs(v(xswing.topn) - v(swingn)))
+let ov = vector(6)
+let ov[0] = 1000 * (@m.xhigh.xtrim.xswp0.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xtrim.xswp0.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ov[1] = 1000 * (@m.xhigh.xtrim.xswp1.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xtrim.xswp1.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ov[2] = 1000 * (@m.xhigh.xtrim.xswp2.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xtrim.xswp2.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ov[3] = 1000 * (@m.xhigh.xtrim.xswp3.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xtrim.xswp3.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ov[4] = 1000 * (@m.xhigh.xtrim.xswp4.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xtrim.xswp4.msky130_fd_pr__nfet_01v8_lvt[vth])
+let ov[5] = 1000 * (@m.xhigh.xtrim.xswp5.msky130_fd_pr__nfet_01v8_lvt[vgs] - @m.xhigh.xtrim.xswp5.msky130_fd_pr__nfet_01v8_lvt[vth])
+let trim_ov_mv = vecmin(ov)
+echo "cap_trim_overdrive_mv = $&trim_ov_mv"
+let held = vector(14)
+let held[0] = abs(v(xswing.topp) - v(swingp))
+let held[1] = abs(v(xswing.topn) - v(swingn))
+let held[2] = abs(v(xswing.xtrim.topp0) - v(swingp))
+let held[3] = abs(v(xswing.xtrim.topn0) - v(swingn))
+let held[4] = abs(v(xswing.xtrim.topp1) - v(swingp))
+let held[5] = abs(v(xswing.xtrim.topn1) - v(swingn))
+let held[6] = abs(v(xswing.xtrim.topp2) - v(swingp))
+let held[7] = abs(v(xswing.xtrim.topn2) - v(swingn))
+let held[8] = abs(v(xswing.xtrim.topp3) - v(swingp))
+let held[9] = abs(v(xswing.xtrim.topn3) - v(swingn))
+let held[10] = abs(v(xswing.xtrim.topp4) - v(swingp))
+let held[11] = abs(v(xswing.xtrim.topn4) - v(swingn))
+let held[12] = abs(v(xswing.xtrim.topp5) - v(swingp))
+let held[13] = abs(v(xswing.xtrim.topn5) - v(swingn))
+let held_mv = 1000 * vecmax(held)
 let leak_na = 1e9 * max(abs(i(vswsump)), abs(i(vswsumn)))
 echo "cap_off_charge_mv = $&held_mv"
 echo "cap_off_leak_na = $&leak_na"

@@ -1,12 +1,18 @@
 * OLA Leapfrog core in its test fixture, controls from the bench
 .include $ROOT/spice/ola_integrator.spice
 .include $ROOT/spice/ola_filter.spice
-xdut inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd 0 ola_filter
+xdut inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 ola_filter
 
 .include $ROOT/benches/fixture_loads.spice
 
-* integrating capacitors and leads at their drawn values
-.param cscale=1
+* trim code of every integrating capacitor, 26 for C_k
+.param code=26
+vtrim5 trim5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 
 * controls, each set by a parameter of 0 or 1
 vbw5 bw5 0 {vdd*bw5}

@@ -6,9 +6,6 @@ xdut inp inn outp outn vcm tp tn bw_sel gain1 gain0 tck tdi tld trst_n tdo vdd 0
 
 .include $ROOT/benches/fixture_loads.spice
 
-* integrating capacitors and leads at their drawn values
-.param cscale=1
-
 * Newton starts from every op-amp input and output at VCM, because gmin stepping
 * alone does not find the operating point of the whole filter at tt.
 .nodeset v(xdut.xcore.s1p)={0.36*vdd} v(xdut.xcore.o1p)={0.36*vdd} v(xdut.xcore.s1n)={0.36*vdd} v(xdut.xcore.o1n)={0.36*vdd} v(xdut.xcore.s2p)={0.36*vdd} v(xdut.xcore.o2p)={0.36*vdd}

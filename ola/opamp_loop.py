@@ -14,7 +14,7 @@ from ola.command import environment, simulate, subcircuit
 
 POSITION = 5
 SETTING = 1
-CELLS = ("ola_bias", "ola_capbank", "ola_gainbank", "ola_tap")
+CELLS = ("ola_bias", "ola_capbank", "ola_trimbank", "ola_gainbank", "ola_tap")
 
 
 def renamed(text, old, new):

@@ -1,5 +1,5 @@
 * OLA Leapfrog filter core: five integrators, banks, taps and bias
-.subckt ola_filter inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss
+.subckt ola_filter inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * capacitor unit side in um, three MIM units per side, and lead resistor in Ohm
 * C_k = g_k / (w_p R) scaled once so the simulated corner at tt is 9.82 MHz, and
@@ -19,7 +19,7 @@ xbias ib1 ib2 ib3 ib4 ib5 vcm vdd vss ola_bias
 xgain inp inn s1p s1n g0 g1 g2 g3 vdd vss ola_gainbank
 
 * integrator 1 (L1 = 1.14681, lossy)
-xint1 s1p s1n o1p o1n vcm ib1 bw5 vdd vss ola_integrator side={side1} lead={lead1}
+xint1 s1p s1n o1p o1n vcm ib1 bw5 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss ola_integrator side={side1} lead={lead1}
 xr12pa o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr12pb o2n s1p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr12na o2p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -30,7 +30,7 @@ xr11na o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr11nb o1p s1n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 2 (C2 = 1.37121)
-xint2 s2p s2n o2p o2n vcm ib2 bw5 vdd vss ola_integrator side={side2} lead={lead2}
+xint2 s2p s2n o2p o2n vcm ib2 bw5 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss ola_integrator side={side2} lead={lead2}
 xr21pa o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr21pb o1p s2p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr21na o1n s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -41,7 +41,7 @@ xr23na o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr23nb o3p s2n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 3 (L3 = 1.975)
-xint3 s3p s3n o3p o3n vcm ib3 bw5 vdd vss ola_integrator side={side3} lead={lead3}
+xint3 s3p s3n o3p o3n vcm ib3 bw5 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss ola_integrator side={side3} lead={lead3}
 xr32pa o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr32pb o2p s3p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr32na o2n s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -52,7 +52,7 @@ xr34na o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr34nb o4p s3n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 4 (C4 = 1.37121)
-xint4 s4p s4n o4p o4n vcm ib4 bw5 vdd vss ola_integrator side={side4} lead={lead4}
+xint4 s4p s4n o4p o4n vcm ib4 bw5 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss ola_integrator side={side4} lead={lead4}
 xr43pa o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr43pb o3p s4p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr43na o3n s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -63,7 +63,7 @@ xr45na outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr45nb outp s4n vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * integrator 5 (L5 = 1.14681, lossy)
-xint5 s5p s5n outp outn vcm ib5 bw5 vdd vss ola_integrator side={side5} lead={lead5}
+xint5 s5p s5n outp outn vcm ib5 bw5 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss ola_integrator side={side5} lead={lead5}
 xr54pa o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr54pb o4p s5p vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xr54na o4n s5n vss sky130_fd_pr__res_high_po_0p35 l=15.11

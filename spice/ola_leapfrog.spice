@@ -1,7 +1,7 @@
 * OLA Leapfrog top level: filter core, test register and control-pin pull-downs
 .subckt ola_leapfrog inp inn outp outn vcm tp tn bw_sel gain1 gain0 tck tdi tld trst_n tdo vdd vss
 
-xcore inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss ola_filter
+xcore inp inn outp outn tp tn vcm bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vss vdd vdd vss vdd vss vdd vss ola_filter
 xreg tck tdi tld trst_n bw_sel gain1 gain0 tdo bw5 g0 g1 g2 g3 tap1 tap2 tap3 tap4 tap5 tap6 bus_off vdd vss ola_testreg
 
 * weak pull-downs on the tester pins
