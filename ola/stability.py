@@ -1,8 +1,8 @@
 """Differential and common-mode loop gain of each op-amp in place, by Tian's method.
 
-Command bench: for each integrator and bandwidth setting it writes a deck in which
-that op-amp's outputs reach the filter through probe sources, runs ngspice, and
-prints the smallest phase margins.
+Command bench: for each trim code, integrator and bandwidth setting it writes a deck
+in which that op-amp's outputs reach the filter through probe sources, runs ngspice,
+and prints the smallest phase margins over all of them.
 """
 
 import argparse
@@ -22,7 +22,8 @@ RUNS = {
     "cmi": "icm=1",
 }
 MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
-SCALE = re.compile(r"^\.param\s+cscale\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
+CODE = re.compile(r"^\.param\s+code\s*=\s*26\s*$", re.MULTILINE | re.IGNORECASE)
+CODES = (0, 26, 63)
 
 
 def probed_opamp(text):
@@ -78,14 +79,21 @@ def probed_filter(text, position):
     return text, words[3], words[4]
 
 
-def scaled_fixture(fixture, scale):
-    """The fixture with its capacitor scale set; the fixture must hold the default of 1."""
-    if scale <= 0:
-        raise measure.MeasureError(f"capacitor scale {scale} is not positive")
-    text, count = SCALE.subn(f".param cscale={scale:g}", fixture)
+def coded_fixture(fixture, code):
+    """The fixture with its trim code set; the fixture must hold the nominal code 26 once."""
+    if not isinstance(code, int) or not 0 <= code <= 63:
+        raise measure.MeasureError(f"trim code {code!r} is not 0 to 63")
+    text, count = CODE.subn(f".param code={code}", fixture)
     if count != 1:
-        raise measure.MeasureError(f"the fixture sets cscale=1 {count} times, not once")
+        raise measure.MeasureError(f"the fixture sets code=26 {count} times, not once")
     return text
+
+
+def trim_code(text):
+    code = int(text)
+    if not 0 <= code <= 63:
+        raise argparse.ArgumentTypeError(f"trim code {code} is not 0 to 63")
+    return code
 
 
 def node(name):
@@ -154,15 +162,28 @@ def checked(function, frequency, loop, where):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m ola.stability")
-    parser.add_argument("--scale", type=float, default=1.0,
-                        help="factor on every integrating capacitor, dividing its lead (cscale)")
+    parser.add_argument("--code", type=trim_code, nargs="+", default=list(CODES),
+                        help="trim codes of every integrating capacitor (default 0 26 63)")
     return parser.parse_args(argv)
+
+
+def worst(results):
+    """Smallest differential and common-mode margins over (code, position, setting) results.
+
+    Each result is (code, position, setting, margin, common); the worst of each kind is
+    (margin, code, position, setting), taken independently.
+    """
+    if not results:
+        raise measure.MeasureError("no loop was measured")
+    differential = min((margin, code, position, setting) for code, position, setting, margin, _ in results)
+    common = min((common, code, position, setting) for code, position, setting, _, common in results)
+    return differential, common
 
 
 def main(argv=None):
     options = arguments(argv)
     root = os.getcwd()
-    margins, common, crossings = [], [], {}
+    results, crossings = [], {}
     try:
         header, netlist, folder = environment()
         with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
@@ -175,30 +196,36 @@ def main(argv=None):
         with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
             fixture = "".join(line for line in handle
                               if not (line.lower().startswith(".include") and "/spice/" in line))
-        fixture = scaled_fixture(fixture, options.scale)
 
-        for position in POSITIONS:
-            for setting in SETTINGS:
-                run = os.path.join(folder, f"amp{position}_bw{setting}")
-                simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, fixture,
-                                                position, setting))
-                where = f"op-amp {position}, setting {setting}"
-                frequency, loop = loop_gain(run, "dm")
-                margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")
-                margins.append(margin)
-                crossings[(position, setting)] = crossing
-                frequency, loop = loop_gain(run, "cm")
-                common.append(checked(measure.phase_margin, frequency, loop, f"{where}, common mode")[0])
-                print(f"amp{position}_bw{setting}: pm {margin:.1f} deg at {crossing / 1e6:.0f} MHz, "
-                      f"cm pm {common[-1]:.1f} deg", file=sys.stderr)
+        for code in options.code:
+            coded = coded_fixture(fixture, code)
+            for position in POSITIONS:
+                for setting in SETTINGS:
+                    run = os.path.join(folder, f"code{code}_amp{position}_bw{setting}")
+                    simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, coded,
+                                               position, setting))
+                    where = f"code {code}, op-amp {position}, setting {setting}"
+                    frequency, loop = loop_gain(run, "dm")
+                    margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")
+                    crossings[(code, position, setting)] = crossing
+                    frequency, loop = loop_gain(run, "cm")
+                    common = checked(measure.phase_margin, frequency, loop, f"{where}, common mode")[0]
+                    results.append((code, position, setting, margin, common))
+                    print(f"code{code}_amp{position}_bw{setting}: pm {margin:.1f} deg at {crossing / 1e6:.0f} MHz, "
+                          f"cm pm {common:.1f} deg", file=sys.stderr)
+            differential, common = worst([result for result in results if result[0] == code])
+            print(f"code {code}: worst pm {differential[0]:.1f} deg (op-amp {differential[2]}, setting "
+                  f"{differential[3]}), worst cm pm {common[0]:.1f} deg (op-amp {common[2]}, setting {common[3]})",
+                  file=sys.stderr)
+        differential, common = worst(results)
     except (measure.MeasureError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 
-    shift = max(abs(crossings[(position, 1)] / crossings[(position, 0)] - 1) for position in POSITIONS)
-    print(f"capacitor scale {options.scale:g}", file=sys.stderr)
-    print(f"pm_deg = {min(margins):.4g}")
-    print(f"cm_pm_deg = {min(common):.4g}")
+    shift = max(abs(crossings[(code, position, 1)] / crossings[(code, position, 0)] - 1)
+                for code in options.code for position in POSITIONS)
+    print(f"pm_deg = {differential[0]:.4g}")
+    print(f"cm_pm_deg = {common[0]:.4g}")
     print(f"gbw_mhz = {min(crossings.values()) / 1e6:.4g}")
     print(f"crossover_shift_pct = {100 * shift:.4g}")
     return 0

@@ -94,34 +94,56 @@ def test_failed_simulation_raises(tmp_path):
 
 
 FIXTURE = """xdut inp inn outp outn vcm ola_filter
-* integrating capacitors and leads at their drawn values
-.param cscale=1
+* trim code of every integrating capacitor, 26 for C_k
+.param code=26
 vbw5 bw5 0 {vdd*bw5}
 """
 
 
-def test_scale_replaces_the_fixture_default():
-    text = stability.scaled_fixture(FIXTURE, 1.46)
-    assert ".param cscale=1.46\n" in text
-    assert ".param cscale=1\n" not in text
-    assert stability.scaled_fixture(FIXTURE, 1.0) == FIXTURE
+def test_code_replaces_the_fixture_default():
+    text = stability.coded_fixture(FIXTURE, 63)
+    assert ".param code=63\n" in text
+    assert ".param code=26\n" not in text
+    assert ".param code=0\n" in stability.coded_fixture(FIXTURE, 0)
+    assert stability.coded_fixture(FIXTURE, 26) == FIXTURE
 
 
-def test_scale_defaults_to_one():
-    assert stability.arguments([]).scale == 1.0
-    assert stability.arguments(["--scale", "1.46"]).scale == 1.46
+def test_codes_default_to_both_ends_and_nominal():
+    assert stability.arguments([]).code == [0, 26, 63]
+    assert stability.arguments(["--code", "63"]).code == [63]
+    assert stability.arguments(["--code", "0", "63"]).code == [0, 63]
 
 
-def test_fixture_without_scale_fails():
+def test_code_out_of_range_is_refused():
+    with pytest.raises(SystemExit):
+        stability.arguments(["--code", "64"])
+    with pytest.raises(SystemExit):
+        stability.arguments(["--code", "-1"])
+    with pytest.raises(SystemExit):
+        stability.arguments(["--code", "1.46"])
     with pytest.raises(measure.MeasureError):
-        stability.scaled_fixture(FIXTURE.replace(".param cscale=1\n", ""), 1.46)
+        stability.coded_fixture(FIXTURE, 64)
 
 
-def test_fixture_with_two_scales_fails():
+def test_fixture_without_code_fails():
     with pytest.raises(measure.MeasureError):
-        stability.scaled_fixture(FIXTURE + ".param cscale=1\n", 1.46)
+        stability.coded_fixture(FIXTURE.replace(".param code=26\n", ""), 63)
 
 
-def test_scale_must_be_positive():
+def test_fixture_with_two_codes_fails():
     with pytest.raises(measure.MeasureError):
-        stability.scaled_fixture(FIXTURE, 0)
+        stability.coded_fixture(FIXTURE + ".param code=26\n", 63)
+
+
+def test_worst_is_taken_over_codes_in_either_order():
+    low_code = [(0, 5, 1, 47.0, 60.0), (63, 5, 1, 52.0, 58.0)]
+    assert stability.worst(low_code) == ((47.0, 0, 5, 1), (58.0, 63, 5, 1))
+    assert stability.worst(low_code[::-1]) == ((47.0, 0, 5, 1), (58.0, 63, 5, 1))
+    high_code = [(0, 2, 0, 55.0, 51.0), (63, 4, 1, 46.5, 59.0)]
+    assert stability.worst(high_code) == ((46.5, 63, 4, 1), (51.0, 0, 2, 0))
+    assert stability.worst(high_code[::-1]) == ((46.5, 63, 4, 1), (51.0, 0, 2, 0))
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        stability.worst([])
