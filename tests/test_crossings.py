@@ -35,3 +35,27 @@ def test_worst_margin_comes_first_whatever_the_order(tmp_path, monkeypatch):
     assert [line.split()[1] for line in lines] == ["b", "c", "a"]
     (folder / "command.log").write_text("low: b (switch) 40 mV\nhigh: a (saturation) 30 mV\n")
     assert crossings.headroom_worst("ss_hot_1v62")[0].startswith("high: a")
+
+
+def test_op_amp_names_carry_the_code():
+    assert crossings.describe_opamp("code63_amp5_bw1") == "op-amp 5, 5 MHz setting, code 63"
+    assert crossings.describe_opamp("code0_amp2_bw0") == "op-amp 2, 10 MHz setting, code 0"
+    with pytest.raises(RecordError):
+        crossings.describe_opamp("amp5_bw1")
+
+
+def test_smallest_margin_is_read_over_codes_in_either_order(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "crossings" / "run" / "spec" / "stability" / "ss_hot_1v62"
+    folder.mkdir(parents=True)
+    monkeypatch.setattr(crossings.runrecord, "ROOT", str(tmp_path))
+    lines = ["code0_amp5_bw1: pm 52.0 deg at 400 MHz, cm pm 60.0 deg",
+             "code63_amp4_bw1: pm 47.5 deg at 310 MHz, cm pm 58.0 deg",
+             "code 63: worst pm 47.5 deg (op-amp 4, setting 1), worst cm pm 58.0 deg (op-amp 4, setting 1)"]
+    for order in (lines, lines[::-1]):
+        (folder / "command.log").write_text("\n".join(order) + "\npm_deg = 47.5\n")
+        assert crossings.smallest_margin_opamp("ss_hot_1v62") == (47.5, "code63_amp4_bw1", 310.0)
+
+
+def test_missing_stability_log_gives_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings.runrecord, "ROOT", str(tmp_path))
+    assert crossings.smallest_margin_opamp("ss_hot_1v62") is None
