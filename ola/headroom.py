@@ -1,8 +1,8 @@
 """Saturation margin of every op-amp and bias device, and overdrive of the virtual-ground switches and nulling devices.
 
 Command bench: it reads the device list from the netlist that signoff supplies,
-takes the filter's operating point at 18 dB with both capacitor banks on and the
-input common mode 0.1 V above and below VCM, then with every op-amp output driven
+takes the filter's operating point at 18 dB with both capacitor banks on, every trim
+branch on (code 63) and the input common mode 0.1 V above and below VCM, then with every op-amp output driven
 0.25 V either side of VCM for the nulling devices, and prints the smallest margin.
 """
 
@@ -10,7 +10,7 @@ import os
 import re
 import sys
 
-from ola import measure
+from ola import measure, stability
 from ola.command import environment, simulate, subcircuit
 
 CASES = {"high": 0.1, "low": -0.1}
@@ -29,8 +29,13 @@ NULLING = {"xmzp", "xmzn"}
 SWING = 0.25
 GAIN_18DB = 10 ** (18 / 20)
 
-SWITCHES = [f"xdut.xgain.xsw{side}3" for side in "pn"] + \
-    [f"xdut.xint{k}.xbank.xsw{side}" for k in range(1, 6) for side in "pn"]
+# Code 63 turns every trim branch on, so each of their series switches is judged. The
+# operating point does not depend on the code otherwise, since no branch carries DC.
+CODE = 63
+SWITCHES = [("ola_gainbank", f"xdut.xgain.xsw{side}3") for side in "pn"] + \
+    [("ola_capbank", f"xdut.xint{k}.xbank.xsw{side}") for k in range(1, 6) for side in "pn"] + \
+    [("ola_trimbank", f"xdut.xint{k}.{array}.xsw{side}{bit}") for k in range(1, 6)
+     for array in ("xtrim", "xbank.xtrim") for side in "pn" for bit in range(6)]
 
 
 def devices(text, cell):
@@ -68,10 +73,25 @@ def checked_devices(text):
     for name, model, _ in devices(text, "ola_bias"):
         if name not in NOT_SATURATED["ola_bias"]:
             chosen.append((f"xdut.xbias.{name}", model, "saturation"))
-    switch_models = {name: model for name, model, _ in devices(text, "ola_gainbank") + devices(text, "ola_capbank")}
-    for path in SWITCHES:
-        chosen.append((path, switch_models[path.split(".")[-1]], "switch"))
+    models = {cell: {name: model for name, model, _ in devices(text, cell)}
+              for cell in ("ola_gainbank", "ola_capbank", "ola_trimbank")}
+    for cell, path in SWITCHES:
+        name = path.split(".")[-1]
+        if name not in models[cell]:
+            raise measure.MeasureError(f"{cell} has no switch {name}")
+        chosen.append((path, models[cell][name], "switch"))
     return chosen
+
+
+def coded_fixture(folder):
+    """A copy of the filter fixture at code 63 in the run folder, and its path."""
+    with open(os.path.join(os.getcwd(), "benches", "fixture_filter.spice")) as handle:
+        text = stability.coded_fixture(handle.read(), CODE)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"fixture_code{CODE}.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
 
 
 def vector(path, model, quantity):
@@ -183,9 +203,9 @@ def swing(header, netlist, fixture, chosen, folder):
 
 
 def main():
-    fixture = os.path.join(os.getcwd(), "benches", "fixture_filter.spice")
     try:
         header, netlist, folder = environment()
+        fixture = coded_fixture(folder)
         with open(netlist) as handle:
             chosen = checked_devices(handle.read())
         biased = [item for item in chosen if item[2] != "nulling"]

@@ -26,6 +26,20 @@ xswn3 sumn g3 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
 xswp sump en leadp vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
 xswn sumn en leadn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15
 .ends ola_capbank
+.subckt ola_trimbank outp outn sump sumn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+xswp0 sump trim0 leadp0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswp1 sump trim1 leadp1 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswp2 sump trim2 leadp2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswp3 sump trim3 leadp3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswp4 sump trim4 leadp4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswp5 sump trim5 leadp5 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswn0 sumn trim0 leadn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswn1 sumn trim1 leadn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswn2 sumn trim2 leadn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswn3 sumn trim3 leadn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswn4 sumn trim4 leadn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+xswn5 sumn trim5 leadn5 vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15
+.ends ola_trimbank
 """
 
 
@@ -41,7 +55,16 @@ def test_devices_chosen():
     assert not any(path.endswith("X167") for path in paths)
     assert "xdut.xbias.xmo1" in paths
     assert "xdut.xbias.xmst" not in paths
-    assert sum(kind == "switch" for _, _, kind in chosen) == 12
+    # the gain switches, each bank's switches and both trim arrays of every integrator
+    assert sum(kind == "switch" for _, _, kind in chosen) == 2 + 10 + 5 * 2 * 12
+    assert "xdut.xint3.xtrim.xswn0" in paths
+    assert "xdut.xint5.xbank.xtrim.xswp5" in paths
+
+
+def test_missing_trim_switch_fails():
+    netlist = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("xswn4 sumn trim4"))
+    with pytest.raises(measure.MeasureError):
+        headroom.checked_devices(netlist)
 
 
 def test_gate_on_a_supply_fails():
