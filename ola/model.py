@@ -32,6 +32,13 @@ DESIGN_CAPACITORS = (2.5511e-12, 3.0537e-12, 4.3967e-12, 3.0537e-12, 2.5511e-12)
 DESIGN_SIDES = (20.47, 22.41, 26.92, 22.41, 20.47)
 DESIGN_LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
 SUMMING_WIRE = 15e-15
+
+# Every integrating capacitor is 0.675 C_k plus code times 0.0125 C_k, and every branch
+# keeps the time constant Rz_k C_k, so the capacitor goes up and its lead down by the
+# same factor. Code 26 is C_k.
+TRIM_FIXED = 0.675
+TRIM_STEP = 0.0125
+NOMINAL_CODE = 26
 BANK_SWITCH = 30.0
 GAIN_SWITCHES = (236.0, 118.0, 59.0, 29.5)
 DRIVER = 25.0
@@ -41,14 +48,22 @@ ISOLATION = 16.0e3 / 3
 # per side at each summing node, from the blocks deck of the model bench at tt on the
 # extracted op-amp (signoff sim signoff/ola_leapfrog.toml model --corner tt): each
 # op-amp's differential input as a capacitance to ground, one capacitor bank switched
-# off, and the gain bank at each code
-DESIGN_INPUT_CAPACITANCES = (195.8e-15,) * 5
-DESIGN_BANK_CAPACITANCES = (23.72e-15,) * 5
+# off, the gain bank at each code and one trim array with every branch off
+DESIGN_INPUT_CAPACITANCES = (198.3e-15,) * 5
+DESIGN_BANK_CAPACITANCES = (35.38e-15,) * 5
 DESIGN_GAIN_CAPACITANCES = (54.66e-15, 64.01e-15, 83.02e-15, 120.8e-15)
+DESIGN_TRIM_CAPACITANCES = (19.37e-15,) * 5
 
 
 class ModelError(ValueError):
     """A parameter of the model is missing or out of its range."""
+
+
+def code_factor(code):
+    """Capacitor multiplier of a trim code, 0.675 + 0.0125 code."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 63:
+        raise ModelError(f"trim code {code!r} is not an integer from 0 to 63")
+    return (TRIM_FIXED / TRIM_STEP + code) * TRIM_STEP
 
 
 def counted(name, values, default, count):
@@ -220,17 +235,20 @@ class Filter:
     @classmethod
     def at(cls, resistor_factor=1.0, capacitor_factor=1.0, lead_factor=1.0, amplifiers=None, gain_code=0,
            double=False, temperature=27.0, switch_factor=1.0, strings=None, input_capacitances=None,
-           bank_capacitances=None, gain_capacitances=None, bank_switches=None):
+           bank_capacitances=None, gain_capacitances=None, bank_switches=None, trim_capacitances=None,
+           code=NOMINAL_CODE):
         """The built filter with its filter resistors, lead resistors and capacitors each moved by their own factor.
 
         strings, when given, are the four codes' input strings with their switches as measured,
         in place of the design's string moved by the resistor factor. The summing-node
-        capacitances and the bank switches default to the design's at tt.
+        capacitances and the bank switches default to the design's at tt. code is the trim
+        code of every capacitor and its bank.
         """
         resistor_factor = positive("resistor_factor", resistor_factor)
         capacitor_factor = positive("capacitor_factor", capacitor_factor)
         lead_factor = positive("lead_factor", lead_factor)
         switch_factor = positive("switch_factor", switch_factor)
+        trim = code_factor(code)
         if gain_code not in (0, 1, 2, 3):
             raise ModelError(f"gain code {gain_code!r} is not 0 to 3")
         if strings is None:
@@ -245,9 +263,11 @@ class Filter:
         inputs = counted("input capacitances", input_capacitances, DESIGN_INPUT_CAPACITANCES, 5)
         banks = counted("bank capacitances", bank_capacitances, DESIGN_BANK_CAPACITANCES, 5)
         gains = counted("gain bank capacitances", gain_capacitances, DESIGN_GAIN_CAPACITANCES, 4)
+        trims = counted("trim array capacitances", trim_capacitances, DESIGN_TRIM_CAPACITANCES, 5)
         # The switched-off bank's capacitance stays when the bank is on, because most of it is
-        # the switch's own junction and overlap on the summing node.
-        summing = [SUMMING_WIRE + inputs[k] + banks[k] for k in range(5)]
+        # the switch's own junction and overlap on the summing node. The same holds for the
+        # integrator's trim array, taken with every branch off.
+        summing = [SUMMING_WIRE + inputs[k] + banks[k] + trims[k] for k in range(5)]
         summing[0] += gains[gain_code]
 
         if bank_switches is None:
@@ -256,9 +276,9 @@ class Filter:
             switches = tuple(positive(f"bank switch {k + 1}", value)
                              for k, value in enumerate(counted("bank switches", bank_switches, None, 5)))
         return cls(resistor=DESIGN_RESISTOR * resistor_factor,
-                   capacitors=tuple(value * capacitor_factor for value in DESIGN_CAPACITORS),
-                   lead=tuple(value * lead_factor for value in DESIGN_LEADS),
-                   bank_lead=tuple((value - BANK_SWITCH) * lead_factor + switch
+                   capacitors=tuple(value * capacitor_factor * trim for value in DESIGN_CAPACITORS),
+                   lead=tuple(value * lead_factor / trim for value in DESIGN_LEADS),
+                   bank_lead=tuple(((value - BANK_SWITCH) * lead_factor + switch) / trim
                                    for value, switch in zip(DESIGN_LEADS, switches)),
                    summing_capacitance=tuple(summing), amplifiers=amplifiers, gain_code=gain_code,
                    string=string, double=double, temperature=temperature)

@@ -16,7 +16,10 @@ from ola.command import environment, simulate
 
 POSITIONS = range(1, 6)
 BAND_HZ = 10e6
-LOADS = ("input_capacitances", "bank_capacitances", "gain_capacitances", "bank_switches")
+LOADS = ("input_capacitances", "bank_capacitances", "gain_capacitances", "bank_switches", "trim_capacitances")
+
+# The filter deck runs ola_leapfrog, whose trim pins are tied to the nominal code.
+CODE = model.NOMINAL_CODE
 
 
 def filter_sizes(root):
@@ -41,23 +44,38 @@ def filter_sizes(root):
 
 
 def lead_length(lead):
-    """Length of each of the two parallel res_high_po_5p73 units, as ola_integrator computes it."""
+    """Length of each of the two parallel res_high_po_5p73 units for a lead of `lead` Ohm."""
     return (2 * lead - 72.76) / 56.64
 
 
+def code_pins(code):
+    """Trim pins trim5 to trim0 of a code as supply names."""
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in range(5, -1, -1))
+
+
 def side_loads(position, side, output, sides, leads):
-    """In-place load of one op-amp output: lead and capacitor to the opposite
-    summing node, two filter-resistor branches, the wire, held at AC ground."""
+    """In-place load of one op-amp output: the fixed part of the integrating capacitor
+    and its lead to the opposite summing node, two filter-resistor branches, the wire,
+    held at AC ground. The trim array is placed once for both sides (trim_load)."""
     name = f"{position}{side}"
+    fixed_lead = lead_length(leads[position - 1] / model.TRIM_FIXED)
+    fixed_side = (f"{{sqrt({model.TRIM_FIXED})*({sides[position - 1]}+1e6*sw_cap_mim_dw)"
+                  f"-1e6*sw_cap_mim_dw}}")
     lines = [
-        f"xrza{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(leads[position - 1]):.4f}",
-        f"xrzb{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={lead_length(leads[position - 1]):.4f}",
+        f"xrza{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={fixed_lead:.4f}",
+        f"xrzb{name} vg cap{name} 0 sky130_fd_pr__res_high_po_5p73 l={fixed_lead:.4f}",
     ]
-    lines += [f"xc{unit}{name} cap{name} {output} sky130_fd_pr__cap_mim_m3_1 w={sides[position - 1]} "
-              f"l={sides[position - 1]}" for unit in (1, 2, 3)]
+    lines += [f"xc{unit}{name} cap{name} {output} sky130_fd_pr__cap_mim_m3_1 w={fixed_side} l={fixed_side}"
+              for unit in (1, 2, 3)]
     lines += [f"xr{unit}{name} {output} vg 0 sky130_fd_pr__res_high_po_0p35 l=15.11" for unit in (1, 2, 3, 4)]
     lines += [f"cw{name} {output} 0 30f", f"cwcap{name} cap{name} 0 3f"]
     return lines
+
+
+def trim_load(position, sides, leads, code=CODE):
+    """The integrator's trim array at `code` on both outputs of op-amp `position`."""
+    return [f"xtrimload{position} o{position}p o{position}n vg vg {code_pins(code)} vdd 0 ola_trimbank "
+            f"side={sides[position - 1]} lead={leads[position - 1]}"]
 
 
 def blocks_deck(header, netlist, sides, leads):
@@ -88,14 +106,17 @@ def blocks_deck(header, netlist, sides, leads):
         ]
     lines += [
         "",
-        "* one capacitor bank of each integrator off and one on, their summing side driven",
+        "* one capacitor bank of each integrator off, one on with its trim branches off,",
+        "* and one trim array with every branch off, their summing side driven",
     ]
     for k in POSITIONS:
         lines += [
-            f"xbankoff{k} vg vg boff{k} vg 0 vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
+            f"xbankoff{k} vg vg boff{k} vg 0 {code_pins(CODE)} vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
             f"vbankoff{k} boff{k} vg dc 0 ac 1",
-            f"xbankon{k} vg vg bon{k} vg vdd vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
+            f"xbankon{k} vg vg bon{k} vg vdd {code_pins(0)} vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
             f"vbankon{k} bon{k} vg dc 0 ac 1",
+            f"xtrimoff{k} vg vg toff{k} vg {code_pins(0)} vdd 0 ola_trimbank side={sides[k - 1]} lead={leads[k - 1]}",
+            f"vtrimoff{k} toff{k} vg dc 0 ac 1",
         ]
     lines += [
         "",
@@ -117,10 +138,12 @@ def blocks_deck(header, netlist, sides, leads):
             f"ldc{k}n o{k}p f{k}n 1e9",
             f"cdc{k}p f{k}p vg 1",
             f"cdc{k}n f{k}n vg 1",
-            f"xbank{k} o{k}n o{k}p vg vg 0 vdd 0 ola_capbank side={sides[k - 1]} lead={leads[k - 1]}",
+            f"xbank{k} o{k}n o{k}p vg vg 0 {code_pins(CODE)} vdd 0 ola_capbank side={sides[k - 1]} "
+            f"lead={leads[k - 1]}",
             f"xtap{k} o{k}p o{k}n vg vg 0 vdd 0 ola_tap",
         ]
         lines += side_loads(k, "p", f"o{k}p", sides, leads) + side_loads(k, "n", f"o{k}n", sides, leads)
+        lines += trim_load(k, sides, leads)
     lines += [
         "cloadp o5p 0 1p",
         "cloadn o5n 0 1p",
@@ -148,7 +171,8 @@ def blocks_deck(header, netlist, sides, leads):
     # With only the p input driven, the current into it less the current into the n
     # input is what a differential drive draws from each side, because the pair is
     # symmetric. The switch is read across its terminals inside the bank, so a bank
-    # drawn with other node names stops the deck rather than giving a wrong value.
+    # drawn with other node names stops the deck rather than giving a wrong value. Its
+    # trim branches are off, so the current is the fixed part's alone.
     for k in POSITIONS:
         lines += [
             f"let a{k} = (v(o{k}p) - v(o{k}n)) / (v(in{k}p) - v(in{k}n))",
@@ -159,6 +183,8 @@ def blocks_deck(header, netlist, sides, leads):
             f"wrdata bankoff{k}.dat real(yoff{k}) imag(yoff{k})",
             f"let zswitch{k} = (v(bon{k}) - v(xbankon{k}.leadp)) / -i(vbankon{k})",
             f"wrdata switch{k}.dat real(zswitch{k}) imag(zswitch{k})",
+            f"let ytrim{k} = -i(vtrimoff{k})",
+            f"wrdata trimoff{k}.dat real(ytrim{k}) imag(ytrim{k})",
         ]
     for code in range(4):
         lines += [f"let ygain{code} = -i(vgsum{code})",
@@ -225,19 +251,27 @@ def resistance(frequency, impedance, at_hz=BAND_HZ):
 
 
 def summing_loads(folder):
-    """Per-side capacitances on the summing nodes and the bank switches' on resistance."""
+    """Per-side capacitances on the summing nodes and the bank switches' on resistance.
+
+    The bank's fixed part carries 0.675 of C_k through a switch scaled to match, and each
+    trim branch has its share of the same switch, so the whole bank's switch is the fixed
+    part's times 0.675.
+    """
     table = lambda name, vector: complex_table(os.path.join(folder, f"{name}.dat"), vector)
     return {
         "input_capacitances": tuple(capacitance(*table(f"input{k}", f"yin{k}")) for k in POSITIONS),
         "bank_capacitances": tuple(capacitance(*table(f"bankoff{k}", f"yoff{k}")) for k in POSITIONS),
         "gain_capacitances": tuple(capacitance(*table(f"gainbank{code}", f"ygain{code}")) for code in range(4)),
-        "bank_switches": tuple(resistance(*table(f"switch{k}", f"zswitch{k}")) for k in POSITIONS),
+        "bank_switches": tuple(model.TRIM_FIXED * resistance(*table(f"switch{k}", f"zswitch{k}"))
+                               for k in POSITIONS),
+        "trim_capacitances": tuple(capacitance(*table(f"trimoff{k}", f"ytrim{k}")) for k in POSITIONS),
     }
 
 
 def measured_filter(factors, amplifiers, paths, **settings):
     """The model at one corner with every block figure that the blocks deck measured."""
     loads = {name: paths[name] for name in LOADS}
+    settings = {"code": CODE, **settings}
     return model.Filter.at(amplifiers=tuple(amplifiers), strings=paths["strings"], **factors, **loads, **settings)
 
 
@@ -309,6 +343,7 @@ def main():
     print(f"bank_off_ff = {1e15 * max(paths['bank_capacitances']):.4g}")
     print(f"gain_bank0_ff = {1e15 * paths['gain_capacitances'][0]:.4g}")
     print(f"bank_switch_ohm = {max(paths['bank_switches']):.4g}")
+    print(f"trim_off_ff = {1e15 * max(paths['trim_capacitances']):.4g}")
     print(f"opamp_gbw_mhz = {min(amplifier.gbw_hz for amplifier in amplifiers) / 1e6:.4g}")
     print(f"opamp_dc_gain_db = {20 * math.log10(min(amplifier.dc_gain for amplifier in amplifiers)):.4g}")
     print(f"opamp_excess_phase_deg = {max(amplifier.excess_phase_deg(10e6) for amplifier in amplifiers):.4g}")

@@ -65,6 +65,8 @@ SCHEMATIC_LOADS = {
     "bank_capacitances": (23.72e-15,) * 5,
     "gain_capacitances": (54.66e-15, 64.01e-15, 83.02e-15, 120.8e-15),
     "bank_switches": (29.03, 29.12, 29.25, 29.12, 29.03),
+    # these figures were taken before the integrators had trim arrays
+    "trim_capacitances": (0.0,) * 5,
 }
 HALF_GBW_AMPLIFIERS = (
     (12928, 1.8895e+08, 1.7733e+09),
@@ -248,3 +250,61 @@ def test_model_bench_reads_the_filter_sizes(tmp_path):
                                                          .replace("side3=26.92", "side3=22.41"))
     with pytest.raises(measure.MeasureError, match="MIM unit sides"):
         model_bench.filter_sizes(str(tmp_path))
+
+
+def test_code_is_a_capacitor_multiplier():
+    assert model.code_factor(26) == 1.0
+    assert model.code_factor(0) == pytest.approx(0.675)
+    assert model.code_factor(63) == pytest.approx(1.4625)
+    nominal = model.Filter.at()
+    for code, factor in ((0, 0.675), (63, 1.4625)):
+        trimmed = model.Filter.at(code=code)
+        for k in range(5):
+            assert trimmed.capacitors[k] == pytest.approx(factor * nominal.capacitors[k], rel=1e-12)
+            # every branch keeps Rz_k C_k, so the lead goes down as the capacitor goes up
+            assert trimmed.lead[k] == pytest.approx(nominal.lead[k] / factor, rel=1e-12)
+            assert trimmed.bank_lead[k] * trimmed.capacitors[k] == \
+                pytest.approx(nominal.bank_lead[k] * nominal.capacitors[k], rel=1e-12)
+
+
+def test_code_moves_the_capacitors_and_leads_together():
+    frequency = np.logspace(5, 8, 600)
+    corners = [measure.response_figures(frequency, model.Filter.at(code=code).response(frequency))["f3db_mhz"]
+               for code in (0, 26, 63)]
+    assert corners[0] > corners[1] > corners[2]
+    # the same input strings in both, since switch_factor also moves the gain switches
+    strings = (3975.0, 1975.0, 975.0, 475.0)
+    for code, factor in ((0, 0.675), (63, 1.4625)):
+        coded = model.Filter.at(code=code, strings=strings).response(frequency)
+        scaled = model.Filter.at(capacitor_factor=factor, lead_factor=1 / factor, switch_factor=1 / factor,
+                                 strings=strings).response(frequency)
+        assert np.allclose(coded, scaled, rtol=1e-9, atol=0)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 26.0, "26", True, None])
+def test_bad_code_fails(code):
+    with pytest.raises(model.ModelError):
+        model.code_factor(code)
+    with pytest.raises(model.ModelError):
+        model.Filter.at(code=code)
+
+
+def test_trim_array_load_sits_on_the_summing_node():
+    design = model.Filter.at()
+    loaded = model.Filter.at(trim_capacitances=(40e-15,) * 5)
+    for k in range(5):
+        assert loaded.summing_capacitance[k] - design.summing_capacitance[k] == \
+            pytest.approx(40e-15 - model.DESIGN_TRIM_CAPACITANCES[k])
+    with pytest.raises(model.ModelError):
+        model.Filter.at(trim_capacitances=(40e-15,) * 4)
+    with pytest.raises(model.ModelError):
+        model.Filter.at(trim_capacitances=(-1e-15,) * 5)
+
+
+def test_code_pins_are_msb_first():
+    from ola import model_bench
+    assert model_bench.code_pins(26) == "0 vdd vdd 0 vdd 0"
+    assert model_bench.code_pins(0) == "0 0 0 0 0 0"
+    assert model_bench.code_pins(63) == "vdd vdd vdd vdd vdd vdd"
+    assert model_bench.code_pins(32) == "vdd 0 0 0 0 0"
+    assert model_bench.code_pins(1) == "0 0 0 0 0 vdd"
