@@ -109,10 +109,11 @@ The integrator
 
 Each integrator is one subcircuit, ``ola_integrator``, placed five times in
 ``ola_filter``. It contains the op-amp, two lead resistors and three MIM units
-on each side, and the capacitor bank for the 5 MHz setting. Its ports are the
-summing nodes (sump, sumn), the outputs (outp, outn), vcm, ibias, bw5 and the
-supplies, and its two size parameters are ``side`` (the MIM unit's side) and
-``lead`` (the lead resistance) from the table above. The input
+on each side, a trim array, and the capacitor bank for the 5 MHz setting. Its
+ports are the summing nodes (sump, sumn), the outputs (outp, outn), vcm, ibias,
+bw5, the trim code (trim5 to trim0) and the supplies, and its two size
+parameters are ``side`` (the MIM unit's side of C_k) and ``lead`` (Rz_k) from
+the table above. The input
 and damping resistors stay in ``ola_filter``, because they are the wiring of the
 leapfrog.
 
@@ -220,10 +221,9 @@ when they sit low. Together with the sinks this brings the outputs back to VCM
 from either rail, even with the input pair cut off, which the ``recovery`` bench
 shows from all op-amps at VDD. The error amplifier's pair has its n-well on VDD and L = 0.5 um, which raises
 its threshold so that its source stays high enough above ``cmg`` at ff and
-1.62 V. The margins of both loops in place at each corner are on the
-verification page (rows stability and cm_stability), and at the corner
-crossings, also with every integrating capacitor 1.46 times larger as the
-tuning codes will make it, in the corner crossings record.
+1.62 V. The margins of both loops in place at each corner, at trim codes 0,
+26 and 63, are on the verification page (rows stability and cm_stability), and
+at the corner crossings in the corner crossings record.
 
 VCM is 0.36 VDD (0.58 V at 1.62 V, 0.65 V at 1.8 V), tapped from a divider of 25
 filter units and decoupled by 7.2 pF of MIM. It answers the first row of the
@@ -240,9 +240,10 @@ devices' overdrive with each op-amp output driven 0.25 V above VCM.
 Capacitor and gain banks
 ------------------------
 
-The capacitor bank (``ola_capbank``) is a full copy of one integrator's C_k,
-three units a side of the same size, with a pair of 5p73 lead resistors
-shortened by 30 Ohm for its series switch (an lvt NMOS of 48 um). As in Wang, Wu
+The capacitor bank (``ola_capbank``) is a full copy of one integrator's
+capacitor at the same code, a fixed part of three units a side and its own trim
+array (see Trim arrays below). Its pair of 5p73 lead resistors is shortened for
+its series switch, an lvt NMOS whose 44 Ohm is 30 Ohm scaled to the fixed part. As in Wang, Wu
 and Huang, Section III.C, doubling every C_k halves the corner. The copy's
 bottom plate is on the op-amp output and its switch is at the virtual-ground
 end, where it needs no complement. When the bank is off, a small transmission
@@ -251,6 +252,69 @@ charge and hangs no load on the op-amp. A copy held at VCM through its switch
 would drop the in-place GBW by about 1.6 times (design review, review of the
 plan). The in-place crossover changes by 7.1, 6.3 and 8.4% between the settings,
 against 15%, and the 5 MHz corner reads 4.989 MHz at tt.
+
+Trim arrays
+~~~~~~~~~~~
+
+Every integrating capacitor, and its copy in the bank, is 0.675 C_k fixed plus
+the code times C_lsb = 0.0125 C_k, so codes 0 to 63 give 0.675 to 1.4625 C_k
+and code 26 (011010) gives exactly C_k. The fixed part keeps three units a side,
+each sized to a third of 0.675 C_k, and its lead is Rz_k / 0.675. The rest is
+``ola_trimbank``, placed once in each integrator and once in each bank, with six
+binary branches a side. Each branch has its own MIM unit and its own lead, so
+its time constant is Rz_k C_k and the phase lead does not move with the code.
+As in the bank, each branch is switched at the virtual-ground end by an lvt
+NMOS in series with its lead, and a small transmission gate shorts the idle
+branch's top plate to the output. The switch is part of the lead, scaled with
+the branch as the bank's 30 Ohm switch is, so the poly is 80 (Rz_k - 30) / b
+for a branch of b C_lsb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Capacitor
+     - Switch
+     - Lead resistor (Rz_k = 109 to 189 Ohm)
+   * - trim0
+     - 1 C_lsb
+     - 0.6 um, 2400 Ohm
+     - 0p35, 6.3 to 12.7 kOhm
+   * - trim1
+     - 2 C_lsb
+     - 1.2 um, 1200 Ohm
+     - 0p35, 3.2 to 6.4 kOhm
+   * - trim2
+     - 4 C_lsb
+     - 2.4 um, 600 Ohm
+     - 1p41, 1.6 to 3.2 kOhm
+   * - trim3
+     - 8 C_lsb
+     - 4.8 um, 300 Ohm
+     - 1p41, 0.79 to 1.6 kOhm
+   * - trim4
+     - 16 C_lsb
+     - 9.6 um, 150 Ohm
+     - 5p73, 395 to 795 Ohm
+   * - trim5
+     - 32 C_lsb
+     - 19.2 um, 75 Ohm
+     - two 5p73 in parallel, 198 to 398 Ohm
+
+Each MIM side comes from the kit's model, whose capacitance is ca (w + dw)^2
+with dw the edge bias ``sw_cap_mim_dw``, so a side of sqrt(share) (side + dw) - dw
+gives exactly its share of C_k. Each resistor length comes from the unit's
+resistance at tt (963.3 + 994.94 l for 0p35, 277.88 + 230.31 l for 1p41 and
+72.76 + 56.64 l for 5p73, in Ohm with l in um). The bank's own fixed switch is
+scaled to 0.675 of 48 um as well (32.4 um, 44 Ohm), and its branches are on only
+while both en and trim[i] are high, through a NAND and an inverter for each bit
+inside the bank.
+
+The code reaches every integrator through the ports trim5 to trim0 of
+``ola_filter``. For now ``ola_leapfrog`` ties them to code 26, and the fixture
+of the core benches sets ``.param code=26`` and drives the pins from it. The
+``stability`` bench runs codes 0, 26 and 63 (``--code`` takes a list), and the
+``headroom`` bench runs at code 63, where every trim switch is on and judged.
 
 The gain bank (``ola_gainbank``) has four one-hot strings a side, selected by g0
 to g3 and switched at the virtual-ground end (Section III.D of the same paper).
