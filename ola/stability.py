@@ -15,11 +15,14 @@ from ola.command import environment, simulate, subcircuit
 
 POSITIONS = range(1, 6)
 SETTINGS = (0, 1)
+# AC drive of the probes (vprobep, vproben, iprobep, iproben) for each run. They are
+# set with alter, because alterparam needs a reset, which expands the whole netlist
+# again and took half of each deck's time once the trim arrays were in.
 RUNS = {
-    "dmv": "vdm=1",
-    "dmi": "idm=1",
-    "cmv": "vcmi=1",
-    "cmi": "icm=1",
+    "dmv": (0.5, -0.5, 0, 0),
+    "dmi": (0, 0, 0.5, -0.5),
+    "cmv": (1, 1, 0, 0),
+    "cmi": (0, 0, 1, 1),
 }
 MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
 CODE = re.compile(r"^\.param\s+code\s*=\s*26\s*$", re.MULTILINE | re.IGNORECASE)
@@ -121,20 +124,17 @@ def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, pos
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for run, setting_text in RUNS.items():
+    sources = [f"v.xdut.xint{position}.xamp.vprobep", f"v.xdut.xint{position}.xamp.vproben",
+               f"i.xdut.xint{position}.xamp.iprobep", f"i.xdut.xint{position}.xamp.iproben"]
+    for run, drive in RUNS.items():
         if run.startswith("dm"):
             voltage = f"v({vp})-v({vn})"
             current = f"i({probe}.vprobep)-i({probe}.vproben)"
         else:
             voltage = f"(v({vp})+v({vn}))/2"
             current = f"(i({probe}.vprobep)+i({probe}.vproben))/2"
+        lines += [f"alter {source} acmag={value:g}" for source, value in zip(sources, drive)]
         lines += [
-            "alterparam vdm=0",
-            "alterparam idm=0",
-            "alterparam vcmi=0",
-            "alterparam icm=0",
-            f"alterparam {setting_text}",
-            "reset",
             "ac dec 40 100k 10g",
             f"let vl = {voltage}",
             f"let il = {current}",

@@ -147,3 +147,15 @@ def test_worst_is_taken_over_codes_in_either_order():
 def test_worst_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         stability.worst([])
+
+
+def test_probe_drives_break_the_loop_one_way_at_a_time():
+    assert set(stability.RUNS) == {"dmv", "dmi", "cmv", "cmi"}
+    for run, (vp, vn, ip, in_) in stability.RUNS.items():
+        voltage, current = (vp, vn), (ip, in_)
+        driven, idle = (voltage, current) if run.endswith("v") else (current, voltage)
+        assert idle == (0, 0)
+        if run.startswith("dm"):
+            assert driven[0] == -driven[1] == 0.5
+        else:
+            assert driven[0] == driven[1] == 1
