@@ -1093,3 +1093,183 @@ Phase margin at tt below the plan's 60 degrees
    (design notes, Op-amp layout on the fold nodes). The worst corner keeps
    50.8 degrees and the worst crossing 46.3, so the 45-degree rows hold, but
    the tt budget is missed by 3.6 degrees.
+
+Trim arrays
+-----------
+
+Every integrating capacitor and its 5 MHz copy became 0.675 C_k fixed plus a
+six-bit ``ola_trimbank``, with code 26 giving C_k (design description, Trim
+arrays). The bench parameter ``cscale`` is gone, because the code now does what
+it stood in for. The stability bench takes ``--code`` with a list (0, 26 and 63
+by default), and the crossings record's ``stability_code63`` takes the place of
+the bench at a scale of 1.46. Figures below are from ``signoff sim
+signoff/ola_leapfrog.toml BENCH --corner CORNER`` on the circuit of commit
+632bbda, the op-amp extracted and every other block on its schematic, against
+the full sign-off run of commit 1b2fe7e for the figures before.
+
+A listed child cell was written twice
+   With ``ola_trimbank`` in ``[library] cells`` next to ``ola_capbank``,
+   signoff wrote the trim array into the netlist once as a cell of its own
+   and once more under the bank that uses it. ngspice then refused the
+   integrator's ``xtrim`` instance ("14 formal but 2 actual params") and the
+   ac bench did not run. Left out of the list, the bank's schematic had no
+   ``.subckt ola_trimbank`` and signoff stopped. The bank now has a
+   ``[[cell]]`` entry whose schematic is both files, so the array is read
+   with the bank and written once.
+
+The planted faults no longer applied
+   The filter's new trim ports changed the ``.subckt ola_filter`` line and
+   every ``xint`` line, so fault_tap_enable and three of the localisation
+   slips failed ``git apply``. Each was rebuilt on the new lines with its
+   change and its description as they were.
+
+Narrow trim switches lose some overdrive
+   The 0.6 um switch of the smallest branch has a higher threshold than the
+   wide ones. At slow_cold with the input common mode 0.1 V above VCM its
+   overdrive is 111 mV, against 152 mV for the bank's own switch (headroom
+   bench at code 63, operating point of each switch). The 50 mV rule still
+   holds with 61 mV to spare, and the headroom row stays at the op-amp's
+   devices (52.73 mV at slow_cold, as before).
+
+The rows at code 26 against the figures before the arrays, at tt unless a
+corner is given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Before
+     - Code 26
+   * - f3db (ac)
+     - 9.836 MHz
+     - 9.844 MHz
+   * - Ripple (ac)
+     - 0.217 dB
+     - 0.238 dB
+   * - Rejection at 25 MHz (ac)
+     - 52.66 dB
+     - 52.63 dB
+   * - f3db, 5 MHz setting (ac5)
+     - 4.988 MHz
+     - 4.990 MHz
+   * - IM3 (im3)
+     - -91.07 dBc
+     - -91.29 dBc
+   * - Headroom, tt / slow_cold / fast_hot (headroom)
+     - 93.63 / 52.73 / 72.24 mV
+     - 93.63 / 52.73 / 72.24 mV
+   * - Bank off load on the output (capbank_block)
+     - 44.3 fF
+     - 106.6 fF
+   * - Bank off load on the summing node (capbank_block)
+     - 23.7 fF
+     - 35.4 fF
+   * - Gain at 2 and 7 MHz after power-up (function)
+     - -0.077 / -0.079 dB
+     - -0.076 / -0.064 dB
+   * - Model against transistors, f3db, tt / slow_cold / fast_hot (model)
+     - 0.006 / 0.121 / 0.123%
+     - 0.034 / 0.093 / 0.082%
+   * - Model against transistors, ripple, tt / slow_cold / fast_hot (model)
+     - 0.0012 / 0.0017 / 0.0023 dB
+     - 0.0060 / 0.0049 / 0.0083 dB
+   * - Model's own ripple, tt / slow_cold / fast_hot (model)
+     - 0.218 / 0.183 / 0.304 dB
+     - 0.232 / 0.189 / 0.320 dB
+
+The idle bank now hangs 106.6 fF on each output against 44.3 fF, because
+every idle branch has its top plate, its shorting gate and its lead on the
+output. On the summing node the wider set of switch drains (70 um against
+48 um) adds 12 fF to the idle bank and 19.4 fF for the integrator's own array with every branch off
+(``trim_off_ff``, model bench at tt). The model bench measures both and feeds
+them to the model, whose ripple agreement nonetheless came down from about
+0.002 dB to 0.005 to 0.008 dB against the row's 0.01 dB. Adding summing-node
+capacitance in the model lowers the error at tt and fast_hot but raises it at
+slow_cold, so the remainder is not a missing capacitance alone. Two pieces are
+not measured: the channel charge of the branches that are on at code 26, which
+the array taken with every branch off leaves out, and the 0p35 and 1p41 leads
+of the small branches, which follow the poly's width bias at ss and ff (about
+3% for 0p35) while the model moves every lead with one 5p73 unit.
+
+Stability at the three codes
+   The stability bench at codes 0, 26 and 63, both settings, test tap on,
+   gave the margins below. Every worst case is op-amp 5 in the 5 MHz
+   setting. The locked rows' 45 degrees hold at every code and corner, and
+   the worst is 49.7 degrees at fast_hot and code 63, where the tap, the
+   bank and the largest capacitor all load the output. Before the arrays the
+   worst was 56.59, 59.59 and 51.01 degrees at tt, slow_cold and fast_hot.
+   The crossover shift between the settings is now taken as the worst over
+   the codes, and code 0 sets it (14.7% at fast_hot against the row's 15%),
+   because the 10 MHz setting's load is smallest there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - PM (deg)
+     - CM PM (deg)
+     - Least crossover (MHz)
+     - Crossover shift (%)
+   * - tt
+     - 0 / 26 / 63
+     - 55.7 / 55.2 / 54.8
+     - 59.7 / 59.6 / 59.4
+     - 283 / 294 / 302
+     - 12.6 / 8.4 / 5.9
+   * - slow_cold
+     - 0 / 26 / 63
+     - 58.3 / 57.9 / 57.5
+     - 60.0 / 59.9 / 59.7
+     - 231 / 241 / 246
+     - 10.4 / 7.3 / 4.7
+   * - fast_hot
+     - 0 / 26 / 63
+     - 50.7 / 50.1 / 49.7
+     - 58.4 / 58.3 / 58.1
+     - 340 / 357 / 368
+     - 14.7 / 10.4 / 6.9
+
+The arrays double the whole-filter benches' time
+   The arrays add 480 MOS, 120 MIM units and 140 lead resistors to the
+   filter, and the banks' enable logic another 180 MOS. Each bench below was
+   timed once at tt with ``signoff sim``, two runs at a time on a machine
+   shared with other work (load average 2 to 5), so the wall times carry a
+   spread of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - With the arrays (s)
+   * - ac (nominal and 8 mismatch samples)
+     - 28
+     - 66
+   * - stability (codes 0, 26 and 63 after)
+     - 71
+     - 627
+   * - function
+     - 226
+     - 449
+   * - im3
+     - 157
+     - 317
+   * - testmode
+     - 290
+     - 599
+
+Most of the added time is ngspice's subcircuit and parameter expansion, not
+the analysis. Run back to back on the same machine, the nominal ac deck spent
+15.5 s expanding and 3.2 s in analysis before, and 50.1 s and 6.1 s with the
+arrays. The stability bench reset the circuit for each of its four probe
+drives, and every reset expanded the netlist again. It now sets the drives
+with ``alter``, which gives the same loop gains to the last digit and took
+one deck (op-amp 5, 5 MHz setting, code 26) from 51.9 s to 25.0 s, against
+13.2 s for the deck before the arrays. With three codes the bench still costs
+about six times what it did. CI took about 13 minutes on 8 cores before, and
+if every whole-filter bench slows as these did it comes near 26 to 28
+minutes, which is inside the 30-minute budget but not by much, so the first
+full run with the arrays must be timed. Writing the trim array's sizes as
+expressions on its instance lines, in place of its twelve ``.param`` lines,
+took another 10% off the ac deck in one trial and is not applied.
