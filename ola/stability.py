@@ -1,8 +1,8 @@
 """Differential and common-mode loop gain of each op-amp in place, by Tian's method.
 
-Command bench: for each integrator and bandwidth setting it writes a deck in which
-that op-amp's outputs reach the filter through probe sources, runs ngspice, and
-prints the smallest phase margins.
+Command bench: for each trim code, integrator and bandwidth setting it writes a deck
+in which that op-amp's outputs reach the filter through probe sources, runs ngspice,
+and prints the smallest phase margins over all of them.
 """
 
 import argparse
@@ -15,14 +15,18 @@ from ola.command import environment, simulate, subcircuit
 
 POSITIONS = range(1, 6)
 SETTINGS = (0, 1)
+# AC drive of the probes (vprobep, vproben, iprobep, iproben) for each run. They are
+# set with alter, because alterparam needs a reset, which expands the whole netlist
+# again and took half of each deck's time once the trim arrays were in.
 RUNS = {
-    "dmv": "vdm=1",
-    "dmi": "idm=1",
-    "cmv": "vcmi=1",
-    "cmi": "icm=1",
+    "dmv": (0.5, -0.5, 0, 0),
+    "dmi": (0, 0, 0.5, -0.5),
+    "cmv": (1, 1, 0, 0),
+    "cmi": (0, 0, 1, 1),
 }
 MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
-SCALE = re.compile(r"^\.param\s+cscale\s*=\s*1\s*$", re.MULTILINE | re.IGNORECASE)
+CODE = re.compile(r"^\.param\s+code\s*=\s*26\s*$", re.MULTILINE | re.IGNORECASE)
+CODES = (0, 26, 63)
 
 
 def probed_opamp(text):
@@ -78,14 +82,21 @@ def probed_filter(text, position):
     return text, words[3], words[4]
 
 
-def scaled_fixture(fixture, scale):
-    """The fixture with its capacitor scale set; the fixture must hold the default of 1."""
-    if scale <= 0:
-        raise measure.MeasureError(f"capacitor scale {scale} is not positive")
-    text, count = SCALE.subn(f".param cscale={scale:g}", fixture)
+def coded_fixture(fixture, code):
+    """The fixture with its trim code set; the fixture must hold the nominal code 26 once."""
+    if not isinstance(code, int) or not 0 <= code <= 63:
+        raise measure.MeasureError(f"trim code {code!r} is not 0 to 63")
+    text, count = CODE.subn(f".param code={code}", fixture)
     if count != 1:
-        raise measure.MeasureError(f"the fixture sets cscale=1 {count} times, not once")
+        raise measure.MeasureError(f"the fixture sets code=26 {count} times, not once")
     return text
+
+
+def trim_code(text):
+    code = int(text)
+    if not 0 <= code <= 63:
+        raise argparse.ArgumentTypeError(f"trim code {code} is not 0 to 63")
+    return code
 
 
 def node(name):
@@ -113,20 +124,17 @@ def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, pos
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for run, setting_text in RUNS.items():
+    sources = [f"v.xdut.xint{position}.xamp.vprobep", f"v.xdut.xint{position}.xamp.vproben",
+               f"i.xdut.xint{position}.xamp.iprobep", f"i.xdut.xint{position}.xamp.iproben"]
+    for run, drive in RUNS.items():
         if run.startswith("dm"):
             voltage = f"v({vp})-v({vn})"
             current = f"i({probe}.vprobep)-i({probe}.vproben)"
         else:
             voltage = f"(v({vp})+v({vn}))/2"
             current = f"(i({probe}.vprobep)+i({probe}.vproben))/2"
+        lines += [f"alter {source} acmag={value:g}" for source, value in zip(sources, drive)]
         lines += [
-            "alterparam vdm=0",
-            "alterparam idm=0",
-            "alterparam vcmi=0",
-            "alterparam icm=0",
-            f"alterparam {setting_text}",
-            "reset",
             "ac dec 40 100k 10g",
             f"let vl = {voltage}",
             f"let il = {current}",
@@ -154,15 +162,28 @@ def checked(function, frequency, loop, where):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m ola.stability")
-    parser.add_argument("--scale", type=float, default=1.0,
-                        help="factor on every integrating capacitor, dividing its lead (cscale)")
+    parser.add_argument("--code", type=trim_code, nargs="+", default=list(CODES),
+                        help="trim codes of every integrating capacitor (default 0 26 63)")
     return parser.parse_args(argv)
+
+
+def worst(results):
+    """Smallest differential and common-mode margins over (code, position, setting) results.
+
+    Each result is (code, position, setting, margin, common); the worst of each kind is
+    (margin, code, position, setting), taken independently.
+    """
+    if not results:
+        raise measure.MeasureError("no loop was measured")
+    differential = min((margin, code, position, setting) for code, position, setting, margin, _ in results)
+    common = min((common, code, position, setting) for code, position, setting, _, common in results)
+    return differential, common
 
 
 def main(argv=None):
     options = arguments(argv)
     root = os.getcwd()
-    margins, common, crossings = [], [], {}
+    results, crossings = [], {}
     try:
         header, netlist, folder = environment()
         with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
@@ -175,30 +196,36 @@ def main(argv=None):
         with open(os.path.join(root, "benches", "fixture_filter.spice")) as handle:
             fixture = "".join(line for line in handle
                               if not (line.lower().startswith(".include") and "/spice/" in line))
-        fixture = scaled_fixture(fixture, options.scale)
 
-        for position in POSITIONS:
-            for setting in SETTINGS:
-                run = os.path.join(folder, f"amp{position}_bw{setting}")
-                simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, fixture,
-                                                position, setting))
-                where = f"op-amp {position}, setting {setting}"
-                frequency, loop = loop_gain(run, "dm")
-                margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")
-                margins.append(margin)
-                crossings[(position, setting)] = crossing
-                frequency, loop = loop_gain(run, "cm")
-                common.append(checked(measure.phase_margin, frequency, loop, f"{where}, common mode")[0])
-                print(f"amp{position}_bw{setting}: pm {margin:.1f} deg at {crossing / 1e6:.0f} MHz, "
-                      f"cm pm {common[-1]:.1f} deg", file=sys.stderr)
+        for code in options.code:
+            coded = coded_fixture(fixture, code)
+            for position in POSITIONS:
+                for setting in SETTINGS:
+                    run = os.path.join(folder, f"code{code}_amp{position}_bw{setting}")
+                    simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, coded,
+                                               position, setting))
+                    where = f"code {code}, op-amp {position}, setting {setting}"
+                    frequency, loop = loop_gain(run, "dm")
+                    margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")
+                    crossings[(code, position, setting)] = crossing
+                    frequency, loop = loop_gain(run, "cm")
+                    common = checked(measure.phase_margin, frequency, loop, f"{where}, common mode")[0]
+                    results.append((code, position, setting, margin, common))
+                    print(f"code{code}_amp{position}_bw{setting}: pm {margin:.1f} deg at {crossing / 1e6:.0f} MHz, "
+                          f"cm pm {common:.1f} deg", file=sys.stderr)
+            differential, common = worst([result for result in results if result[0] == code])
+            print(f"code {code}: worst pm {differential[0]:.1f} deg (op-amp {differential[2]}, setting "
+                  f"{differential[3]}), worst cm pm {common[0]:.1f} deg (op-amp {common[2]}, setting {common[3]})",
+                  file=sys.stderr)
+        differential, common = worst(results)
     except (measure.MeasureError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 
-    shift = max(abs(crossings[(position, 1)] / crossings[(position, 0)] - 1) for position in POSITIONS)
-    print(f"capacitor scale {options.scale:g}", file=sys.stderr)
-    print(f"pm_deg = {min(margins):.4g}")
-    print(f"cm_pm_deg = {min(common):.4g}")
+    shift = max(abs(crossings[(code, position, 1)] / crossings[(code, position, 0)] - 1)
+                for code in options.code for position in POSITIONS)
+    print(f"pm_deg = {differential[0]:.4g}")
+    print(f"cm_pm_deg = {common[0]:.4g}")
     print(f"gbw_mhz = {min(crossings.values()) / 1e6:.4g}")
     print(f"crossover_shift_pct = {100 * shift:.4g}")
     return 0
