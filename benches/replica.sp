@@ -9,10 +9,10 @@ rfref fref_src fref 100
 
 * one trial as the tuner runs it
 * rst is high for the first 4 periods and the trial bits settle inside it. charge
-* rises 0.3 ns after the edge at 135 ns, as from a flip-flop, and stays high for 28
-* periods instead of 16, so the slowest code still reaches the threshold.
+* rises 0.3 ns after the edge at 135 ns, as from a flip-flop, and stays high for 40
+* periods instead of 16, so code 63 still reaches the threshold with R and C high.
 vrst rst_src 0 pwl(0 {vdd} 135.3n {vdd} 135.4n 0)
-vcharge charge_src 0 pwl(0 0 135.3n 0 135.4n {vdd} 1010.3n {vdd} 1010.4n 0)
+vcharge charge_src 0 pwl(0 0 135.3n 0 135.4n {vdd} 1385.3n {vdd} 1385.4n 0)
 vtrial trial_src 0 pwl(0 0 60n 0 60.1n {vdd})
 
 * C_k at this corner from three of the filter's MIM units
@@ -74,7 +74,7 @@ echo "ck_pf = $&ck_pf"
 alterparam ck = $&ck_measured
 reset
 save fref charge0 xr0.node xr0.xcharge.tap nodei0 xi0.tap xr26.node xr26.xcharge.tap nodei26 xi26.tap xr63.node xr63.xcharge.tap nodei63 xi63.tap
-tran 0.1n 1.1u 0 0.2n
+tran 0.1n 1.45u 0 0.2n
 let clock = v(fref)
 let charge = v(charge0)
 let node_r0 = v(xr0.node)

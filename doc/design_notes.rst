@@ -1093,3 +1093,62 @@ Phase margin at tt below the plan's 60 degrees
    (design notes, Op-amp layout on the fold nodes). The worst corner keeps
    50.8 degrees and the worst crossing 46.3, so the 45-degree rows hold, but
    the tt budget is missed by 3.6 degrees.
+
+Replica and comparator
+----------------------
+
+The replica charges a copy of integrator 1's capacitor through 12 of the
+filter's 16 kOhm units and compares it with a tap of a 55-unit divider (35
+below the tap, 20 above) on the rising fref edge that ends 16 periods of
+charge. The divider's 55 units give 0.18% one sigma of the corner from a
+unit mismatch of 1.03% (two units in parallel read 0.73% in 30 mismatch
+samples at tt), and it draws 2.05 uA at tt and 2.70 uA at fast_hot while
+charge is high, and 1.5 nA at tt when idle (a scratch deck of ola_replica
+with the supply ramped, schematic).
+
+NAND latch gave the comparator 12 mV of hysteresis
+   With the set-reset latch of NAND gates hung directly on the StrongARM
+   outputs, the comparator bench at tt tripped at +6.35 mV on the rising
+   ramp and -6.35 mV on the falling one. The gate whose other input was low
+   left its series node floating, so the two latch outputs saw different
+   loads depending on the last decision. Two inverters now sit between the
+   StrongARM and a NOR latch, so both sides carry the same load whatever was
+   decided, and the hysteresis is 0.08 mV, one step of the ramp.
+
+The divider tap took twice the node's kick
+   The input pair pulls about 30 fC from each input as the tail switches on.
+   With the compensation capacitors returned to a divider top driven by a
+   2 um pfet, the tap dipped 28 mV at the decision against the node's 13 mV,
+   so the comparator read about 15 mV in favour of above. The divider now
+   hangs from vdd and is switched at its foot by a 4 um nfet, and its
+   capacitors (one 45.8 fF unit per resistor, in the inverse ratio) go to
+   vdd and to the foot. Both dips are now 13.5 mV at code 26 (replica bench,
+   tt, schematic). A pfet on rstb puts the tap and the foot back at vdd in
+   the reset periods, so every trial starts from the same charge.
+
+Decisions flipped with a 0.2 ns time step
+   At a 0.2 ns maximum step the comparator in the replica decided above
+   with the node 6.3 mV below the tap. At 20 ps it decided below. The
+   regeneration takes well under 0.1 ns, so the comparator bench runs at a
+   50 ps maximum step (its offset and decision time agree with a 20 ps run
+   to 0.01 ns). The replica bench keeps 0.2 ns, because its figures are read
+   from the node and tap voltages 1 ns before each clock edge, away from the
+   kicks, and not from the comparator.
+
+Off branches slowed code 0 by 0.58%
+   With 2 um switches and 1 fF of wiring on each branch plate, every branch
+   that is off still adds its plate's parasitic through its own capacitor,
+   and code 0 charged 0.58% slower than the ideal capacitor (code 63,
+   -0.02%). The switches are now 1 um for branch 5, 0.65 um for branch 4
+   and minimum below, the plate wiring is estimated at 0.5 fF, and the fixed
+   part is 3.3 fF smaller than 0.675 C_k, which is what the off branches add
+   at code 26. The errors are then +0.14%, -0.04% and -0.11% at codes 0, 26
+   and 63 (replica bench, tt, schematic, commit e07732b).
+
+Symmetric latch held at its balance point
+   An operating point of ola_replica with the supply already up put both
+   NOR outputs at 0.91 V, and the cell drew 65 uA at tt. Two equal 2 fF
+   capacitors, heldb to vdd and held to vss, now pull the latch to above
+   low as the supply ramps, and a ramped start draws 1.5 nA. An operating
+   point taken with the supply at its final value can still find the
+   balance point, so a bench of the whole circuit must ramp the supply.

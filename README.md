@@ -83,7 +83,7 @@ register-cells` (the register's kit cells from the kit's layout).
 
 | View | Where |
 |---|---|
-| Schematic, one subcircuit a file | `spice/` (`ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_integrator`, `ola_filter`, `ola_leapfrog`, and the generated gate-level `ola_testreg`) |
+| Schematic, one subcircuit a file | `spice/` (`ola_opamp`, `ola_bias`, `ola_capbank`, `ola_gainbank`, `ola_tap`, `ola_integrator`, `ola_filter`, `ola_leapfrog`, the tuning loop's `ola_replica` and `ola_comparator`, and the generated gate-level `ola_testreg`) |
 | Layout of the op-amp | `layout/ola_opamp.tcl`, a Magic script on the kit's device generators; `make layout` writes `build/layout/ola_opamp.gds`, pictured in `doc/ola_opamp_layout.png` |
 | Extracted netlist | `make extract` writes `build/extracted/ola_opamp.spice` (capacitance only) and `build/extracted/ola_opamp_merged.spice`, with each device's parallel fingers merged, which the filter's benches simulate |
 | Model | `ola/model.py`, fed by the `model` bench (`ola/model_bench.py`) |
