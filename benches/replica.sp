@@ -11,7 +11,8 @@ rfref fref_src fref 100
 * rst is high for the first 4 periods and the trial bits settle inside it. charge
 * rises 0.3 ns after the edge at 135 ns, as from a flip-flop, and stays high for 40
 * periods instead of 16, so code 63 still reaches the threshold with R and C high.
-vrst rst_src 0 pwl(0 {vdd} 135.3n {vdd} 135.4n 0)
+* The next reset follows, 4 periods long, for the residual on the node and tap.
+vrst rst_src 0 pwl(0 {vdd} 135.3n {vdd} 135.4n 0 1385.3n 0 1385.4n {vdd})
 vcharge charge_src 0 pwl(0 0 135.3n 0 135.4n {vdd} 1385.3n {vdd} 1385.4n 0)
 vtrial trial_src 0 pwl(0 0 60n 0 60.1n {vdd})
 
@@ -73,8 +74,9 @@ let ck_pf = 1e12 * ck_measured
 echo "ck_pf = $&ck_pf"
 alterparam ck = $&ck_measured
 reset
-save fref charge0 xr0.node xr0.xcharge.tap nodei0 xi0.tap xr26.node xr26.xcharge.tap nodei26 xi26.tap xr63.node xr63.xcharge.tap nodei63 xi63.tap
-tran 0.1n 1.45u 0 0.2n
+save vdd fref charge0 xr0.node xr0.xcharge.tap nodei0 xi0.tap xr26.node xr26.xcharge.tap nodei26 xi26.tap xr63.node xr63.xcharge.tap nodei63 xi63.tap
+tran 0.1n 1.52u 0 0.2n
+let supply = v(vdd)
 let clock = v(fref)
 let charge = v(charge0)
 let node_r0 = v(xr0.node)
@@ -91,6 +93,6 @@ let node_i63 = v(nodei63)
 let tap_i63 = v(xi63.tap)
 set wr_singlescale
 set wr_vecnames
-wrdata replica.dat clock charge node_r0 tap_r0 node_i0 tap_i0 node_r26 tap_r26 node_i26 tap_i26 node_r63 tap_r63 node_i63 tap_i63
+wrdata replica.dat supply clock charge node_r0 tap_r0 node_i0 tap_i0 node_r26 tap_r26 node_i26 tap_i26 node_r63 tap_r63 node_i63 tap_i63
 .endc
 .end

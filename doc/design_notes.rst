@@ -1098,13 +1098,13 @@ Replica and comparator
 ----------------------
 
 The replica charges a copy of integrator 1's capacitor through 12 of the
-filter's 16 kOhm units and compares it with a tap of a 55-unit divider (35
-below the tap, 20 above) on the rising fref edge that ends 16 periods of
-charge. The divider's 55 units give 0.18% one sigma of the corner from a
+filter's 16 kOhm units and compares it with a tap of a 77-unit divider (48
+below the tap, 29 above) on the rising fref edge that ends 16 periods of
+charge. The divider's 77 units give 0.15% one sigma of the corner from a
 unit mismatch of 1.03% (two units in parallel read 0.73% in 30 mismatch
-samples at tt), and it draws 2.05 uA at tt and 2.70 uA at fast_hot while
-charge is high, and 1.5 nA at tt when idle (a scratch deck of ola_replica
-with the supply ramped, schematic).
+samples at tt). The string's 12 units alone give 0.30% one sigma, more than
+the plan's 0.7% at three sigma for string and capacitor together, and a
+longer string would take the threshold below the comparator's input range.
 
 NAND latch gave the comparator 12 mV of hysteresis
    With the set-reset latch of NAND gates hung directly on the StrongARM
@@ -1121,19 +1121,45 @@ The divider tap took twice the node's kick
    2 um pfet, the tap dipped 28 mV at the decision against the node's 13 mV,
    so the comparator read about 15 mV in favour of above. The divider now
    hangs from vdd and is switched at its foot by a 4 um nfet, and its
-   capacitors (one 45.8 fF unit per resistor, in the inverse ratio) go to
-   vdd and to the foot. Both dips are now 13.5 mV at code 26 (replica bench,
-   tt, schematic). A pfet on rstb puts the tap and the foot back at vdd in
-   the reset periods, so every trial starts from the same charge.
+   capacitors (one unit per resistor, in the inverse ratio, 2.52 pF in all)
+   go to vdd and to the foot. Both dips were then 13.5 mV at code 26
+   (replica bench, tt, schematic, with the first comparator sizing). Pfets
+   on rstb put the tap and the foot back at vdd in the reset periods, so
+   every trial starts from the same charge. The dips have not been read
+   again with the larger input pair of the present comparator.
+
+Comparator offset near 7 mV one sigma with a minimum latch
+   The first sizing (input pair 8/1 um, latch devices 1/0.15 um) had three of
+   eight mismatch samples outside the ramp's 8 mV and the other five between
+   4.1 and 7.9 mV (comparator bench, tt, schematic). Pairs of the kit's nfet
+   read 2.0 mV one sigma at 8/1 um and 31 mV at 1/0.15 um (16 mismatch
+   samples of two diodes at 10 uA), so the latch dominated. A scratch deck
+   of three sizings side by side gave 1.4 mV rms over nine samples with the
+   pair at 16/2 um and the latch at 8/0.5 um, against 2.4 mV with the latch
+   at 4/1 um. With that sizing the comparator bench reads 0.06 to 3.44 mV
+   over its eight samples (1.65 mV rms, mean -0.81 mV), and the decision
+   takes 1.59 ns at tt. The rms is a little over the plan's 1.5 mV, and the
+   row holds at its 4.5 mV.
+
+The larger comparator moved the crossing to code 22.4
+   The 16/2 um pair loads the node and the tap while it evaluates, and the
+   time to threshold at code 26 rose from 506.7 to 522.8 ns, which put the
+   crossing at c = 0.955 (code 22.4) with the 35/55 divider. The line
+   through the three codes gives 513.6 ns per unit of c and 9.9 ns at c = 0,
+   so the divider needs 0.624 of the supply. 48 of 77 units (0.6234) put the
+   crossing at c = 0.9898 (code 25.18) against the aim of 0.988 (code
+   25.06), 0.12 LSB high (replica bench, tt, schematic).
 
 Decisions flipped with a 0.2 ns time step
    At a 0.2 ns maximum step the comparator in the replica decided above
    with the node 6.3 mV below the tap. At 20 ps it decided below. The
    regeneration takes well under 0.1 ns, so the comparator bench runs at a
-   50 ps maximum step (its offset and decision time agree with a 20 ps run
-   to 0.01 ns). The replica bench keeps 0.2 ns, because its figures are read
-   from the node and tap voltages 1 ns before each clock edge, away from the
-   kicks, and not from the comparator.
+   50 ps maximum step. With the first sizing its decision time agreed with a
+   20 ps run within 0.01 ns at tt. The nominal offset is zero at both steps
+   by symmetry, and no mismatch sample was rerun at 20 ps, so the step's
+   effect on the offset figures is not known. The replica bench keeps 0.2 ns,
+   because its figures are read from the node and tap voltages 1 ns before
+   each clock edge, away from the kicks, and not from the comparator.
 
 Off branches slowed code 0 by 0.58%
    With 2 um switches and 1 fF of wiring on each branch plate, every branch

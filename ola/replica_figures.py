@@ -16,6 +16,7 @@ STEP_OFFSET_LIMIT = 0.5e-3
 # replica deck
 CODES = (0, 26, 63)
 CHARGE_PERIODS = 16
+RESET_PERIODS = 4
 FREF_HZ = 32e6
 
 
@@ -153,6 +154,21 @@ def charge_edge(time, clock, charge, vdd):
     return float(edges[-1])
 
 
+def reset_residuals(time, clock, charge, node, tap, vdd):
+    """Node above vss and tap below vdd at the end of the 4 reset periods after charge falls."""
+    charge_fall = crossings(time, charge, vdd / 2, rising=False)
+    if charge_fall.size != 1:
+        raise measure.MeasureError(f"charge falls {charge_fall.size} times, not once")
+    edges = crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges <= charge_fall[0]]
+    if edges.size == 0:
+        raise measure.MeasureError("charge does not fall after a fref rising edge")
+    end = edges[-1] + RESET_PERIODS / FREF_HZ
+    if end > time[-1]:
+        raise measure.MeasureError("the run ends before the reset does")
+    return float(np.interp(end, time, node)), float(vdd - np.interp(end, time, tap))
+
+
 def factor(code):
     return 0.675 + 0.0125 * code
 
@@ -169,12 +185,10 @@ def crossing_factor(codes, times, target):
 
 def replica_figures(table):
     time = table["time"]
-    vdd = float(np.max(table["clock"]))
-    if vdd <= 0:
-        raise measure.MeasureError("the clock never rises")
+    vdd = supply_level(table["supply"])
     start = charge_edge(time, table["clock"], table["charge"], vdd)
     figures = {}
-    real, errors = [], []
+    real, errors, residuals = [], [], []
     for code in CODES:
         replica = threshold_time(time, table[f"node_r{code}"], table[f"tap_r{code}"], start, vdd, table["clock"])
         ideal = threshold_time(time, table[f"node_i{code}"], table[f"tap_i{code}"], start, vdd, table["clock"])
@@ -182,7 +196,10 @@ def replica_figures(table):
         errors.append(100 * (replica - ideal) / ideal)
         figures[f"time{code}_ns"] = 1e9 * replica
         figures[f"time_error{code}_pct"] = errors[-1]
+        node_left, tap_left = reset_residuals(time, table["clock"], table["charge"], table[f"node_r{code}"], table[f"tap_r{code}"], vdd)
+        residuals.append(max(abs(node_left), abs(tap_left)))
     figures["time_error_pct"] = max(abs(error) for error in errors)
+    figures["reset_residual_mv"] = 1e3 * max(residuals)
     cross = crossing_factor(CODES, real, CHARGE_PERIODS / FREF_HZ)
     figures["cross_factor"] = cross
     figures["cross_code"] = (cross - 0.675) / 0.0125
@@ -202,7 +219,7 @@ def figures_comparator(folder):
 
 
 def figures_replica(folder):
-    columns = ["time", "clock", "charge"]
+    columns = ["time", "supply", "clock", "charge"]
     for code in CODES:
         columns += [f"node_r{code}", f"tap_r{code}", f"node_i{code}", f"tap_i{code}"]
     return replica_figures(measure.read_table(os.path.join(folder, "replica.dat"), columns))

@@ -3,16 +3,17 @@
 .subckt ola_comparator clk inp inn above vdd vss
 
 * tail and input pair
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16 ; evaluates within 2 ns at slow_cold
-xinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74 ; 8 um2 a side for 1.5 mV one sigma
-xinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16 ; twice the pair's finger width
+xinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74 ; 32 um2, about 0.7 mV one sigma of its own
+xinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 
 * regenerative latch
-* latp falls when inp is above inn, latn when it is below.
-xlnp latp latn dinp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; symmetric cross-coupled pair
-xlnn latn latp dinn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; symmetric cross-coupled pair
-xlpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* latp falls when inp is above inn, latn when it is below. A minimum-size latch
+* (1/0.15) gave about 7 mV one sigma, most of it from its own thresholds.
+xlnp latp latn dinp vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 um2, so the latch adds about 1 mV
+xlnn latn latp dinn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlpp latp latn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 um2, so the latch adds about 1 mV
+xlpn latn latp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * precharge while clk is low
 xprlp latp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; resets the outputs within the low half

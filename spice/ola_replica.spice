@@ -3,9 +3,9 @@
 .subckt ola_replica clk rst charge trial5 trial4 trial3 trial2 trial1 trial0 above vdd vss
 
 * MIM sides in um, solved at tt for C_k = 2.55 pF (three units of 20.47 um)
-* C_fixed = 0.675 C_k as two units, less the 3.3 fF that the off branches add at
-* code 26, and branch i = 2^i 0.0125 C_k as one unit
-.param side_fixed=20.579
+* C_fixed = 0.675 C_k as two units, less 1.8 fF of the plate parasitics that the
+* off branches add, and branch i = 2^i 0.0125 C_k as one unit
+.param side_fixed=20.588
 .param side0=3.835 side1=5.489 side2=7.829 side3=11.138 side4=15.819 side5=22.439
 
 * string, divider, switches and comparator
@@ -20,7 +20,7 @@ xcf2 node vss sky130_fd_pr__cap_mim_m3_1 w={side_fixed} l={side_fixed}
 * trial high connects the branch. The switch's source stays at vss, so it has the
 * full gate drive when the node is at the threshold.
 xcb5 node bot5 sky130_fd_pr__cap_mim_m3_1 w={side5} l={side5} ; 32 LSB
-xsw5 bot5 trial5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 kOhm at slow_cold, against 0.5 fF off
+xsw5 bot5 trial5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2 kOhm at slow_cold, against 0.5 fF off
 xcb4 node bot4 sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
 xsw4 bot4 trial4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; scaled with the branch
 xcb3 node bot3 sky130_fd_pr__cap_mim_m3_1 w={side3} l={side3}
@@ -46,7 +46,7 @@ cw_bot0 bot0 vss 0.5f
 * charging string, switched threshold divider and comparator of the replica
 * The unit counts below are the instance counts of each group, one unit an instance.
 .subckt ola_replica_charge clk rst charge node above vdd vss
-.param string_units=12 divider_top=20 divider_bottom=35
+.param string_units=12 divider_top=29 divider_bottom=48
 
 * charge inverter
 xinvn chargeb charge vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum, drives one switch gate
@@ -70,14 +70,14 @@ xrs11 s10 s11 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrs12 s11 node vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
 * reset switch
-xrst node rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 3.7 pF to 0.1 mV in 40 ns at slow_cold
+xrst node rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties code 63 well inside the 4 reset periods at slow_cold
 
 * reset inverter
-xrinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum, drives one switch gate
+xrinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; minimum, drives the two divider resets
 xrinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; twice n for a centred trip point
 
-* threshold divider from vdd, 35 of 55 units below the tap, switched at its foot
-xrdt1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=15.11 ; 55 units hold the ratio to 0.2% of the corner
+* threshold divider from vdd, 48 of 77 units below the tap, switched at its foot
+xrdt1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=15.11 ; 77 units hold the ratio to 0.2% of the corner
 xrdt2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdt3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdt4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -96,7 +96,16 @@ xrdt16 d15 d16 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdt17 d16 d17 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdt18 d17 d18 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdt19 d18 d19 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-xrdt20 d19 tap vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt20 d19 d20 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt21 d20 d21 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt22 d21 d22 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt23 d22 d23 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt24 d23 d24 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt25 d24 d25 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt26 d25 d26 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt27 d26 d27 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt28 d27 d28 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdt29 d28 tap vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdb1 tap e1 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdb2 e1 e2 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdb3 e2 e3 vss sky130_fd_pr__res_high_po_0p35 l=15.11
@@ -131,78 +140,113 @@ xrdb31 e30 e31 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdb32 e31 e32 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdb33 e32 e33 vss sky130_fd_pr__res_high_po_0p35 l=15.11
 xrdb34 e33 e34 vss sky130_fd_pr__res_high_po_0p35 l=15.11
-xrdb35 e34 foot vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb35 e34 e35 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb36 e35 e36 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb37 e36 e37 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb38 e37 e38 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb39 e38 e39 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb40 e39 e40 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb41 e40 e41 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb42 e41 e42 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb43 e42 e43 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb44 e43 e44 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb45 e44 e45 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb46 e45 e46 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb47 e46 e47 vss sky130_fd_pr__res_high_po_0p35 l=15.11
+xrdb48 e47 foot vss sky130_fd_pr__res_high_po_0p35 l=15.11
 
-xfoot foot charge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 ; 100 Ohm, stiff under the comparator's kick
+xfoot foot charge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16 ; about 100 Ohm, stiff under the comparator's kick
 
 * divider compensation
-* The comparator's pair pulls about 30 fC from each input as it evaluates. The
-* tap gets capacitors in the divider's own ratio (one unit per resistor, the
-* other way up), to vdd above and to the foot below, so it steps to the
-* threshold as the foot falls and holds about the node's capacitance at c_x
-* against the kick. Both ends are stiff nodes. A top end on a switched node
-* took twice the node's dip and moved the decision by 15 mV.
-xcdt1 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625 ; 45.8 fF, 55 units give the node's 2.52 pF
-xcdt2 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt3 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt4 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt5 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt6 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt7 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt8 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt9 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt10 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt11 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt12 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt13 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt14 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt15 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt16 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt17 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt18 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt19 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt20 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt21 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt22 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt23 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt24 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt25 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt26 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt27 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt28 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt29 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt30 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt31 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt32 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt33 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt34 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdt35 tap vdd sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb1 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb2 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb3 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb4 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb5 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb6 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb7 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb8 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb9 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb10 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb11 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb12 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb13 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb14 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb15 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb16 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb17 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb18 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb19 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
-xcdb20 tap foot sky130_fd_pr__cap_mim_m3_1 w=4.625 l=4.625
+* The comparator's pair pulls tens of femtocoulombs from each input as it
+* evaluates. The tap gets capacitors in the divider's own ratio (one unit per
+* resistor, the other way up), to vdd above and to the foot below, so it
+* steps to the threshold as the foot falls and holds about the node's
+* capacitance at c_x against the kick. Both ends are stiff nodes. A top end
+* on a switched node took twice the node's dip and moved the decision by 15 mV.
+xcdt1 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885 ; 32.7 fF, 77 units give the node's 2.52 pF
+xcdt2 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt3 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt4 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt5 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt6 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt7 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt8 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt9 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt10 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt11 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt12 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt13 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt14 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt15 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt16 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt17 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt18 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt19 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt20 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt21 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt22 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt23 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt24 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt25 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt26 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt27 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt28 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt29 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt30 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt31 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt32 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt33 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt34 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt35 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt36 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt37 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt38 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt39 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt40 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt41 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt42 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt43 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt44 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt45 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt46 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt47 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdt48 tap vdd sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb1 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb2 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb3 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb4 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb5 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb6 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb7 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb8 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb9 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb10 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb11 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb12 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb13 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb14 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb15 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb16 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb17 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb18 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb19 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb20 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb21 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb22 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb23 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb24 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb25 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb26 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb27 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb28 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
+xcdb29 tap foot sky130_fd_pr__cap_mim_m3_1 w=3.885 l=3.885
 
 * divider reset to vdd
 * Both ends of every compensation capacitor sit at vdd before charge rises, so
 * each trial starts from the same state.
-xtrst tap rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; settles the tap in the 4 reset periods
-xfrst foot rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrst tap rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; settles the tap in the 4 reset periods
+xfrst foot rstb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparator clock, fref only while charge is high
 * The gate's latch is open while clk is low, so charge falling just after the

@@ -129,22 +129,30 @@ def test_comparator_missing_file_fails(tmp_path):
 START = 135e-9
 
 
-def charging(time, tau, threshold):
-    """Replica node and tap: an RC charge from the edge at START, kicked down 20 mV just after every rising edge."""
+STOP = START + 40 * PERIOD
+
+
+def charging(time, tau, threshold, residual=0.0):
+    """Replica node and tap: an RC charge from the edge at START, kicked down 20 mV just after every rising edge,
+    then a reset from STOP that leaves residual on the node and pulls the tap to VDD."""
     begin = START + 0.3e-9
+    end = STOP + 0.3e-9
     node = np.where(time > begin, VDD * (1 - np.exp(-(time - begin) / tau)), 0.0)
+    node = np.where(time > end, residual + (node[np.searchsorted(time, end)] - residual) * np.exp(-(time - end) / 5e-9), node)
     tap = np.where(time > begin, threshold, 0.0)
+    tap = np.where(time > end, VDD, tap)
     phase = np.mod(time - 10e-9, PERIOD)
     kick = np.where((phase > 0.1e-9) & (phase < 3e-9), 0.02, 0.0)
     return node - kick, tap - 0.5 * kick
 
 
-def replica_table(taus_real, taus_ideal, threshold=0.632 * VDD):
-    time = np.arange(0, 1.1e-6, 0.05e-9)
-    table = {"time": time, "clock": square(time, delay=10e-9)}
-    table["charge"] = VDD * np.clip((time - START - 0.3e-9) / 0.1e-9, 0, 1)
+def replica_table(taus_real, taus_ideal, threshold=0.632 * VDD, residuals=None):
+    residuals = residuals or {}
+    time = np.arange(0, 1.52e-6, 0.05e-9)
+    table = {"time": time, "supply": np.full_like(time, VDD), "clock": square(time, delay=10e-9)}
+    table["charge"] = VDD * np.clip((time - START - 0.3e-9) / 0.1e-9, 0, 1) * np.clip((STOP + 0.3e-9 - time) / 0.1e-9, 0, 1)
     for code in figures.CODES:
-        table[f"node_r{code}"], table[f"tap_r{code}"] = charging(time, taus_real[code], threshold)
+        table[f"node_r{code}"], table[f"tap_r{code}"] = charging(time, taus_real[code], threshold, residuals.get(code, 0.0))
         table[f"node_i{code}"], table[f"tap_i{code}"] = charging(time, taus_ideal[code], threshold)
     return table
 
@@ -165,6 +173,22 @@ def test_replica_time_error_and_crossing():
     assert result["cross_factor"] == pytest.approx(0.988, abs=0.001)
     assert result["cross_code"] == pytest.approx(25.04, abs=0.1)
     assert result["time26_ns"] == pytest.approx(500 * figures.factor(26) / 0.988, rel=2e-3)
+
+
+def test_replica_reset_residual_worst_code():
+    taus = {code: threshold_tau(figures.factor(code)) for code in figures.CODES}
+    result = figures.replica_figures(replica_table(taus, taus, residuals={0: 1e-3, 63: 4e-3}))
+    assert result["reset_residual_mv"] == pytest.approx(4.0, abs=0.05)
+    result = figures.replica_figures(replica_table(taus, taus, residuals={0: 4e-3, 63: 1e-3}))
+    assert result["reset_residual_mv"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_replica_run_ending_inside_the_reset_fails():
+    taus = {code: threshold_tau(figures.factor(code)) for code in figures.CODES}
+    table = replica_table(taus, taus)
+    keep = table["time"] < STOP + 100e-9
+    with pytest.raises(measure.MeasureError):
+        figures.replica_figures({name: values[keep] for name, values in table.items()})
 
 
 def test_replica_worst_error_either_order():
@@ -199,6 +223,12 @@ def test_replica_without_charge_edge_fails():
 
 
 def test_replica_missing_column_fails(tmp_path):
-    (tmp_path / "replica.dat").write_text(" time clock charge\n 0 0 0\n 1e-9 1.8 0\n")
+    (tmp_path / "replica.dat").write_text(" time supply clock charge\n 0 1.8 0 0\n 1e-9 1.8 1.8 0\n")
     with pytest.raises(measure.MeasureError):
         figures.figures_replica(str(tmp_path))
+
+
+def test_supply_that_moves_fails():
+    with pytest.raises(measure.MeasureError):
+        figures.supply_level(np.linspace(0, VDD, 100))
+    assert figures.supply_level(np.full(10, VDD)) == pytest.approx(VDD)

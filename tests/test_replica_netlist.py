@@ -86,8 +86,8 @@ def test_branches_are_binary_against_c_k(replica):
     values = parameters(replica)
     c_k = 3 * mim_capacitance(20.47)
     fixed = 2 * mim_capacitance(float(values["side_fixed"]))
-    # the fixed part is 0.675 C_k less the 3.3 fF that the off branches add at code 26
-    assert fixed == pytest.approx(0.675 * c_k - 3.3, abs=0.3)
+    # the fixed part is 0.675 C_k less 1.8 fF of the off branches' plate parasitics
+    assert fixed == pytest.approx(0.675 * c_k - 1.8, abs=0.3)
     for bit in range(6):
         branch = mim_capacitance(float(values[f"side{bit}"]))
         assert branch == pytest.approx(0.0125 * c_k * 2**bit, rel=1e-3), bit
