@@ -1106,6 +1106,38 @@ samples at tt). The string's 12 units alone give 0.30% one sigma, more than
 the plan's 0.7% at three sigma for string and capacitor together, and a
 longer string would take the threshold below the comparator's input range.
 
+The figures below come from ``signoff sim`` of the replica and comparator
+benches at commit c06d398, every block on its schematic. The crossing is
+the capacitor factor c at which the time to threshold is 16 periods of
+32 MHz, from the line through codes 0, 26 and 63.
+
+========================  =========  ==========  ==========  ==========
+Figure                    tt         slow_cold   slow_cold   fast_hot
+                          1.8 V      1.62 V      1.98 V      1.98 V
+========================  =========  ==========  ==========  ==========
+time_error_pct            0.223      0.192       0.193       0.267
+crossing c_x (code)       0.9892     0.8182      0.8208      1.2293
+                          (25.13)    (11.46)     (11.67)     (44.34)
+reset_residual_mv         0.042      0.048       0.035       0.101
+========================  =========  ==========  ==========  ==========
+
+The comparator bench gives the figures below at the same commit. Its
+offset row draws its eight samples at tt, and the samples at the other two
+corners were run once while designing.
+
+========================  =========  ==========  ==========
+Figure                    tt         slow_cold   fast_hot
+========================  =========  ==========  ==========
+decision_ns               1.59       2.81        1.18
+offset_mv, 8 samples      0.06-3.44  0.06-2.56   0.31-4.31
+========================  =========  ==========  ==========
+
+While charge is high, the divider and the cell's leakage draw 1.46 uA at
+tt, 1.23 uA at slow_cold and 2.04 uA at fast_hot, and with rst and charge
+low the cell draws 1.6 nA at tt and 205 nA at fast_hot (a scratch deck of
+ola_replica with the supply ramped and the node settled, schematic, not
+kept in the project).
+
 NAND latch gave the comparator 12 mV of hysteresis
    With the set-reset latch of NAND gates hung directly on the StrongARM
    outputs, the comparator bench at tt tripped at +6.35 mV on the rising
@@ -1166,10 +1198,14 @@ Off branches slowed code 0 by 0.58%
    that is off still adds its plate's parasitic through its own capacitor,
    and code 0 charged 0.58% slower than the ideal capacitor (code 63,
    -0.02%). The switches are now 1 um for branch 5, 0.65 um for branch 4
-   and minimum below, the plate wiring is estimated at 0.5 fF, and the fixed
-   part is 3.3 fF smaller than 0.675 C_k, which is what the off branches add
-   at code 26. The errors are then +0.14%, -0.04% and -0.11% at codes 0, 26
-   and 63 (replica bench, tt, schematic, commit e07732b).
+   and minimum below, and the plate wiring is estimated at 0.5 fF. With the
+   fixed part 3.3 fF below 0.675 C_k (what the off branches add at code
+   26), code 63 then read -0.31% at fast_hot against the row's 0.3%. The
+   kit's MIM perimeter term falls from 0.19 to 0.03 fF/um at the low cap
+   corner, and the small branches carry more perimeter for their area than
+   the filter's 20.47 um units, so they shrink more than C_k there. The
+   fixed part is now 1.8 fF below 0.675 C_k, which splits the error between
+   code 0 and code 63.
 
 Symmetric latch held at its balance point
    An operating point of ola_replica with the supply already up put both
