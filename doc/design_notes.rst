@@ -1145,7 +1145,7 @@ NAND latch gave the comparator 12 mV of hysteresis
    left its series node floating, so the two latch outputs saw different
    loads depending on the last decision. Two inverters now sit between the
    StrongARM and a NOR latch, so both sides carry the same load whatever was
-   decided, and the hysteresis is 0.08 mV, one step of the ramp.
+   decided, and the hysteresis is 0.09 mV, under one step of the ramp.
 
 The divider tap took twice the node's kick
    The input pair pulls about 30 fC from each input as the tail switches on.
