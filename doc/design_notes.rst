@@ -1354,3 +1354,124 @@ minutes, which is inside the 30-minute budget but not by much, so the first
 full run with the arrays must be timed. Writing the trim array's sizes as
 expressions on its instance lines, in place of its twelve ``.param`` lines,
 took another 10% off the ac deck in one trial and is not applied.
+
+Replica and comparator
+----------------------
+
+The replica charges a copy of integrator 1's capacitor through 12 of the
+filter's 16 kOhm units and compares it with a tap of a 77-unit divider (48
+below the tap, 29 above) on the rising fref edge that ends 16 periods of
+charge. The divider's 77 units give 0.15% one sigma of the corner from a
+unit mismatch of 1.03% (two units in parallel read 0.73% in 30 mismatch
+samples at tt). The string's 12 units alone give 0.30% one sigma, more than
+the plan's 0.7% at three sigma for string and capacitor together, and a
+longer string would take the threshold below the comparator's input range.
+
+The figures below come from ``signoff sim`` of the replica and comparator
+benches at commit c06d398, every block on its schematic. The crossing is
+the capacitor factor c at which the time to threshold is 16 periods of
+32 MHz, from the line through codes 0, 26 and 63.
+
+========================  =========  ==========  ==========  ==========
+Figure                    tt         slow_cold   slow_cold   fast_hot
+                          1.8 V      1.62 V      1.98 V      1.98 V
+========================  =========  ==========  ==========  ==========
+time_error_pct            0.223      0.192       0.193       0.267
+crossing c_x (code)       0.9892     0.8182      0.8208      1.2293
+                          (25.13)    (11.46)     (11.67)     (44.34)
+reset_residual_mv         0.042      0.048       0.035       0.101
+========================  =========  ==========  ==========  ==========
+
+The comparator bench gives the figures below at the same commit. Its
+offset row draws its eight samples at tt, and the samples at the other two
+corners were run once while designing.
+
+========================  =========  ==========  ==========
+Figure                    tt         slow_cold   fast_hot
+========================  =========  ==========  ==========
+decision_ns               1.59       2.81        1.18
+offset_mv, 8 samples      0.06-3.44  0.06-2.56   0.31-4.31
+========================  =========  ==========  ==========
+
+While charge is high, the divider and the cell's leakage draw 1.46 uA at
+tt, 1.23 uA at slow_cold and 2.04 uA at fast_hot, and with rst and charge
+low the cell draws 1.6 nA at tt and 205 nA at fast_hot (a scratch deck of
+ola_replica with the supply ramped and the node settled, schematic, not
+kept in the project).
+
+NAND latch gave the comparator 12 mV of hysteresis
+   With the set-reset latch of NAND gates hung directly on the StrongARM
+   outputs, the comparator bench at tt tripped at +6.35 mV on the rising
+   ramp and -6.35 mV on the falling one. The gate whose other input was low
+   left its series node floating, so the two latch outputs saw different
+   loads depending on the last decision. Two inverters now sit between the
+   StrongARM and a NOR latch, so both sides carry the same load whatever was
+   decided, and the hysteresis is 0.09 mV, under one step of the ramp.
+
+The divider tap took twice the node's kick
+   The input pair pulls about 30 fC from each input as the tail switches on.
+   With the compensation capacitors returned to a divider top driven by a
+   2 um pfet, the tap dipped 28 mV at the decision against the node's 13 mV,
+   so the comparator read about 15 mV in favour of above. The divider now
+   hangs from vdd and is switched at its foot by a 4 um nfet, and its
+   capacitors (one unit per resistor, in the inverse ratio, 2.52 pF in all)
+   go to vdd and to the foot. Both dips were then 13.5 mV at code 26
+   (replica bench, tt, schematic, with the first comparator sizing). Pfets
+   on rstb put the tap and the foot back at vdd in the reset periods, so
+   every trial starts from the same charge. The dips have not been read
+   again with the larger input pair of the present comparator.
+
+Comparator offset near 7 mV one sigma with a minimum latch
+   The first sizing (input pair 8/1 um, latch devices 1/0.15 um) had three of
+   eight mismatch samples outside the ramp's 8 mV and the other five between
+   4.1 and 7.9 mV (comparator bench, tt, schematic). Pairs of the kit's nfet
+   read 2.0 mV one sigma at 8/1 um and 31 mV at 1/0.15 um (16 mismatch
+   samples of two diodes at 10 uA), so the latch dominated. A scratch deck
+   of three sizings side by side gave 1.4 mV rms over nine samples with the
+   pair at 16/2 um and the latch at 8/0.5 um, against 2.4 mV with the latch
+   at 4/1 um. With that sizing the comparator bench reads 0.06 to 3.44 mV
+   over its eight samples (1.65 mV rms, mean -0.81 mV), and the decision
+   takes 1.59 ns at tt. The rms is a little over the plan's 1.5 mV, and the
+   row holds at its 4.5 mV.
+
+The larger comparator moved the crossing to code 22.4
+   The 16/2 um pair loads the node and the tap while it evaluates, and the
+   time to threshold at code 26 rose from 506.7 to 522.8 ns, which put the
+   crossing at c = 0.955 (code 22.4) with the 35/55 divider. The line
+   through the three codes gives 513.6 ns per unit of c and 9.9 ns at c = 0,
+   so the divider needs 0.624 of the supply. 48 of 77 units (0.6234) put the
+   crossing at c = 0.9898 (code 25.18) against the aim of 0.988 (code
+   25.06), 0.12 LSB high (replica bench, tt, schematic).
+
+Decisions flipped with a 0.2 ns time step
+   At a 0.2 ns maximum step the comparator in the replica decided above
+   with the node 6.3 mV below the tap. At 20 ps it decided below. The
+   regeneration takes well under 0.1 ns, so the comparator bench runs at a
+   50 ps maximum step. With the first sizing its decision time agreed with a
+   20 ps run within 0.01 ns at tt. The nominal offset is zero at both steps
+   by symmetry, and no mismatch sample was rerun at 20 ps, so the step's
+   effect on the offset figures is not known. The replica bench keeps 0.2 ns,
+   because its figures are read from the node and tap voltages 1 ns before
+   each clock edge, away from the kicks, and not from the comparator.
+
+Off branches slowed code 0 by 0.58%
+   With 2 um switches and 1 fF of wiring on each branch plate, every branch
+   that is off still adds its plate's parasitic through its own capacitor,
+   and code 0 charged 0.58% slower than the ideal capacitor (code 63,
+   -0.02%). The switches are now 1 um for branch 5, 0.65 um for branch 4
+   and minimum below, and the plate wiring is estimated at 0.5 fF. With the
+   fixed part 3.3 fF below 0.675 C_k (what the off branches add at code
+   26), code 63 then read -0.31% at fast_hot against the row's 0.3%. The
+   kit's MIM perimeter term falls from 0.19 to 0.03 fF/um at the low cap
+   corner, and the small branches carry more perimeter for their area than
+   the filter's 20.47 um units, so they shrink more than C_k there. The
+   fixed part is now 1.8 fF below 0.675 C_k, which splits the error between
+   code 0 and code 63.
+
+Symmetric latch held at its balance point
+   An operating point of ola_replica with the supply already up put both
+   NOR outputs at 0.91 V, and the cell drew 65 uA at tt. Two equal 2 fF
+   capacitors, heldb to vdd and held to vss, now pull the latch to above
+   low as the supply ramps, and a ramped start draws 1.5 nA. An operating
+   point taken with the supply at its final value can still find the
+   balance point, so a bench of the whole circuit must ramp the supply.
