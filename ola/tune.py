@@ -15,11 +15,21 @@ from ola import measure, stability
 from ola.command import environment, simulate
 
 PERIOD = 1 / 32e6
-RESET_RELEASE = 0.2e-6
-TUNE_EDGE = 0.5e-6
-STOP = TUNE_EDGE + 160 * PERIOD
+RESET_RELEASE = 0.1e-6
+# A quarter period after an fref rising edge, so the synchroniser's first flop
+# never samples tune in the middle of its edge. An edge that does is resolved by
+# noise in silicon, while the simulator can hold the flop at its balance point.
+TUNE_EDGE = 6 * PERIOD + PERIOD / 4
+# A run takes 129 or 130 periods; the deck stops 137 periods after the edge, so
+# a run somewhat longer than the run-time row's limit still ends in the record.
+STOP = TUNE_EDGE + 137 * PERIOD
+CHARGE_PERIODS = 16
+STEP = "2n"
+TRIALS = 6
 BITS = [f"code{bit}" for bit in range(5, -1, -1)]
 COLUMNS = ["done", "rst", "charge", "above"] + BITS
+# the replica's charging node and the divider's tap, for the decisions' log
+PROBES = {"node": "xreplica.node", "tap": "xreplica.xcharge.tap"}
 
 
 def loop_deck(header, netlist):
@@ -47,12 +57,20 @@ def loop_deck(header, netlist):
     lines += [f"c{name} {name} 0 5f" for name in BITS]
     lines += [
         "cdone done 0 50f",
+        "",
+        "* With the default truncation tolerance the kit's flip-flops lost their state at a",
+        "* clock edge in some runs at a 1 ns step, with either integration method; trtol=1",
+        "* holds the step control to their internal edges, as in the slow-ramp tester bench.",
+        ".option trtol=1 klu",
         ".control",
-        "save " + " ".join(COLUMNS),
-        f"tran 0.2n {STOP:.6g}",
+        "save " + " ".join(COLUMNS + list(PROBES.values())),
+        f"tran {STEP} {STOP:.6g}",
+    ]
+    lines += [f"let {name} = v({node})" for name, node in PROBES.items()]
+    lines += [
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata tuning.dat " + " ".join(COLUMNS),
+        "wrdata tuning.dat " + " ".join(COLUMNS + list(PROBES)),
         ".endc",
         ".end",
     ]
@@ -124,8 +142,29 @@ def run_figures(table, supply, tune_edge=TUNE_EDGE):
     if logic_level(table["done"][-1], supply) != 1:
         raise measure.MeasureError("done does not stay high")
     charge = table["charge"] >= supply / 2
-    trials = int(np.count_nonzero(charge[1:] & ~charge[:-1]))
-    return {"code": code, "run_us": (done_at - tune_edge) * 1e6, "trials": trials}
+    rising = np.nonzero(charge[1:] & ~charge[:-1])[0]
+    falling = np.nonzero(~charge[1:] & charge[:-1])[0]
+    trials = int(rising.size)
+    if trials != TRIALS or falling.size != TRIALS or np.any(time[falling] < time[rising]):
+        raise measure.MeasureError(f"charge rose {trials} times, the tuner's sequence has {TRIALS} trials")
+    lengths = (time[falling] - time[rising]) / PERIOD
+    if np.any(np.abs(lengths - CHARGE_PERIODS) > 0.1):
+        raise measure.MeasureError("a charge lasted " + ", ".join(f"{length:.2f}" for length in lengths)
+                                   + f" periods of fref, not {CHARGE_PERIODS}")
+    figures = {"code": code, "run_us": (done_at - tune_edge) * 1e6, "trials": trials}
+    if "node" in table and "tap" in table:
+        figures["decisions"] = decisions(table, time[falling], supply)
+    return figures
+
+
+def decisions(table, ends, supply):
+    """For each trial, node - tap in mV 1.5 ns before the edge that ends the charge, and the tuner's sample of above."""
+    found = []
+    for end in ends:
+        before = np.interp(end - 1.5e-9, table["time"], table["node"] - table["tap"])
+        sampled = np.interp(end + PERIOD / 4, table["time"], table["above"])
+        found.append((1e3 * float(before), logic_level(sampled, supply)))
+    return found
 
 
 def arguments(argv):
@@ -143,10 +182,13 @@ def main(argv=None):
         supply = float(os.environ["SIGNOFF_VDD"])
         run = os.path.join(folder, "loop")
         simulate(run, "loop", loop_deck(header, netlist))
-        table = measure.read_table(os.path.join(run, "tuning.dat"), ["time"] + COLUMNS)
+        table = measure.read_table(os.path.join(run, "tuning.dat"), ["time"] + COLUMNS + list(PROBES))
         figures = run_figures(table, supply)
         print(f"trials {figures['trials']}, run {figures['run_us'] / PERIOD / 1e6:.1f} periods of fref",
               file=sys.stderr)
+        for number, (difference, above) in enumerate(figures.pop("decisions", []), 1):
+            print(f"trial {number}: node - tap {difference:+.2f} mV before the decision, above {above}",
+                  file=sys.stderr)
 
         run = os.path.join(folder, "response")
         simulate(run, "response", response_deck(header, netlist, figures["code"]))

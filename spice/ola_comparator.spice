@@ -1,4 +1,4 @@
-* ola_comparator: clocked StrongARM comparator with a NAND latch that holds its decision
+* ola_comparator: clocked StrongARM comparator with a NOR latch that holds its decision
 
 .subckt ola_comparator clk inp inn above vdd vss
 
