@@ -1,11 +1,8 @@
 OLA Leapfrog two-tone intermodulation, 4 and 5 MHz, 200 mV differential peak each
-.param cmoffset=0 tone4=0.1 tone5=0.1
-.include $ROOT/benches/fixture_leapfrog.spice
-.include $ROOT/benches/radio_idle.spice
+* On the filter core with its controls from sources, as the response benches.
+.param cmoffset=0 tone4=0.1 tone5=0.1 bw5=0 gaincode=0 node=0
+.include $ROOT/benches/fixture_filter.spice
 vsupply vdd 0 {vdd}
-vbw bw_sel 0 0
-vgain1 gain1 0 0
-vgain0 gain0 0 0
 
 * two tones per side, opposite phase on the two sides
 * The common mode comes from its own source, because a transient takes a SIN

@@ -205,7 +205,7 @@ def filter_deck(header, netlist, root):
         "model bench: whole filter AC, 10 MHz and 0 dB",
         f".include {header}",
         f".include {netlist}",
-        ".param bw=0 gaincode=0",
+        ".param bw5=0 gaincode=0",
         f".include {root}/benches/response.spice",
         ".end",
     ]) + "\n"

@@ -29,6 +29,20 @@ SWEEP = np.logspace(5, 7.7, 271)
 F3DB = (8.0, 12.5)
 F3DB_5MHZ = (4.0, 6.25)
 RIPPLE = 0.5
+TUNED_F3DB = (9.7, 10.3)
+
+# The tuning loop's error terms, from the replica and comparator benches (design notes,
+# Replica and comparator, commit c06d398, schematic): the crossing at tt, where the time to
+# threshold is 16 periods of fref; the comparator's offset over eight samples (rms) and the
+# node's slope at the decision, one LSB of the trim to 8.5 mV; the divider's 77 units, 0.15%
+# of the corner one sigma. The string's and the replica capacitor's mismatch come from the
+# model bench's unit samples.
+CROSSING_TT = 25.13
+COMPARATOR_OFFSET_MV = 1.65
+LSB_MV = 8.5
+DIVIDER_SIGMA = 0.0015
+STRING_UNITS = 12
+REPLICA_UNITS = 3
 
 
 def corner_blocks(run):
@@ -75,17 +89,35 @@ def spreads(corners, samples):
     }
 
 
-def drawn_filter(tt, sigma, generator, temperature=27.0):
+def tuned_code(resistor, capacitor, sigma, generator):
+    """The code that a tuning run leaves on a die with these global R and C factors.
+
+    The replica's time constant is the die's R C times its own string, capacitor, divider and
+    comparator errors. The crossing code puts that time constant where tt's crossing puts it,
+    and the search ends on the largest whole code below the crossing, within 0 to 63.
+    """
+    offset = COMPARATOR_OFFSET_MV / LSB_MV * model.TRIM_STEP / model.code_factor(26)
+    error = (sigma["unit_resistor_mismatch"] / math.sqrt(STRING_UNITS) * generator.standard_normal()
+             + sigma["unit_capacitor_mismatch"] / math.sqrt(REPLICA_UNITS) * generator.standard_normal()
+             + DIVIDER_SIGMA * generator.standard_normal() + offset * generator.standard_normal())
+    factor = (model.TRIM_FIXED + model.TRIM_STEP * CROSSING_TT) / (resistor * capacitor * (1 + error))
+    crossing = (factor - model.TRIM_FIXED) / model.TRIM_STEP
+    return int(min(63, max(0, math.floor(crossing))))
+
+
+def drawn_filter(tt, sigma, generator, temperature=27.0, tuned=False):
     """One die: global R, C and lead factors, op-amp GBW following 1/RC with its own
-    untracked part, and every branch, capacitor and op-amp with its own mismatch."""
+    untracked part, and every branch, capacitor and op-amp with its own mismatch. With
+    tuned, the trim code comes from a tuning run on the die's replica; otherwise it is 26."""
     factors, amplifiers, paths = tt
     resistor = 1 + sigma["resistor"] * generator.standard_normal()
     capacitor = 1 + sigma["capacitor"] * generator.standard_normal()
     lead = 1 + sigma["lead"] * (resistor - 1) / sigma["resistor"]
     tracking = (1 + sigma["gbw_untracked"] * generator.standard_normal()) / (resistor * capacitor)
     loads = {name: paths[name] for name in model_bench.LOADS}
+    code = tuned_code(resistor, capacitor, sigma, generator) if tuned else model.NOMINAL_CODE
     drawn = model.Filter.at(resistor_factor=resistor, capacitor_factor=capacitor, lead_factor=lead,
-                            temperature=temperature, **loads)
+                            temperature=temperature, code=code, **loads)
     drawn.capacitors = tuple(value * (1 + sigma["capacitor_mismatch"] * generator.standard_normal())
                              for value in drawn.capacitors)
     drawn.lead = tuple(value * (1 + sigma["lead_mismatch"] * generator.standard_normal()) for value in drawn.lead)
@@ -102,11 +134,11 @@ def figures(filter_model, sweep=SWEEP):
     return measure.response_figures(sweep, filter_model.response(sweep))
 
 
-def yield_run(tt, sigma):
+def yield_run(tt, sigma, tuned=False):
     generator = np.random.default_rng(SEED)
     corners, ripples, failures = [], [], []
     for draw in range(DRAWS):
-        die = drawn_filter(tt, sigma, generator)
+        die = drawn_filter(tt, sigma, generator, tuned=tuned)
         try:
             values = figures(die)
         except measure.MeasureError as error:
@@ -233,6 +265,45 @@ def write(run, output):
     misses = [f"draw {index}: {f3db[index]:.3f} MHz, {ripple[index]:.3f} dB" for index in np.flatnonzero(~both)]
     if misses:
         lines += ["", "Dies that miss: " + "; ".join(misses[:20]) + ("; and more." if len(misses) > 20 else ".")]
+    tuned_f3db, tuned_ripple, tuned_failures = yield_run(corners["tt"], sigma, tuned=True)
+    tuned_inside = (tuned_f3db >= TUNED_F3DB[0]) & (tuned_f3db <= TUNED_F3DB[1])
+    comparator = COMPARATOR_OFFSET_MV / LSB_MV * model.TRIM_STEP
+    lines += [
+        "",
+        "Tuned corner",
+        "------------",
+        "",
+        f"The same {DRAWS} dies, drawn with the same seed, each at the code that a tuning run on its own",
+        "replica finds. The replica shares the die's global R and C factors, and adds its own errors:",
+        "",
+        list_table(["Term", "Sigma (%)", "Source"], [
+            [f"String of {STRING_UNITS} units", f"{100 * sigma['unit_resistor_mismatch'] / math.sqrt(STRING_UNITS):.3f}",
+             "filter resistor unit, mismatch samples"],
+            ["Replica capacitor", f"{100 * sigma['unit_capacitor_mismatch'] / math.sqrt(REPLICA_UNITS):.3f}",
+             "MIM unit, mismatch samples"],
+            ["Divider, 77 units", f"{100 * DIVIDER_SIGMA:.2f}", "design notes, Replica and comparator"],
+            [f"Comparator offset, {COMPARATOR_OFFSET_MV} mV rms at {LSB_MV} mV per LSB", f"{100 * comparator:.2f}",
+             "comparator bench, eight samples at tt"],
+        ], widths=[40, 15, 25]),
+        "",
+        f"The crossing sits at code {CROSSING_TT} at tt (replica bench), and each die's crossing moves as",
+        "1/(R C) of its replica. The search ends on the largest whole code below the crossing,",
+        "within 0 to 63. What the replica does not copy, the op-amps' finite bandwidth and the",
+        "mismatch between the replica's units and the filter's, is in each die's filter as drawn",
+        "above. The replica's own time error against ideal capacitors (at most 0.27% at the",
+        "locked corners, replica bench) is not drawn.",
+        "",
+        list_table(["Figure", "Mean", "Sigma", "Lowest", "Highest", "Inside (%)"], [
+            ["Tuned -3 dB corner (MHz)", f"{tuned_f3db.mean():.3f}", f"{tuned_f3db.std(ddof=1):.3f}",
+             f"{tuned_f3db.min():.3f}", f"{tuned_f3db.max():.3f}", f"{100 * tuned_inside.mean():.1f}"],
+            ["Ripple (dB)", f"{tuned_ripple.mean():.3f}", f"{tuned_ripple.std(ddof=1):.3f}",
+             f"{tuned_ripple.min():.3f}", f"{tuned_ripple.max():.3f}", f"{100 * (tuned_ripple <= RIPPLE).mean():.1f}"],
+        ]),
+        "",
+        f"{tuned_inside.sum()} of {tuned_f3db.size} dies put the tuned corner within "
+        f"{TUNED_F3DB[0]} to {TUNED_F3DB[1]} MHz ({100 * tuned_inside.mean():.1f}%)."
+        + (f" {len(tuned_failures)} draws gave no figures." if tuned_failures else " Every draw gave its figures."),
+    ]
     lines += [
         "",
         "Every setting",
