@@ -158,14 +158,14 @@ layout-plot: $(BUILD)/layout/ola_opamp.gds
 # Runs outside CI, each recorded in doc/ by its own script. JOBS is the number of
 # simulations at once.
 JOBS ?= 2
-CROSSING_BENCHES := ac stability stability_code63 startup headroom tap_block gainbank_block capbank_block function rc_unit
+CROSSING_BENCHES := ac stability stability_code63 startup headroom tap_block gainbank_block capbank_block rc_unit tune_stability
 
 crossings: setup
 	$(PYTHON) scripts/crossings.py config
 	signoff sim $(BUILD)/crossings/ola_leapfrog_crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
 		--corner $$($(PYTHON) scripts/crossings.py corners) --out $(BUILD)/crossings/run \
 		> $(BUILD)/crossings/run.log 2>&1 || echo "signoff sim ended with status $$?" >> $(BUILD)/crossings/run.log
-	signoff sim $(BUILD)/crossings/ola_leapfrog_crossings.toml ac rc_unit stability_code63 --samples 0 -j $(JOBS) \
+	signoff sim $(BUILD)/crossings/ola_leapfrog_crossings.toml ac rc_unit stability_code63 tune_stability --samples 0 -j $(JOBS) \
 		--corner tt,slow_cold,fast_hot --out $(BUILD)/crossings/locked \
 		> $(BUILD)/crossings/locked.log 2>&1 || echo "signoff sim ended with status $$?" >> $(BUILD)/crossings/locked.log
 	$(PYTHON) scripts/crossings.py table --output doc/crossings.rst

@@ -83,9 +83,9 @@ def figures_bus(folder):
     return {"gain_shift_db": shift}
 
 
-def figures_function(folder):
+def figures_function(folder, window=2e-6):
+    """Tone gains over the last window of the record: 2 us holds whole periods of 2 and 7 MHz, as does 1 us."""
     table = measure.read_table(os.path.join(folder, "function.dat"), ["time", "drive", "out", "test"])
-    window = 2e-6
     tones = [2e6, 7e6]
     drive = measure.tone_amplitudes(table["time"], table["drive"], tones, window)
     out = measure.tone_amplitudes(table["time"], table["out"], tones, window)
@@ -101,7 +101,7 @@ def figures_function(folder):
 
 def figures_tuned_function(folder):
     """The function figures and what the tuning run before the tones left: tune_done and the code."""
-    figures = figures_function(folder)
+    figures = figures_function(folder, window=1e-6)
     try:
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:

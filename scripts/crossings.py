@@ -35,18 +35,17 @@ CORNERS = {"tt": ("tt", 1.8, 27, "typical", "locked"), "slow_cold": ("ss", 1.62,
 CORNERS.update({name: rest for name, *rest in CROSSINGS})
 
 BENCHES = ["ac", "stability", "stability_code63", "startup", "headroom", "tap_block", "gainbank_block",
-           "capbank_block", "function", "rc_unit"]
-REFERENCE_BENCHES = ["ac", "rc_unit", "stability_code63"]
+           "capbank_block", "rc_unit", "tune_stability"]
+REFERENCE_BENCHES = ["ac", "rc_unit", "stability_code63", "tune_stability"]
 
 # The tuning loop can raise every integrating capacitor to 1.4625 times nominal
 # (code 63) at the low-RC crossings.
 TUNED_CODE = 63
-UNTRIMMED = "untrimmed RC spread, closed by the replica-RC loop"
+UNTRIMMED = "the untrimmed corner at the nominal code 26 follows the RC spread"
 
 # figure, heading, format; rows of the project's configuration give the limits
 FILTER = [("ac.f3db_mhz", "f3db (MHz)", "{:.2f}"), ("ac.ripple_db", "Ripple (dB)", "{:.3f}"),
-          ("ac.rejection_db", "Rejection (dB)", "{:.1f}"), ("function.gain_db", "Gain, 2 MHz (dB)", "{:.2f}"),
-          ("function.gain7_db", "Gain, 7 MHz (dB)", "{:.2f}"), ("function.bus_db", "Test pins, bus off (dB)", "{:.0f}")]
+          ("ac.rejection_db", "Rejection (dB)", "{:.1f}")]
 LOOPS = [("stability.pm_deg", "PM (deg)", "{:.1f}"), ("stability.cm_pm_deg", "CM PM (deg)", "{:.1f}"),
          ("stability_code63.pm_deg", f"PM, code {TUNED_CODE} (deg)", "{:.1f}"),
          ("stability_code63.cm_pm_deg", f"CM PM, code {TUNED_CODE} (deg)", "{:.1f}"),
@@ -58,6 +57,15 @@ BLOCKS = [("tap_block.tap_ron_ohm", "Tap gate (Ohm)", "{:.0f}"),
           ("gainbank_block.gain_sw_overdrive_mv", "Gain switch overdrive (mV)", "{:.0f}"),
           ("capbank_block.cap_sw_overdrive_mv", "Bank switch overdrive (mV)", "{:.0f}"),
           ("capbank_block.cap_z_error_pct", "Bank branch error (%)", "{:.2f}")]
+# a tuning run on transistors, the filter at the code found and the stability bench at that code;
+# the limits are those of the tune and stability rows
+TUNED = [("tune_stability.code", "Code", "{:.0f}", None),
+         ("tune_stability.f3db_mhz", "Tuned f3db (MHz)", "{:.3f}", "tune.f3db_mhz"),
+         ("tune_stability.f3db5_mhz", "Tuned f3db, 5 MHz (MHz)", "{:.3f}", "tune.f3db5_mhz"),
+         ("tune_stability.run_us", "Run (us)", "{:.3f}", "tune.run_us"),
+         ("tune_stability.pm_deg", "PM at the code (deg)", "{:.1f}", "stability.pm_deg"),
+         ("tune_stability.cm_pm_deg", "CM PM at the code (deg)", "{:.1f}", "stability.cm_pm_deg")]
+JUDGED = {figure: judged for figure, _, _, judged in TUNED if judged}
 
 
 def write_config():
@@ -69,7 +77,11 @@ def write_config():
              "[[spec]]", 'name = "stability_code63"', 'figure = "stability_code63.pm_deg"', "min = 45", 'unit = "deg"',
              f'about = "stability row with every integrating capacitor at trim code {TUNED_CODE}"', "",
              "[[spec]]", 'name = "cm_stability_code63"', 'figure = "stability_code63.cm_pm_deg"', "min = 45",
-             'unit = "deg"', f'about = "cm_stability row with every integrating capacitor at trim code {TUNED_CODE}"', ""]
+             'unit = "deg"', f'about = "cm_stability row with every integrating capacitor at trim code {TUNED_CODE}"', "",
+             "# a tuning run, the filter's AC and the stability bench in one run, so more than the default 30 minutes",
+             "[[bench]]", 'name = "tune_stability"', 'command = "python3 -m ola.tune --stability"', "minutes = 60",
+             'cell = ["ola_opamp", "ola_bias", "ola_capbank", "ola_gainbank", "ola_tap", "ola_tune", '
+             '"ola_comparator", "ola_replica"]', ""]
     for name, process, vdd, temp, rescap, _ in CROSSINGS:
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
                   f'res = "{rescap}"', f'cap = "{rescap}"', ""]
@@ -153,7 +165,7 @@ def cell(figures, corner, figure, style, limits, misses):
         return "no figure"
     value = values[name]
     text = style.format(value)
-    row = limits.get(figure)
+    row = limits.get(JUDGED.get(figure, figure))
     if row and not row.get("stretch") and not judge(value, row):
         misses.append((corner, figure, value, None))
         return f"**{text}** (miss)"
@@ -206,23 +218,31 @@ def write_table(output):
         body = [limit_row] + [[corner] + [cell(figures, corner, figure, style, limits, misses)
                                           for figure, _, style in columns] for corner in names]
         tables.append((title, list_table(header, body)))
+    header = ["Corner"] + [heading for _, heading, _, _ in TUNED]
+    limit_row = ["Limit"] + [bounds(limits[judged]) if judged in limits else "no row" for _, _, _, judged in TUNED]
+    body = [limit_row] + [[corner] + [cell(everything, corner, figure, style, limits, misses)
+                                      for figure, _, style, _ in TUNED] for corner in LOCKED + names]
+    tuned_table = list_table(header, body)
 
     miss_lines = []
     for corner, figure, value, failure in misses:
-        row = limits.get(figure)
+        row = limits.get(JUDGED.get(figure, figure))
         if failure is not None:
             miss_lines.append(f"- {corner}, ``{figure}``: no figure ({failure}).")
             continue
-        corner_mhz = figures.get(("ac", corner), {}).get("f3db_mhz") if isinstance(
-            figures.get(("ac", corner)), dict) else None
         if figure == "ac.f3db_mhz":
-            reason = UNTRIMMED
-        elif figure == "function.gain7_db" and corner_mhz and not judge(corner_mhz, limits["ac.f3db_mhz"]):
-            reason = f"the corner is {corner_mhz:.2f} MHz, so the 7 MHz tone sits at the band edge ({UNTRIMMED})"
+            tuned = everything.get(("tune_stability", corner))
+            tuned = tuned if isinstance(tuned, dict) else {}
+            reason = UNTRIMMED + (f"; a tuning run finds code {tuned['code']:.0f} and {tuned['f3db_mhz']:.3f} MHz"
+                                  if "code" in tuned and "f3db_mhz" in tuned else "; no tuning run's figure")
+        elif figure in ("tune_stability.f3db_mhz", "tune_stability.f3db5_mhz"):
+            code = everything.get(("tune_stability", corner), {}).get("code")
+            reason = ("the tuned corner" if code is None else
+                      f"the tuned corner at code {code:.0f}" + (", the end of the trim range" if code in (0, 63) else ""))
         elif figure == "headroom.margin_mv":
             worst = headroom_worst(corner)
             reason = f"worst device {describe_margin(worst[0])}" if worst else "the headroom log was not found"
-        elif figure in ("stability.pm_deg", "stability_code63.pm_deg"):
+        elif figure in ("stability.pm_deg", "stability_code63.pm_deg", "tune_stability.pm_deg"):
             worst = smallest_margin_opamp(corner, figure.split(".")[0])
             reason = (f"worst on {describe_opamp(worst[1])}, crossover {worst[2]:.0f} MHz" if worst
                       else "the stability log was not found")
@@ -258,7 +278,10 @@ def write_table(output):
         "",
         f"Run: ``make crossings`` on {date}, commit {commit}. {runrecord.kinds_sentence(kinds)}",
         "The benches ran once at each corner with no mismatch samples (``signoff sim ... --samples 0``",
-        "on a configuration under ``build/`` that adds these corners to the project's own).",
+        "on a configuration under ``build/`` that adds these corners to the project's own). The",
+        "whole-circuit ``function`` bench is not run here: with its tuning run on the gate-level tuner",
+        "and register it takes longer than all the other benches of a crossing together, and its",
+        "figures at the crossings are not part of this record.",
         runrecord.netlist_sentence(run_folder),
         "",
         "RC factor and corner frequency",
@@ -278,12 +301,23 @@ def write_table(output):
         temperature_line(number),
         "",
         "A corner that the RC factor predicts outside 8.0 to 12.5 MHz cannot be held by the untrimmed",
-        "filter, whatever the op-amps do. The replica-RC loop that tunes the corner is meant to close",
-        "these cases, and until it lands they stay listed below.",
+        "filter, whatever the op-amps do. The ``ac`` bench runs at the nominal code 26, so its f3db is",
+        "the untrimmed corner, and the tuned corner that the replica-RC loop finds is in its own table.",
         "",
     ]
     for title, table in tables:
         text += [title, "-" * len(title), "", table]
+    text += [
+        "Tuned corner",
+        "------------",
+        "",
+        "The ``tune_stability`` bench runs the replica and the tuner on transistors from a tune edge with",
+        "fref at 32 MHz, takes the code that the run leaves on the code bus, runs the filter's AC in both",
+        "settings at that code and then the stability bench at that code alone. The locked corners come",
+        "from the same bench in the second run.",
+        "",
+        tuned_table,
+    ]
     text += [
         "Figures in bold miss the row of the project's configuration named in the Limit line. Stretch",
         "rows are printed but not judged. Block figures with no row are printed for reference.",

@@ -27,10 +27,14 @@ CONFIGURATIONS = ["ola_leapfrog", "ola_opamp"]
 
 # datasheet characteristics: row, parameter, conditions
 CHARACTERISTICS = [
-    ("f3db", "-3 dB corner", "10 MHz setting, 0 dB, untrimmed"),
+    ("f3db", "-3 dB corner", "10 MHz setting, 0 dB, nominal code 26"),
     ("f3db_mismatch", "-3 dB corner with mismatch", "10 MHz setting, tt, 8 samples"),
     ("f3db_5mhz", "-3 dB corner", "5 MHz setting, 0 dB, tt"),
     ("f3db_18db", "-3 dB corner", "10 MHz setting, 18 dB"),
+    ("tune_f3db", "Tuned -3 dB corner", "10 MHz setting, code from a tuning run on fref at 32 MHz"),
+    ("tune_f3db_mismatch", "Tuned -3 dB corner with mismatch", "tt, 4 samples"),
+    ("tune_f3db_5mhz", "Tuned -3 dB corner", "5 MHz setting, tt"),
+    ("tune_run_time", "Tuning run time", "tune edge to tune_done, fref at 32 MHz"),
     ("ripple", "Passband ripple", "100 kHz to 0.88 f3db, 0 dB"),
     ("ripple_mismatch", "Passband ripple with mismatch", "0 dB, tt, 8 samples"),
     ("ripple_18db", "Passband ripple", "100 kHz to 0.88 f3db, 18 dB"),
@@ -52,7 +56,7 @@ CHARACTERISTICS = [
 ]
 
 # rows of README's key results table
-KEY_ROWS = ["f3db", "f3db_5mhz", "ripple", "rejection", "im3", "dynamic_range", "bus_gain_shift", "power",
+KEY_ROWS = ["f3db", "tune_f3db", "f3db_5mhz", "ripple", "rejection", "im3", "dynamic_range", "bus_gain_shift", "power",
             "gain_step", "stability", "model_agreement"]
 
 

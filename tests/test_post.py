@@ -63,6 +63,16 @@ def test_function_gains(tmp_path):
     assert figures["bus_db"] == pytest.approx(20 * math.log10(1e-4 / 0.05), abs=0.01)
 
 
+def test_function_gains_short_window(tmp_path):
+    time = np.linspace(0, 8e-6, 32001)
+    settling = np.where(time < 7e-6, 3.0, 1.0)
+    drive = 0.05 * (np.sin(2 * np.pi * 2e6 * time) + np.sin(2 * np.pi * 7e6 * time))
+    out = 0.05 * settling * np.sin(2 * np.pi * 2e6 * time)
+    write_transient(tmp_path / "function.dat", time, {"drive": drive, "out": out, "test": 0 * time})
+    assert post.figures_function(str(tmp_path), window=1e-6)["gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert post.figures_function(str(tmp_path))["gain_db"] > 1.0
+
+
 def write_tuning(path, code, done, supply=1.8):
     time = np.linspace(0, 12.5e-6, 11)
     columns = {"v(tune_done)": np.full(time.size, supply * done)}
