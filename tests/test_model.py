@@ -85,17 +85,29 @@ RIPPLE_TOLERANCE = 0.01
 BENCH_SWEEP = np.logspace(5, 8, 301)
 
 
+# the lead resistors of the circuit those figures came from; integrator 1's lead has
+# been 270 Ohm since, for the 18 dB setting
+SCHEMATIC_LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
+
+
+@pytest.fixture
+def schematic_leads(monkeypatch):
+    monkeypatch.setattr(model, "DESIGN_LEADS", SCHEMATIC_LEADS)
+
+
 def fitted(figures=SCHEMATIC_AMPLIFIERS, **loads):
     amplifiers = tuple(model.Amplifier(dc_gain=gain, gbw_hz=gbw, second_pole_hz=pole) for gain, gbw, pole in figures)
     return model.Filter.at(amplifiers=amplifiers, **{**SCHEMATIC_LOADS, **loads})
 
 
+@pytest.mark.usefixtures("schematic_leads")
 def test_fitted_opamps_give_the_transistor_corner():
     figures = measure.response_figures(BENCH_SWEEP, fitted().response(BENCH_SWEEP))
     assert figures["f3db_mhz"] == pytest.approx(TRANSISTORS["f3db_mhz"], rel=0.03)
     assert figures["ripple_db"] == pytest.approx(TRANSISTORS["ripple_db"], abs=RIPPLE_TOLERANCE)
 
 
+@pytest.mark.usefixtures("schematic_leads")
 def test_halving_gbw_moves_the_corner_as_the_transistors_do():
     full = measure.response_figures(BENCH_SWEEP, fitted().response(BENCH_SWEEP))
     half = measure.response_figures(BENCH_SWEEP, fitted(HALF_GBW_AMPLIFIERS).response(BENCH_SWEEP))
@@ -107,6 +119,7 @@ def test_halving_gbw_moves_the_corner_as_the_transistors_do():
 
 @pytest.mark.parametrize("figures, transistors", [(SCHEMATIC_AMPLIFIERS, TRANSISTORS),
                                                  (HALF_GBW_AMPLIFIERS, TRANSISTORS_HALF_GBW)])
+@pytest.mark.usefixtures("schematic_leads")
 def test_ripple_without_the_input_capacitance_is_off(figures, transistors):
     bare = fitted(figures, input_capacitances=(0.0,) * 5)
     figures = measure.response_figures(BENCH_SWEEP, bare.response(BENCH_SWEEP))
