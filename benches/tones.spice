@@ -7,9 +7,15 @@ vtonep tonep cmdrive sin(0 0.025 7meg 2u)
 vdrvn drvn tonen sin(0 -0.025 2meg 2u)
 vtonen tonen cmdrive sin(0 -0.025 7meg 2u)
 
+* With the register, the tuner and the replica in the whole IP, a step of 0.5 ns
+* took the deck past 30 minutes. 2 ns is 71 points a period of 7 MHz, and the
+* truncation control shortens it wherever the recovery from the rails needs;
+* bypass skips the idle logic's devices.
+.option bypass=1
+
 .control
 save drvp drvn outp outn tp tn
-tran 0.5n 8u 0 0.5n uic
+tran 2n 8u 0 2n uic
 let drive = v(drvp)-v(drvn)
 let out = v(outp)-v(outn)
 let test = v(tp)-v(tn)

@@ -85,8 +85,9 @@ the perimeter term in the unit count. A 20.47 um unit is 850 fF at tt
 ========== =============== ============== =================
 Integrator Unit side (um)  C_k per side   Lead Rz_k (Ohm)
 ========== =============== ============== =================
-1 and 5    20.47           2.55 pF        189
+1          20.47           2.55 pF        270 (189 by the rule)
 2 and 4    22.41           3.05 pF        158
+5          20.47           2.55 pF        189
 3          26.92           4.40 pF        109
 ========== =============== ============== =================
 
@@ -146,7 +147,20 @@ about 9.84 / 330 = 0.030 rad, or 1.7 degrees, and the zero of 189 Ohm with
 2.55 pF leads by 2 pi x 9.84 MHz x 189 Ohm x 2.55 pF, the same 0.030 rad.
 Integrator 3 has the largest capacitor and the smallest lead, 109 Ohm.
 
-The leads are 109 to 189 Ohm, which the narrow unit cannot reach (its contact
+Integrator 1 is the exception, at 270 Ohm. Its summing node also takes the
+gain bank's string, which at 18 dB is R/8, so the feedback factor of op-amp 1
+falls and its loop gain near the band edge with it, and the lag grows with the
+gain setting while the lead does not. With 189 Ohm the trim arrays' added
+summing-node load took the 18 dB ripple at fast_hot to 0.507 dB against the
+row's 0.5. A sweep of Rz_1 from 189 to 340 Ohm (ac and ac18 benches at the
+three corners, on the core) lowered the ripple at 18 dB at fast_hot and at
+0 dB at every corner, raised it at 18 dB at slow_cold, and lowered the 18 dB
+corner at slow_cold by about 0.17 kHz an Ohm towards the 8 MHz row. 270 Ohm
+gives 0.484 dB at fast_hot, 0.443 dB at slow_cold and an 18 dB corner of
+8.014 MHz at slow_cold (design notes, Lead of integrator 1 for the 18 dB
+setting).
+
+The leads are 109 to 270 Ohm, which the narrow unit cannot reach (its contact
 heads alone are about 0.9 kOhm). Each lead is therefore two res_high_po_5p73
 units in parallel. They are the same poly as R, so to first order Rz_k C_k moves
 with RC over corners, as 1 / f_c does (next section).
@@ -275,31 +289,31 @@ for a branch of b C_lsb.
    * - Branch
      - Capacitor
      - Switch
-     - Lead resistor (Rz_k = 109 to 189 Ohm)
+     - Lead resistor (Rz_k = 109 to 270 Ohm)
    * - trim0
      - 1 C_lsb
      - 0.6 um, 2400 Ohm
-     - 0p35, 6.3 to 12.7 kOhm
+     - 0p35, 6.3 to 19.2 kOhm
    * - trim1
      - 2 C_lsb
      - 1.2 um, 1200 Ohm
-     - 0p35, 3.2 to 6.4 kOhm
+     - 0p35, 3.2 to 9.6 kOhm
    * - trim2
      - 4 C_lsb
      - 2.4 um, 600 Ohm
-     - 1p41, 1.6 to 3.2 kOhm
+     - 1p41, 1.6 to 4.8 kOhm
    * - trim3
      - 8 C_lsb
      - 4.8 um, 300 Ohm
-     - 1p41, 0.79 to 1.6 kOhm
+     - 1p41, 0.79 to 2.4 kOhm
    * - trim4
      - 16 C_lsb
      - 9.6 um, 150 Ohm
-     - 5p73, 395 to 795 Ohm
+     - 5p73, 395 to 1200 Ohm
    * - trim5
      - 32 C_lsb
      - 19.2 um, 75 Ohm
-     - two 5p73 in parallel, 198 to 398 Ohm
+     - two 5p73 in parallel, 198 to 600 Ohm
 
 Each MIM side comes from the kit's model, whose capacitance is ca (w + dw)^2
 with dw the edge bias ``sw_cap_mim_dw``, so a side of sqrt(share) (side + dw) - dw
@@ -311,8 +325,9 @@ while both en and trim[i] are high, through a NAND and an inverter for each bit
 inside the bank.
 
 The code reaches every integrator through the ports trim5 to trim0 of
-``ola_filter``. For now ``ola_leapfrog`` ties them to code 26, and the fixture
-of the core benches sets ``.param code=26`` and drives the pins from it. The
+``ola_filter``. In ``ola_leapfrog`` they come from the test register, which
+passes the tuner's code, or trim_ovr when trim_sel is set. The fixture of the
+core benches sets ``.param code=26`` and drives the pins from it. The
 ``stability`` bench runs codes 0, 26 and 63 (``--code`` takes a list), and the
 ``headroom`` bench runs at code 63, where every trim switch is on and judged.
 
@@ -326,7 +341,8 @@ driver, since no count of whole units meets those totals. The switch widths go
 corners cancels in each 6 dB step. The largest step error is 0.020, 0.028 and
 0.013 dB at tt, slow_cold and fast_hot. The 18 dB setting is the tightest case,
 because the low input resistance raises the noise gain of op-amp 1. Its ripple
-reads 0.43, 0.41 and 0.47 dB against 0.5.
+reads 0.437, 0.443 and 0.484 dB at tt, slow_cold and fast_hot against 0.5, with
+integrator 1's lead at 270 Ohm (Lead resistors above).
 
 Test access
 -----------
@@ -382,6 +398,45 @@ is within 0.5 dB of it at 100 kHz and 1 MHz at every corner. For a ripple check
 on a die the tester divides by the input tap's reading at the same frequency,
 which cancels the pole and its spread over process.
 
+Replica and comparator
+----------------------
+
+The corner is set by the filter's R C products, and the tuning loop measures one
+of them on a copy. ``ola_replica`` charges a copy of integrator 1's capacitor
+(0.675 C_k fixed plus six binary branches of 0.0125 C_k, the same shares as the
+trim array) from the supply through a string of 12 of the filter's own 16 kOhm
+units, so the replica's R and C spread with the filter's over process and
+temperature. Each branch is switched at its bottom plate to vss by an NMOS, so
+the switch keeps its whole gate drive when the node nears the threshold. A reset
+switch holds the node at vss while ``rst`` is high, and a PMOS of about 200 Ohm
+(0.1% of the string) starts the charge when ``charge`` rises.
+
+The threshold is a tap on a divider of 77 of the same units from vdd, 48 below
+the tap, which the foot switch connects only while ``charge`` is high. A ratio of
+units does not move with process, and 77 units hold the ratio to 0.15% one sigma.
+The tap carries capacitors in the divider's inverse ratio, to vdd above and to
+the switched foot below, so it settles to the threshold with the foot and is as
+stiff as the node when the comparator's input pair kicks both. The string and
+divider draw 1.46 uA at tt while a trial charges, and the idle replica 1.6 nA.
+
+``ola_comparator`` is a StrongARM latch clocked by ``fref``: an NMOS input pair of
+16/2 um for about 0.7 mV of its own offset, a cross-coupled latch of 8/0.5 um
+devices, and a NOR set-reset latch behind two inverters that holds the decision
+through the low half of the clock, when the StrongARM precharges. Over eight
+mismatch samples at tt its offset is 0.06 to 3.44 mV (1.65 mV rms), and it
+decides in 1.59 ns with 1 mV of overdrive (2.81 ns at slow_cold). It draws no
+current between clock edges beyond leakage.
+
+With N = 16 periods of 32 MHz (500 ns) of charge, the node crosses the threshold
+at the end of the charge when the replica's time constant is 500 ns / ln(1 /
+(1 - 48/77)), and that sets the crossing code, the capacitor factor at which
+both meet. The replica bench puts it at code 25.13 at tt (schematic), where the
+filter's corner at code 25 is 9.97 MHz. A successive approximation ends on the
+largest code below the crossing, so an error of up to one LSB falls one way
+only. Placing the crossing about half an LSB above the code that gives 10.0 MHz
+centres that error. Near the decision the node moves about 8.5 mV per LSB, so
+the comparator's 1.65 mV rms is 0.19 LSB.
+
 Tuner
 -----
 
@@ -428,6 +483,29 @@ sequence is compared with every output on every ``fref`` edge, over runs that
 end on each of the 64 codes and at both saturated ends, tune edges inside a
 run, ``rst_n`` during a charge and during a reset, and ``fref`` stopped with the
 clock high and low.
+
+The loop on transistors
+-----------------------
+
+The ``tune`` bench runs the replica and the comparator on transistors with the
+gate-level tuner from a tune edge, with fref at 32 MHz through a 50 Ohm driver,
+then runs the filter's AC in both settings at the code the run left. At tt the
+run finds code 25 and the corner is 9.942 MHz (5.045 MHz in the 5 MHz setting).
+At slow_cold, where R and C are high and the untrimmed corner is 8.2 MHz, it
+finds code 11 and 9.950 MHz; at fast_hot, 12.3 MHz untrimmed, code 45 and
+9.940 MHz. Four mismatch samples at tt find codes 24 to 26 and 9.852 to
+10.08 MHz. Every run takes 128.8 periods of fref, 4.025 us, from the tune edge
+to tune_done (clean-clone CI run at commit cec9634, extracted op-amp, other
+blocks on their schematics; design notes, Tuning loop on transistors and
+Sign-off time with the loop).
+
+What the loop corrects is the product of the unit resistor and the MIM
+capacitance, which moves the filter and the replica alike. What it leaves is
+what the replica does not share with the filter: the string's 12 units and
+the replica capacitor's own mismatch, the divider's ratio, the comparator's
+offset, the half-LSB truncation of the search, and the op-amps' finite
+bandwidth, which the replica has no op-amp to copy. The model records give the
+tuned corner's spread over 1000 dies from these terms.
 
 Drawn op-amp
 ------------
@@ -476,15 +554,35 @@ stability bench's figure for that op-amp (verification page).
 Known limits
 ------------
 
-The corner follows one filter unit's RC product to within 0.3%, so at the
-crossings that CI does not run it leaves the window, from 7.20 MHz (ff devices,
-R and C high, 85 C) to 13.87 MHz (ss devices, R and C low, -40 C), in the corner
-crossings record. No sizing holds 8.0 to 12.5 MHz over that spread, and the
-replica-RC tuning loop that comes later is the fix. Every loop, headroom and
-switch figure holds at the crossings, also with the integrating capacitors at
-1.46 times nominal, but the thinnest margins sit there: op-amp 5's differential
-margin in the 5 MHz setting at ss with R and C low, and the nulling devices'
-overdrive at the top of the swing at slow_cold.
+At the nominal code 26 the corner follows one filter unit's RC product to
+within 0.3%, so at the crossings that CI does not run it leaves the window,
+from 7.20 MHz (ff devices, R and C high, 85 C) to 13.87 MHz (ss devices, R and
+C low, -40 C), in the corner crossings record. No sizing holds 8.0 to 12.5 MHz
+over that spread, and the tuning loop is what holds it: a tuning run on
+transistors finds codes 11, 25 and 45 at slow_cold, tt and fast_hot and a corner
+of 9.94 to 9.95 MHz at all three (clean-clone CI run at commit cec9634). The
+tuned column of the corner crossings record has not been run yet. From
+their untrimmed corners the crossings need codes of about 4 (7.20 MHz) to 57
+(13.87 MHz), inside the range of 0 to 63, but that is arithmetic on the
+code's factor 0.675 + 0.0125 code, not a run.
+Every
+loop, headroom and switch figure holds at the crossings, also with the
+integrating capacitors at code 63, but the thinnest margins sit there: op-amp
+5's differential margin in the 5 MHz setting at ss with R and C low, and the
+nulling devices' overdrive at the top of the swing at slow_cold.
+
+The tuned corner is only as good as the replica's match to integrator 1 and
+the op-amps' bandwidth, which the replica does not copy. Both are in the
+model's tuned yield (model records, Tuned corner), from block figures measured
+on the schematic of the replica and comparator. Neither block is drawn yet,
+so the wiring of the replica's string and capacitor, which the corner depends
+on directly, is an estimate.
+
+The register and the tuner in kit cells make the whole-circuit benches slow:
+the function bench, with its tuning run, took about 34 minutes a corner in
+the clean-clone CI run at commit cec9634, and that run took about two hours
+against CI's 30-minute aim, with four benches stopped at signoff's 30-minute
+limit (design notes, Sign-off time with the loop).
 
 The tester's localisation uses a 5% tolerance, which a mismatch run of healthy
 dies at slow_cold sets, and at that tolerance two of the five planted slips

@@ -1475,3 +1475,204 @@ Symmetric latch held at its balance point
    low as the supply ramps, and a ramped start draws 1.5 nA. An operating
    point taken with the supply at its final value can still find the
    balance point, so a bench of the whole circuit must ramp the supply.
+
+Tuning loop on transistors
+--------------------------
+
+The ``tune`` bench runs ``ola_replica`` with the gate-level ``ola_tune`` (kit
+cells from the kit's netlists) from a tune edge with fref at 32 MHz through
+50 Ohm drivers, reads the code that the run leaves on the code bus, and then
+runs the filter's AC in both settings at that code. Figures below are from
+``signoff sim signoff/ola_leapfrog.toml tune --corner tt`` (nominal and four
+mismatch samples) and ``--corner slow_cold,fast_hot --samples 0`` on the
+circuit of this section's commit, the op-amp extracted and every other block
+on its schematic, at commit fa93c2b.
+
+========================  =========  =============  ==========  ==========
+Figure                    tt         tt, 4 samples  slow_cold   fast_hot
+========================  =========  =============  ==========  ==========
+code                      25         24 to 26       11          45
+f3db (MHz)                9.966      9.874-10.10    9.980       9.959
+f3db, 5 MHz (MHz)         5.051      5.008-5.126    5.074       5.031
+run (us)                  4.025      4.025          4.025       4.024
+========================  =========  =============  ==========  ==========
+
+Every run counted six charges of 16.0 periods and ended 128.8 periods after
+the tune edge.
+
+The kit's flip-flops lost their state at some clock edges
+   With the default truncation tolerance, runs at a 1 ns maximum step
+   miscounted: with the trapezoidal rule a charge lasted 44 periods in one
+   run and 12 in another, with gear integration one mismatch sample flipped
+   flops at the release of rst_n, and at tt the synchroniser's flops fell
+   back to zero at a falling fref edge, so the run started four periods
+   late and took 132.8 periods. Runs at 0.05 ns (gear) and 0.2 ns (trap)
+   were clean, and so was every case with ``.option trtol=1`` at a 1, 2 or
+   10 ns maximum step, which holds the step control to the flops' internal
+   edges as it did in the slow-ramp tester bench. The tune and function
+   benches use ``trtol=1``, and ``ola/tune.py`` counts six charges of 16.0
+   periods in every run and fails otherwise, so a miscount cannot pass as a
+   code. Earlier tune runs with the trapezoidal rule (codes 20 to 26, up to
+   10.64 MHz) came from miscounted runs and are not used.
+
+A tune edge on an fref edge held the synchroniser at its balance point
+   With tune rising exactly on an fref edge (0.5 us, sixteen periods in),
+   the first synchroniser flop sat at mid-supply in the simulator for many
+   periods. In silicon noise resolves that within a fraction of a period.
+   The benches now raise tune a quarter period after an fref edge, so they
+   show the run and not the simulator's metastability. The RTL bench still
+   covers tune edges at every phase.
+
+The node still rises through the decision
+   The bench logs node - tap 1.5 ns before each decision edge. Every
+   reading above zero gave above, and every reading below -10 mV gave below.
+   Four decisions went to above from below zero: -1.31 mV at tt (trial 6),
+   and -5.25, -8.09 and -2.46 mV in samples 1, 2 and 4. The charge switch
+   opens only after the tuner's flop and the charge inverter have switched,
+   while the node rises about 1.3 mV/ns, and each sample adds its
+   comparator's offset and the pair's kick. How much of each reading is
+   which was not measured. The log is a diagnostic, and the code is read
+   from the tuner's outputs.
+
+The whole-IP AC with mismatch was killed for memory
+   The whole IP with the trim arrays, the replica and the gate-level logic
+   takes about 2.3 GB a deck in ngspice. A sign-off run started the ac
+   bench's nominal deck and its eight mismatch samples at once, and the
+   kernel stopped the function run for memory. The response benches (ac,
+   ac5, ac18, im3 and the model bench's filter) now run on ``ola_filter``
+   with the fixture that drives its bandwidth, gain and trim pins from
+   parameters, where the deck takes about 570 MB and 17 s against 2.3 GB and
+   74 s (ac at tt, nominal deck alone). ``gains`` stays on the whole IP
+   through its pins, as the check of the pins' path, and so do the
+   function, testmode, power and bus benches. On the core the ac bench gives
+   f3db 9.844 MHz, ripple 0.2375 dB and rejection 52.6 dB at tt, and im3
+   -91.2 dBc, against 9.844 MHz, 0.238 dB, 52.63 dB and -91.29 dBc on the
+   whole IP at code 26 (Trim arrays above).
+
+The whole-circuit function bench outgrew signoff's 30 minutes
+   With the tuning run in it, the function bench (whole IP from a supply
+   ramp, a tuning run, then the tones) did not finish within signoff's
+   30-minute limit for one ngspice run at tt, first at a 1 ns step to
+   7.4 us and then with the cuts below, both times with seven other decks
+   running. A profile of the deck to 1.5 us (ngspice ``rusage all``, one run
+   at a load average near seven) gave 22245 equations, 2081 accepted time
+   points, 8429 iterations and 243 s, 175 s of it in device evaluation. The
+   register and the tuner in kit cells are 2950 of the whole IP's 3970 MOS,
+   against 954 in the filter, and every fref period took about 80 time
+   points. With the default truncation tolerance the same window took 1791
+   points and 211 s, so the time points come from the flops' edges more than
+   from trtol=1. ``.option bypass=1`` cut device evaluation from 175 to
+   146 s, as the idle register's devices are skipped. The bench now stops
+   fref in the low half of its 140th period, after tune_done, starts the
+   tones during the run and reads them over the last 1 us, caps the step at
+   4 ns and uses bypass, and the bench has a 60-minute limit
+   (``minutes``), as has the crossings' ``tune_stability``; the tune bench
+   has 45.
+
+Lead of integrator 1 for the 18 dB setting
+------------------------------------------
+
+With the trim arrays in place, ac18 at fast_hot read 0.5067 dB of ripple
+against the row's 0.5, on the core and on the whole IP alike (``signoff sim
+signoff/ola_leapfrog.toml ac18 --corner fast_hot`` at commit 43da258 and with
+the whole-IP bench of commit e4d3e3e). The last full run before the arrays
+read 0.4869. At 18 dB the response sags from 7 to 9 MHz (-0.32 dB at 9 MHz
+against -0.02 dB at 0 dB), because the R/8 string lowers op-amp 1's loop gain
+near the band edge. Only integrator 1's lead was swept, on copies of the ac and
+ac18 decks of that run with ``lead1`` changed, schematic blocks and the
+extracted op-amp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz_1 (Ohm)
+     - Ripple 0 dB, tt / slow_cold / fast_hot (dB)
+     - Ripple 18 dB, tt / slow_cold / fast_hot (dB)
+     - f3db 18 dB at slow_cold (MHz)
+   * - 189
+     - 0.238 / 0.185 / 0.328
+     - 0.458 / 0.408 / 0.507
+     - 8.028
+   * - 215
+     - 0.223 / 0.179 / 0.313
+     - 0.452 / 0.420 / 0.500
+     - 8.024
+   * - 240
+     - 0.213 / 0.175 / 0.298
+     - 0.445 / 0.430 / 0.493
+     - 8.019
+   * - 270
+     - 0.207 / 0.169 / 0.281
+     - 0.437 / 0.443 / 0.484
+     - 8.014
+   * - 300
+     - 0.201 / 0.170 / 0.264
+     - 0.428 / 0.455 / 0.476
+     - 8.010
+   * - 320
+     - 0.198 / 0.180 / 0.252
+     - 0.423 / 0.464 / 0.471
+     - 8.006
+   * - 340
+     - 0.194 / 0.189 / 0.240
+     - 0.430 / 0.472 / 0.466
+     - 8.003
+
+The 18 dB ripple is least at about 330 Ohm, where slow_cold and fast_hot
+meet near 0.468 dB, but the 18 dB corner at slow_cold then sits 5 kHz above
+its 8 MHz row. 270 Ohm splits the two margins, 0.016 dB and 14 kHz. The model's
+``DESIGN_LEADS`` and its lead unit (540.015 Ohm, the model bench's
+``lead_unit_ohm`` at tt) follow; the model tests that compare with transistor
+figures taken before the change keep the old leads.
+
+Sign-off time with the loop
+---------------------------
+
+The clean-clone CI run at commit cec9634 (``.ci/run`` with an empty HOME,
+eight cores) passed the tests (249 passed, 4 expected failures), the
+gate-level netlist check, the layout and the extraction. Its ``signoff run``
+of ``ola_leapfrog`` spent 5665 s on the rows and ended with 48 of 56 row
+items passed. The eight that failed gave no value: the stability command,
+recovery, testmode and testmode_slow did not finish within signoff's default
+30 minutes at any corner, with eight decks running at once, most of them
+whole-IP decks of about 2.3 GB. Timed alone at tt with the trim arrays and before the tuning
+loop, stability took 627 s and testmode 599 s (Trim arrays above); recovery
+and testmode_slow were not timed then. The time-outs are read as the cost of the register, tuner and replica in
+every whole-IP deck and of eight such decks sharing the machine, not of a
+circuit that fails to settle, though that was not shown for each: the
+stability command had finished code 26 at tt (worst 55.2 degrees, op-amp 5,
+5 MHz setting) and was in code 63 when it was stopped.
+
+What that run did give, with integrator 1's lead at 270 Ohm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Tuning run: code, tuned f3db (MHz), 5 MHz setting (MHz), run (us)
+     - 25, 9.942, 5.045, 4.025
+     - 11, 9.950, 5.066, 4.025
+     - 45, 9.940, 5.027, 4.024
+   * - Tuning run, four mismatch samples at tt: codes, f3db (MHz)
+     - 24 to 26, 9.852 to 10.08
+     -
+     -
+   * - Function (whole IP, tuning run then tones): code, gain at 2 and 7 MHz (dB), tune_done
+     - 25, -0.075, -0.073, 1
+     - 11, -0.153, -0.181, 1
+     - 45, -0.060, -0.032, 1
+   * - Ripple at 18 dB (dB)
+     - 0.437
+     - 0.443
+     - 0.484
+
+The function bench took about 34 minutes at each corner in that run, within
+its 60-minute limit. The stability, recovery, testmode and testmode_slow
+benches now have 60-minute limits as well, and the recovery deck's step is
+2 ns with bypass in place of 0.5 ns. No CI run has been made with those
+changes, and CI takes well over its 30-minute aim: the run above took about
+two hours. Cutting it needs the whole-IP decks made cheaper (the idle
+register is 1394 MOS in every one of them) or fewer of them, and is open.

@@ -558,3 +558,74 @@ on the verification page.
      - low
      - Remade on the current cell, with only the gates swapped.
      - Fault ``fault_tap_enable`` (tap error 117 dB at tt).
+
+Review of the tuning loop
+-------------------------
+
+The plan's tuning section was reviewed against the specification before the
+loop was built, with runs of the kit's switch devices and of the replica on
+ideal passives. Power-down, reviewed at the same time, comes with the
+power-down mode and is not built yet. Figures in the last column name the
+bench that gives them; the tuned corner at every corner is on the verification
+page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Tester absent, trst_n on its pull-down: a tuner reset by trst_n
+       never runs, the code stays at 26, and ff with R and C high stays at
+       7.21 MHz.
+     - high
+     - The tuner has no trst_n input. It is reset by rst_n, the radio's
+       power-on reset, released through two flops on fref. trst_n clears
+       only the test register.
+     - ``function`` bench: trst_n on its pull-down, rst_n released, a
+       tuning run on fref, then the tones; row function_tune_done, and the
+       code and the 7 MHz gain in its record.
+   * - ss, -40 C, 1.62 V: an nfet switch at the replica's charging node,
+       near 1 V at the decision, rises to about 200 kOhm and moves the tuned
+       corner by -3% at code 29, and by 3.3% between 1.62 and 1.98 V.
+     - medium
+     - Each branch of the replica's capacitor is switched at its bottom
+       plate to vss, so the switch keeps its whole gate drive.
+     - ``replica`` bench: time to threshold against ideal capacitors at
+       codes 0, 26 and 63, at tt, slow_cold and at ss, -40 C, 1.98 V (row
+       replica_time_error, at most 0.27%).
+   * - A five-bit array of 0.76 to 1.44 saturates at code 0 at ff with R and
+       C high (9.47 MHz), the search's error is one-sided, and the budget
+       left out the divider and the string.
+     - medium
+     - Six bits, 0.675 to 1.4625 with code 26 nominal; the crossing placed
+       half an LSB above the code for 10.0 MHz; divider and string terms in
+       the error budget.
+     - ``tune`` bench at tt, slow_cold and fast_hot with four mismatch
+       samples at tt (rows tune_f3db and tune_f3db_mismatch), the tuned
+       column of the corner crossings record, and the tuned yield of the
+       model records.
+   * - ss, 85 C, 1.62 V, R and C low: tuning raises op-amp 5's capacitor
+       towards the top code, where the margin was already thinnest.
+     - medium
+     - The op-amp was mended before the loop, and stability is run at
+       codes 0, 26 and 63.
+     - ``stability`` at codes 0, 26 and 63 (rows stability and
+       cm_stability), and ``tune_stability`` at the code each crossing's
+       run finds (corner crossings record).
+   * - With one code bus, the replica sits at the filter's code during a
+       run, reads below on every trial and returns code 0.
+     - medium
+     - ``ola_tune`` drives a trial bus that only the replica sees, and
+       moves the filter's code once, at the end of the run.
+     - ``tune`` bench: ola_replica and ola_tune at gate level together,
+       six charges of 16 periods counted on the transistors' record.
+   * - fref stops mid-charge: the tuner freezes with charge high and the
+       divider draws current until fref returns.
+     - low
+     - The datasheet asks for fref until tune_done rises, and the last good
+       code stays on the filter while the tuner waits.
+     - RTL bench (row rtl_bench): fref stopped with the clock high and low
+       inside a run.

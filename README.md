@@ -3,8 +3,9 @@
 OLA Leapfrog is a fifth-order active-RC low-pass channel filter for the receive
 baseband of a 2.4 GHz radio on SKY130, built from the kit's 1.8 V devices. It is
 a leapfrog of the doubly terminated 0.1 dB Chebyshev ladder, realised with five
-fully differential integrators, the first and last lossy. The corner is 10 MHz
-and untrimmed, a capacitor bank halves it to 5 MHz, a one-hot input bank gives
+fully differential integrators, the first and last lossy. The corner is 10 MHz,
+set by a replica-RC tuning loop on a 32 MHz reference that trims every
+integrating capacitor with a six-bit code, a capacitor bank halves it to 5 MHz, a one-hot input bank gives
 0, 6, 12 or 18 dB, and a serial test register lets a production tester put any
 integrator, or the filter input, on a pair of test pins while the filter runs.
 It works from 1.62 to 1.98 V and from -40 to 85 C.
@@ -17,6 +18,7 @@ It works from 1.62 to 1.98 V and from -40 to 85 C.
                             └──────── test bus (held at VCM when off) ───────▶ tp/tn
  ola_bias: constant-gm reference on the filter's own R, five op-amp currents, VCM = 0.36 VDD
  ola_testreg: 15-bit serial register (tck, tdi, tld, trst_n) ─▶ bw5, g0..g3, tap1..tap6, bus_off, trim
+ ola_replica + ola_comparator: integrator 1's RC copied, charged 16 periods of fref, compared
  ola_tune: SAR tuner of the replica-RC loop on fref ─▶ code, read back through the register
 ```
 
@@ -63,7 +65,7 @@ On a fresh machine, each of these sets up the Python packages in `build/venv`
 first:
 
 ```
-make main     # draws and extracts the op-amp, then the whole filter powering up and its AC response at tt
+make main     # draws and extracts the op-amp, then the whole filter powering up with a tuning run, and its AC response, at tt (about half an hour)
 make test     # the project's own tests (pytest)
 ```
 
