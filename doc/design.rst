@@ -85,10 +85,10 @@ the perimeter term in the unit count. A 20.47 um unit is 850 fF at tt
 ========== =============== ============== =================
 Integrator Unit side (um)  C_k per side   Lead Rz_k (Ohm)
 ========== =============== ============== =================
-1          20.47           2.55 pF        270 (189 by the rule)
+1          20.47           2.55 pF        189
 2 and 4    22.41           3.05 pF        158
 5          20.47           2.55 pF        189
-3          26.92           4.40 pF        109
+3          26.92           4.40 pF        125 (109 by the rule)
 ========== =============== ============== =================
 
 Why the narrow unit
@@ -145,22 +145,25 @@ As an example, take integrator 1 with C_1 = 2.55 pF. Then Rz_1 = 1 / (2 pi x
 330 MHz x 2.55 pF) = 189 Ohm. At the 9.84 MHz band edge the op-amp's lag is
 about 9.84 / 330 = 0.030 rad, or 1.7 degrees, and the zero of 189 Ohm with
 2.55 pF leads by 2 pi x 9.84 MHz x 189 Ohm x 2.55 pF, the same 0.030 rad.
-Integrator 3 has the largest capacitor and the smallest lead, 109 Ohm.
+Integrator 3 has the largest capacitor and the smallest lead, 109 Ohm by the
+rule.
 
-Integrator 1 is the exception, at 270 Ohm. Its summing node also takes the
-gain bank's string, which at 18 dB is R/8, so the feedback factor of op-amp 1
-falls and its loop gain near the band edge with it, and the lag grows with the
-gain setting while the lead does not. With 189 Ohm the trim arrays' added
-summing-node load took the 18 dB ripple at fast_hot to 0.507 dB against the
-row's 0.5. A sweep of Rz_1 from 189 to 340 Ohm (ac and ac18 benches at the
-three corners, on the core) lowered the ripple at 18 dB at fast_hot and at
-0 dB at every corner, raised it at 18 dB at slow_cold, and lowered the 18 dB
-corner at slow_cold by about 0.17 kHz an Ohm towards the 8 MHz row. 270 Ohm
-gives 0.484 dB at fast_hot, 0.443 dB at slow_cold and an 18 dB corner of
-8.014 MHz at slow_cold (design notes, Lead of integrator 1 for the 18 dB
-setting).
+Integrator 3 is the exception, at 125 Ohm, and the reason lies at integrator
+1. Its summing node also takes the gain bank's string, which at 18 dB is R/8,
+so the feedback factor of op-amp 1 falls and its loop gain near the band edge
+with it, and the response sags from 7 to 9 MHz. With the rule's leads the trim
+arrays' added summing-node load took the 18 dB ripple at fast_hot to 0.507 dB
+against the row's 0.5. A larger Rz_1 lifts the band edge, but 215 Ohm and more
+moved op-amp 1's crossover between the 10 and 5 MHz settings past the 15 % row
+at code 0 and fast_hot: the bank halves the lead with the capacitor, so the
+feedback factor at crossover, the summing node's capacitance against the lead,
+rises between the settings the more the larger the lead is. A larger lead in integrator 3, the middle of the ladder, lifts the
+band edge as well and leaves op-amp 1 alone: at 125 Ohm the ripple at 18 dB
+reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot, the 18 dB corner
+at slow_cold 8.016 MHz, and op-amp 3's crossover moves by 8.6 % at code 0 and
+fast_hot (design notes, Leads for the 18 dB setting and the crossover shift).
 
-The leads are 109 to 270 Ohm, which the narrow unit cannot reach (its contact
+The leads are 125 to 189 Ohm, which the narrow unit cannot reach (its contact
 heads alone are about 0.9 kOhm). Each lead is therefore two res_high_po_5p73
 units in parallel. They are the same poly as R, so to first order Rz_k C_k moves
 with RC over corners, as 1 / f_c does (next section).
@@ -289,31 +292,31 @@ for a branch of b C_lsb.
    * - Branch
      - Capacitor
      - Switch
-     - Lead resistor (Rz_k = 109 to 270 Ohm)
+     - Lead resistor (Rz_k = 125 to 189 Ohm)
    * - trim0
      - 1 C_lsb
      - 0.6 um, 2400 Ohm
-     - 0p35, 6.3 to 19.2 kOhm
+     - 0p35, 7.6 to 12.7 kOhm
    * - trim1
      - 2 C_lsb
      - 1.2 um, 1200 Ohm
-     - 0p35, 3.2 to 9.6 kOhm
+     - 0p35, 3.8 to 6.4 kOhm
    * - trim2
      - 4 C_lsb
      - 2.4 um, 600 Ohm
-     - 1p41, 1.6 to 4.8 kOhm
+     - 1p41, 1.9 to 3.2 kOhm
    * - trim3
      - 8 C_lsb
      - 4.8 um, 300 Ohm
-     - 1p41, 0.79 to 2.4 kOhm
+     - 1p41, 0.95 to 1.6 kOhm
    * - trim4
      - 16 C_lsb
      - 9.6 um, 150 Ohm
-     - 5p73, 395 to 1200 Ohm
+     - 5p73, 475 to 795 Ohm
    * - trim5
      - 32 C_lsb
      - 19.2 um, 75 Ohm
-     - two 5p73 in parallel, 198 to 600 Ohm
+     - two 5p73 in parallel, 238 to 398 Ohm
 
 Each MIM side comes from the kit's model, whose capacitance is ca (w + dw)^2
 with dw the edge bias ``sw_cap_mim_dw``, so a side of sqrt(share) (side + dw) - dw
@@ -341,8 +344,8 @@ driver, since no count of whole units meets those totals. The switch widths go
 corners cancels in each 6 dB step. The largest step error is 0.020, 0.028 and
 0.013 dB at tt, slow_cold and fast_hot. The 18 dB setting is the tightest case,
 because the low input resistance raises the noise gain of op-amp 1. Its ripple
-reads 0.437, 0.443 and 0.484 dB at tt, slow_cold and fast_hot against 0.5, with
-integrator 1's lead at 270 Ohm (Lead resistors above).
+reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot against 0.5, with
+integrator 3's lead at 125 Ohm (Lead resistors above).
 
 Test access
 -----------

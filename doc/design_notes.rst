@@ -1625,6 +1625,99 @@ its 8 MHz row. 270 Ohm splits the two margins, 0.016 dB and 14 kHz. The model's
 ``lead_unit_ohm`` at tt) follow; the model tests that compare with transistor
 figures taken before the change keep the old leads.
 
+Leads for the 18 dB setting and the crossover shift
+---------------------------------------------------
+
+The clean-clone CI run at commit 6962583, the first in which the stability
+command finished, failed the ``crossover_shift`` row at fast_hot: 15.91 %
+against 15, with 11.83 % at the lowest of its three corners. The worst case
+was op-amp 1 at code 0, the smallest capacitor, whose crossover moved from 337
+to 391 MHz between the 10 and 5 MHz settings (``signoff sim
+signoff/ola_leapfrog.toml stability --corner fast_hot`` on the same commit). The
+bank halves the lead with the capacitor, so the larger Rz_1 is against the
+summing node's capacitance, the more the feedback factor at crossover rises in
+the 5 MHz setting. The run before the trim arrays read 9.64 % at fast_hot at
+the one capacitor it had.
+
+Op-amp 1's decks of code 0 at fast_hot, copied from that run with ``lead1``
+changed and nothing else, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz_1 (Ohm)
+     - Crossover, 10 / 5 MHz setting (MHz)
+     - Shift (%)
+   * - 189
+     - 353.7 / 405.7
+     - 14.68
+   * - 215
+     - 348.2 / 400.7
+     - 15.09
+   * - 240
+     - 343.1 / 396.1
+     - 15.47
+   * - 255
+     - 340.1 / 393.4
+     - 15.69
+
+So no Rz_1 meets both rows: the 18 dB ripple at fast_hot needs about 215 Ohm
+or more (table above), the shift 200 Ohm or less. Other leads were tried with
+Rz_1 at 189 Ohm, each on a copy of the project running ``ac18`` at fast_hot on
+the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the rule's leads
+     - Ripple 18 dB at fast_hot (dB)
+   * - none
+     - 0.5067
+   * - Rz_1 = 200
+     - 0.5036
+   * - Rz_5 = 215
+     - 0.5030
+   * - Rz_5 = 240
+     - 0.4994
+   * - Rz_3 = 125
+     - 0.4533
+   * - Rz_3 = 140
+     - 0.4049
+
+Integrator 3's lead, in the middle of the ladder, lifts the band edge far more
+an Ohm than the end integrators' and leaves op-amp 1 alone. At all three
+corners (ac, ac5 and ac18 on the core, each variant's own copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rz_3 (Ohm)
+     - Ripple 0 dB, tt / slow_cold / fast_hot (dB)
+     - Ripple 18 dB, tt / slow_cold / fast_hot (dB)
+     - f3db 18 dB at slow_cold (MHz)
+     - f3db 0 dB at slow_cold (MHz)
+   * - 125
+     - 0.187 / 0.155 / 0.269
+     - 0.407 / 0.435 / 0.453
+     - 8.016
+     - 8.146
+   * - 140
+     - 0.156 / 0.172 / 0.214
+     - 0.419 / 0.461 / 0.405
+     - 8.004
+     - 8.134
+
+125 Ohm keeps more of both margins at slow_cold. With it, and Rz_1 back at
+189 Ohm, the stability command at fast_hot reads op-amp 1 at code 0 from
+354 to 406 MHz (14.7 %) and op-amp 3 from 419 to 455 MHz (8.6 %); the ac
+bench's eight mismatch samples at tt read 0.137 to 0.195 dB of ripple and
+9.81 to 9.86 MHz. The margin left on the shift is small, 0.3 % of 15, and on
+the 18 dB corner at slow_cold 16 kHz, the same as before. The model's
+``DESIGN_LEADS`` and its lead unit (378.005 Ohm, integrator 1's unit as it was
+before Rz_1 went to 270) follow; the localisation slip in integrator 3 is typed
+on the new value (1250 Ohm for 125), and the localisation record, from its run
+at commit 161afb8 with 1090 Ohm for 109, was not run again.
+
 Sign-off time with the loop
 ---------------------------
 
@@ -1676,3 +1769,45 @@ benches now have 60-minute limits as well, and the recovery deck's step is
 changes, and CI takes well over its 30-minute aim: the run above took about
 two hours. Cutting it needs the whole-IP decks made cheaper (the idle
 register is 1394 MOS in every one of them) or fewer of them, and is open.
+
+The project's CI then ran commit 6962583 and stopped at its limit of 7200 s:
+the rows took 6397 s (55 of 56 items passed, ``crossover_shift`` failed) and
+the planted faults had not finished. Three things were found to take the time.
+
+- Every deck but the function and tune benches ran on ngspice's default sparse
+  solver. One loop-gain deck of the stability command at fast_hot, timed alone,
+  took 125 s: each of its four sweeps repeats the operating point, which took
+  805 Newton iterations of dynamic gmin stepping and 18.8 s. With
+  ``.option klu`` the same deck took 40 s, with the same margins and
+  crossovers to the printed digit. KLU is now set for every simulation in the
+  configuration's ``[spice]`` table. The im3 bench's three runs at tt took
+  7.5 minutes at once with it and 10.2 minutes without, under the same load,
+  and read the same figures to the printed digit.
+- The stability command's 10 MHz deck of each code and op-amp writes its
+  operating point (``wrnodev``), and the 5 MHz deck reads it as ``.nodeset``
+  lines, so its operating points take a few Newton iterations. At fast_hot the
+  5 MHz decks took 15 to 20 s against 40 to 50 s, and every margin and
+  crossover read as without the guess. A guess from another code, with other
+  trim switches on, saved almost nothing, so each code and op-amp makes its own.
+- The testmode deck paced the whole 9 us at 0.5 ns, 18000 steps of the whole
+  IP. At a 4 ns cap with trtol=1 and bypass, as the function bench, it took
+  7 minutes at tt with about ten runs sharing the machine, and read a main step
+  of 5.9535, 5.8816 and 5.9736 dB and a pin error of 0.0150, 0.2591 and
+  0.1357 dB at tt, slow_cold and fast_hot (``signoff sim`` of this deck),
+  against 5.953, 5.882 and 5.974 dB and 0.0146, 0.2592 and 0.1361 dB with
+  0.5 ns in the sign-off run of 1b2fe7e, before the trim arrays. The recovery
+  deck with KLU took 7 minutes at fast_hot and read -0.0418 dB, and the
+  slow-ramp tester deck with KLU and bypass 20 minutes at fast_hot, with a
+  step of 6.0129 dB and a pin error of 0.1349 dB. With its step cap raised
+  from 10 to 20 ns it took 12 minutes there and read 6.0132 and 0.1342 dB.
+
+The tune deck skips idle devices with bypass as the function bench does; with
+it and the leads above (Leads for the 18 dB setting and the crossover shift) it found code 25, 9.951 MHz and 5.047 MHz
+at tt in 9.5 minutes (``signoff sim ... tune --corner tt --samples 0``).
+
+Signoff starts each bench when the first row that needs it comes up, in the
+order of the rows, and the clean-clone run at cec9634 started the seven tuning
+runs last, at 4788 s of its 5665 s. The tuning rows and the slow-ramp tester
+rows now come first among the project's rows, and the loop's fault first among
+the faults: in that run its tuning runs had waited 12 minutes for the other
+faults' benches, and the faults took 2353 s.

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 
 from ola import measure
 
@@ -36,3 +37,26 @@ def subcircuit(text, name):
     if not found:
         raise measure.MeasureError(f"no subcircuit {name}")
     return found.group(0)
+
+
+def run_folder():
+    """The run folder of a deck bench, where its post reads what ngspice wrote."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def post_main(program, figures, arguments):
+    """A post's command line: one name of `figures`, whose figures it prints as name = value."""
+    if len(arguments) != 1 or arguments[0] not in figures:
+        print(f"usage: python3 -m ola.{program} " + "|".join(figures), file=sys.stderr)
+        return 2
+    try:
+        values = figures[arguments[0]](run_folder())
+    except measure.MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

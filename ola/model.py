@@ -25,12 +25,12 @@ DAMPED = (0, 4)
 # unit, one res_high_po_5p73 unit of lead 1's length and one 20.47 um MIM unit, and
 # three MIM units of each integrator's side (blocks deck of the model bench at tt)
 RESISTOR_UNIT = 15996.89
-LEAD_UNIT = 540.015
+LEAD_UNIT = 378.005
 MIM_UNIT = 850.369e-15
 DESIGN_RESISTOR = RESISTOR_UNIT / 2
 DESIGN_CAPACITORS = (2.5511e-12, 3.0537e-12, 4.3967e-12, 3.0537e-12, 2.5511e-12)
 DESIGN_SIDES = (20.47, 22.41, 26.92, 22.41, 20.47)
-DESIGN_LEADS = (270.0, 158.0, 109.0, 158.0, 189.0)
+DESIGN_LEADS = (189.0, 158.0, 125.0, 158.0, 189.0)
 SUMMING_WIRE = 15e-15
 
 # Every integrating capacitor is 0.675 C_k plus code times 0.0125 C_k, and every branch

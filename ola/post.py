@@ -7,15 +7,9 @@ import sys
 import numpy as np
 
 from ola import measure, model, tune
+from ola.command import post_main
 
 COMPLEX = ["real(h)", "imag(h)"]
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    return folder
 
 
 def response(folder, name):
@@ -221,17 +215,7 @@ FIGURES = {
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in FIGURES:
-        print("usage: python3 -m ola.post " + "|".join(FIGURES), file=sys.stderr)
-        return 2
-    try:
-        figures = FIGURES[arguments[0]](run_folder())
-    except measure.MeasureError as error:
-        print(f"post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("post", FIGURES, arguments)
 
 
 if __name__ == "__main__":

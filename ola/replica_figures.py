@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from ola import measure
+from ola.command import post_main
 
 # comparator deck: ramp up, ramp down, then 1 mV either way
 RAMP_UP = (0.503e-6, 4.503e-6)
@@ -206,13 +207,6 @@ def replica_figures(table):
     return figures
 
 
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    return folder
-
-
 def figures_comparator(folder):
     table = measure.read_table(os.path.join(folder, "comparator.dat"), ["time", "clock", "decision", "vin", "supply"])
     return comparator_figures(table["time"], table["clock"], table["decision"], table["vin"], table["supply"])
@@ -229,17 +223,7 @@ FIGURES = {"comparator": figures_comparator, "replica": figures_replica}
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in FIGURES:
-        print("usage: python3 -m ola.replica_figures " + "|".join(FIGURES), file=sys.stderr)
-        return 2
-    try:
-        figures = FIGURES[arguments[0]](run_folder())
-    except measure.MeasureError as error:
-        print(f"replica_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("replica_figures", FIGURES, arguments)
 
 
 if __name__ == "__main__":

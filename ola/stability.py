@@ -27,6 +27,26 @@ RUNS = {
 MOS = re.compile(r"sky130_fd_pr__[np]fet_", re.IGNORECASE)
 CODE = re.compile(r"^\.param\s+code\s*=\s*26\s*$", re.MULTILINE | re.IGNORECASE)
 CODES = (0, 26, 63)
+# Each sweep's operating point took about 800 Newton iterations of gmin stepping from
+# the fixture's nodesets. The 10 MHz deck of each code and op-amp writes its
+# operating point, and the 5 MHz deck starts from it as .nodeset lines, which are
+# only Newton's first guess: every operating point is still solved to the same
+# tolerances (design notes, Sign-off time with the loop). Another code's operating
+# point, with other trim switches on, saved almost nothing.
+GUESS = "guess.ic"
+
+
+def nodeset_file(run):
+    """The operating point that a deck wrote with wrnodev, as a file of .nodeset lines."""
+    source = os.path.join(run, GUESS)
+    with open(source) as handle:
+        lines = [line.replace(".ic ", ".nodeset ", 1) for line in handle if line.startswith(".ic ")]
+    if not lines:
+        raise measure.MeasureError(f"{source} holds no node voltages")
+    target = os.path.join(run, "guess.nodeset")
+    with open(target, "w") as handle:
+        handle.writelines(lines)
+    return target
 
 
 def probed_opamp(text):
@@ -103,7 +123,10 @@ def node(name):
     return name if name in ("outp", "outn") else f"xdut.{name}"
 
 
-def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, position, setting):
+def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, position, setting, guess=None):
+    """The loop-gain deck of one op-amp and setting. `guess` is a file of .nodeset lines
+    from an earlier deck of the same netlist, which spares each sweep's operating point
+    the gmin stepping; without one the deck writes its own operating point to guess.ic."""
     text, positive, negative = probed_filter(filter_text, position)
     vp, vn = node(positive), node(negative)
     probe = f"v.xdut.xint{position}.xamp"
@@ -120,10 +143,10 @@ def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, pos
         "vsupply vdd 0 {vdd}",
         "vdrvp drvp 0 {0.36*vdd}",
         "vdrvn drvn 0 {0.36*vdd}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
     ]
+    lines += [f".include {guess}"] if guess else []
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [] if guess else ["op", f"wrnodev {GUESS}"]
     sources = [f"v.xdut.xint{position}.xamp.vprobep", f"v.xdut.xint{position}.xamp.vproben",
                f"i.xdut.xint{position}.xamp.iprobep", f"i.xdut.xint{position}.xamp.iproben"]
     for run, drive in RUNS.items():
@@ -197,13 +220,16 @@ def main(argv=None):
             fixture = "".join(line for line in handle
                               if not (line.lower().startswith(".include") and "/spice/" in line))
 
+        guesses = {}
         for code in options.code:
             coded = coded_fixture(fixture, code)
             for position in POSITIONS:
                 for setting in SETTINGS:
                     run = os.path.join(folder, f"code{code}_amp{position}_bw{setting}")
                     simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, coded,
-                                               position, setting))
+                                               position, setting, guesses.get((code, position))))
+                    if (code, position) not in guesses:
+                        guesses[(code, position)] = nodeset_file(run)
                     where = f"code {code}, op-amp {position}, setting {setting}"
                     frequency, loop = loop_gain(run, "dm")
                     margin, crossing = checked(measure.phase_margin, frequency, loop, f"{where}, differential")

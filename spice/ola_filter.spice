@@ -3,13 +3,15 @@
 
 * capacitor unit side in um, three MIM units per side, and lead resistor in Ohm
 * C_k = g_k / (w_p R) scaled once so the simulated corner at tt is 9.82 MHz, and
-* Rz_k = 1 / (2 pi 330 MHz C_k) from the in-place crossover of the op-amps. Rz_1
-* is 270 rather than 189: the 18 dB string lowers op-amp 1's loop gain, and 189
-* left 0.507 dB of ripple at 18 dB at fast_hot. 270 holds it to 0.484 while the
-* 18 dB corner at slow_cold stays at 8.014 MHz (ac18 bench, both corners).
-.param side1=20.47 lead1=270 $ 2.55 pF, L1
+* Rz_k = 1 / (2 pi 330 MHz C_k) from the in-place crossover of the op-amps. Rz_3
+* is 125 rather than 109: the 18 dB string lowers op-amp 1's loop gain, and 109
+* left 0.507 dB of ripple at 18 dB at fast_hot. Integrator 3's extra lead lifts
+* the band edge to 0.453 dB, where raising Rz_1 to 270 moved op-amp 1's crossover
+* between the settings past 15 % at code 0 (ac18 and stability benches, design
+* notes, Leads for the 18 dB setting and the crossover shift).
+.param side1=20.47 lead1=189 $ 2.55 pF, L1
 .param side2=22.41 lead2=158 $ 3.05 pF, C2
-.param side3=26.92 lead3=109 $ 4.40 pF, L3
+.param side3=26.92 lead3=125 $ 4.40 pF, L3
 .param side4=22.41 lead4=158 $ 3.05 pF, C4
 .param side5=20.47 lead5=189 $ 2.55 pF, L5
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -85,8 +86,8 @@ RIPPLE_TOLERANCE = 0.01
 BENCH_SWEEP = np.logspace(5, 8, 301)
 
 
-# the lead resistors of the circuit those figures came from; integrator 1's lead has
-# been 270 Ohm since, for the 18 dB setting
+# the lead resistors of the circuit those figures came from; integrator 3's lead has
+# been 125 Ohm since, for the 18 dB setting
 SCHEMATIC_LEADS = (189.0, 158.0, 109.0, 158.0, 189.0)
 
 
@@ -255,7 +256,7 @@ def test_model_bench_reads_the_filter_sizes(tmp_path):
     assert leads == model.DESIGN_LEADS
     (tmp_path / "spice").mkdir()
     with open(os.path.join(root, "spice", "ola_filter.spice")) as handle:
-        text = handle.read().replace("lead3=109", "lead3=1090")
+        text = re.sub(r"\blead3=[0-9.]+", "lead3=1250", handle.read())
     (tmp_path / "spice" / "ola_filter.spice").write_text(text)
     with pytest.raises(measure.MeasureError, match="leads"):
         model_bench.filter_sizes(str(tmp_path))

@@ -159,3 +159,26 @@ def test_probe_drives_break_the_loop_one_way_at_a_time():
             assert driven[0] == -driven[1] == 0.5
         else:
             assert driven[0] == driven[1] == 1
+
+
+def test_first_deck_writes_its_operating_point_and_later_decks_start_from_it():
+    arguments = ("header.spice", "cells.spice", OPAMP, INTEGRATOR, FILTER, ".param code=26\n", 5, 0)
+    first = stability.deck(*arguments)
+    assert f"wrnodev {stability.GUESS}" in first and ".include" not in first.split(".control")[1]
+    later = stability.deck(*arguments, guess="/run/guess.nodeset")
+    assert ".include /run/guess.nodeset\n.control" in later
+    assert "wrnodev" not in later and "\nop\n" not in later
+
+
+def test_operating_point_becomes_nodesets(tmp_path):
+    (tmp_path / stability.GUESS).write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.8\n"
+                                            ".ic v(xdut.o1p) = 0.648\n")
+    path = stability.nodeset_file(str(tmp_path))
+    with open(path) as handle:
+        assert handle.read() == ".nodeset v(vdd) = 1.8\n.nodeset v(xdut.o1p) = 0.648\n"
+
+
+def test_empty_operating_point_fails(tmp_path):
+    (tmp_path / stability.GUESS).write_text("* nothing\n")
+    with pytest.raises(measure.MeasureError, match="no node voltages"):
+        stability.nodeset_file(str(tmp_path))
