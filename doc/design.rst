@@ -493,12 +493,12 @@ The loop on transistors
 The ``tune`` bench runs the replica and the comparator on transistors with the
 gate-level tuner from a tune edge, with fref at 32 MHz through a 50 Ohm driver,
 then runs the filter's AC in both settings at the code the run left. At tt the
-run finds code 25 and the corner is 9.942 MHz (5.045 MHz in the 5 MHz setting).
-At slow_cold, where R and C are high and the untrimmed corner is 8.2 MHz, it
-finds code 11 and 9.950 MHz; at fast_hot, 12.3 MHz untrimmed, code 45 and
-9.940 MHz. Four mismatch samples at tt find codes 24 to 26 and 9.852 to
-10.08 MHz. Every run takes 128.8 periods of fref, 4.025 us, from the tune edge
-to tune_done (clean-clone CI run at commit cec9634, extracted op-amp, other
+run finds code 25 and the corner is 9.951 MHz (5.047 MHz in the 5 MHz setting).
+At slow_cold, where R and C are high and the untrimmed corner is 8.1 MHz, it
+finds code 11 and 9.961 MHz; at fast_hot, 12.3 MHz untrimmed, code 45 and
+9.947 MHz. Four mismatch samples at tt find codes 24 and 25 and 9.943 to
+10.09 MHz. Every run takes 128.8 periods of fref, 4.025 us, from the tune edge
+to tune_done (clean-clone CI run at commit 9a5a1be, extracted op-amp, other
 blocks on their schematics; design notes, Tuning loop on transistors and
 Sign-off time with the loop).
 

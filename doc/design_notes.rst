@@ -1782,7 +1782,13 @@ the planted faults had not finished. Three things were found to take the time.
   crossovers to the printed digit. KLU is now set for every simulation in the
   configuration's ``[spice]`` table. The im3 bench's three runs at tt took
   7.5 minutes at once with it and 10.2 minutes without, under the same load,
-  and read the same figures to the printed digit.
+  and read the same figures to the printed digit. ngspice's noise analysis
+  does not run on KLU: the clean-clone CI run at commit 9a5a1be stopped the
+  noise bench at every corner with "Noise simulation is not (yet) supported
+  with 'option KLU'", and the ``dynamic_range`` row gave no value. The noise
+  deck now sets ``.option sparse`` after the header, as the model bench's
+  block deck already did, and reads 67.32, 68.35 and 67.37 dB at tt,
+  slow_cold and fast_hot (``signoff sim`` of the noise bench).
 - The stability command's 10 MHz deck of each code and op-amp writes its
   operating point (``wrnodev``), and the 5 MHz deck reads it as ``.nodeset``
   lines, so its operating points take a few Newton iterations. At fast_hot the
@@ -1799,7 +1805,10 @@ the planted faults had not finished. Three things were found to take the time.
   deck with KLU took 7 minutes at fast_hot and read -0.0418 dB, and the
   slow-ramp tester deck with KLU and bypass 20 minutes at fast_hot, with a
   step of 6.0129 dB and a pin error of 0.1349 dB. With its step cap raised
-  from 10 to 20 ns it took 12 minutes there and read 6.0132 and 0.1342 dB.
+  from 10 to 20 ns it took 12 minutes there and read 6.0132 and 0.1342 dB,
+  and 6.0181 and 0.0189 dB at tt and 6.0208 and 0.2716 dB at slow_cold,
+  against 6.018, 6.021 and 6.013 dB and 0.0182, 0.2701 and 0.1349 dB at a
+  10 ns cap in the sign-off run of 1b2fe7e.
 
 The tune deck skips idle devices with bypass as the function bench does; with
 it and the leads above (Leads for the 18 dB setting and the crossover shift) it found code 25, 9.951 MHz and 5.047 MHz
@@ -1810,4 +1819,10 @@ order of the rows, and the clean-clone run at cec9634 started the seven tuning
 runs last, at 4788 s of its 5665 s. The tuning rows and the slow-ramp tester
 rows now come first among the project's rows, and the loop's fault first among
 the faults: in that run its tuning runs had waited 12 minutes for the other
-faults' benches, and the faults took 2353 s.
+faults' benches, and the faults took 2353 s. In the run at 9a5a1be the other
+faults were done within 10 minutes, but signoff ran the loop fault's three
+tuning runs one after another, 10 minutes each (slow_cold first: code 63,
+5.62 MHz, caught). The fault now names ``tune_f3db_5mhz``, the tuned corner of
+the 5 MHz setting, which is held at tt alone, so it costs one tuning run; at tt
+the fault gave code 63, 6.78 MHz and 3.42 MHz in the 5 MHz setting (CI run at
+cec9634), against the row's 4.85 to 5.15 MHz.
