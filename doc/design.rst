@@ -563,8 +563,9 @@ from 7.20 MHz (ff devices, R and C high, 85 C) to 13.87 MHz (ss devices, R and
 C low, -40 C), in the corner crossings record. No sizing holds 8.0 to 12.5 MHz
 over that spread, and the tuning loop is what holds it: a tuning run on
 transistors finds codes 11, 25 and 45 at slow_cold, tt and fast_hot and a corner
-of 9.94 to 9.95 MHz at all three (clean-clone CI run at commit cec9634). The
-tuned column of the corner crossings record has not been run yet. From
+of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit 9a5a1be). The
+tuned column of the corner crossings record has not been run yet, and the
+record itself predates the tuning loop and integrator 3's lead of 125 Ohm. From
 their untrimmed corners the crossings need codes of about 4 (7.20 MHz) to 57
 (13.87 MHz), inside the range of 0 to 63, but that is arithmetic on the
 code's factor 0.675 + 0.0125 code, not a run.
@@ -582,10 +583,10 @@ so the wiring of the replica's string and capacitor, which the corner depends
 on directly, is an estimate.
 
 The register and the tuner in kit cells make the whole-circuit benches slow:
-the function bench, with its tuning run, took about 34 minutes a corner in
-the clean-clone CI run at commit cec9634, and that run took about two hours
-against CI's 30-minute aim, with four benches stopped at signoff's 30-minute
-limit (design notes, Sign-off time with the loop).
+the function bench, with its tuning run, took 38 to 41 minutes a corner in the
+clean-clone CI run at commit 5c304cd, and that run took 5210 s in all, against
+the project's CI limit of 7200 s and well over its 30-minute aim (design
+notes, Sign-off time with the loop).
 
 The tester's localisation uses a 5% tolerance, which a mismatch run of healthy
 dies at slow_cold sets, and at that tolerance two of the five planted slips

@@ -1826,3 +1826,14 @@ tuning runs one after another, 10 minutes each (slow_cold first: code 63,
 the 5 MHz setting, which is held at tt alone, so it costs one tuning run; at tt
 the fault gave code 63, 6.78 MHz and 3.42 MHz in the 5 MHz setting (CI run at
 cec9634), against the row's 4.85 to 5.15 MHz.
+
+The clean-clone CI run at commit 5c304cd (``.ci/run`` with an empty HOME,
+eight cores) ended SIGNOFF PASS for both configurations in 5210 s: 4157 s for
+the filter's rows (56 of 56 items) and 866 s for the planted faults. For its
+first half hour a niced corner-crossings run, and for its last half hour a
+niced README check and the model records, shared the machine. Per corner, the
+function bench took 2290 to 2435 s, the tuning runs 847 to 952 s, the
+stability command 1114 to 1575 s, the slow-ramp tester 688 to 1155 s, the
+testmode and recovery benches 358 to 432 s and im3 384 to 449 s. The function
+bench is the longest pole; the rest of the time is the sum of the runs over
+eight cores.
