@@ -135,7 +135,7 @@ leapfrog (design notes, ripple without lead resistors).
 A resistor Rz_k in series with C_k turns the feedback impedance into (1 + s Rz_k
 C_k) / (s C_k), a zero that leads by omega Rz_k C_k. With Rz_k = 1 / (2 pi f_c
 C_k) the lead and the lag cancel to first order. The same model run gives
-0.17 dB of ripple with the lead resistors. Note that f_c is the crossover of
+0.17 dB of ripple with the lead resistors of that rule. Note that f_c is the crossover of
 each op-amp's loop in place, with the filter's resistors and capacitors around
 it, not the op-amp's open-loop GBW. We used 330 MHz, the in-place crossover at
 tt, which the ``stability`` bench reads as 333 MHz on the schematic after the
@@ -155,9 +155,10 @@ with it, and the response sags from 7 to 9 MHz. With the rule's leads the trim
 arrays' added summing-node load took the 18 dB ripple at fast_hot to 0.507 dB
 against the row's 0.5. A larger Rz_1 lifts the band edge, but 215 Ohm and more
 moved op-amp 1's crossover between the 10 and 5 MHz settings past the 15 % row
-at code 0 and fast_hot: the bank halves the lead with the capacitor, so the
-feedback factor at crossover, the summing node's capacitance against the lead,
-rises between the settings the more the larger the lead is. A larger lead in integrator 3, the middle of the ladder, lifts the
+at code 0 and fast_hot (stability decks of op-amp 1 with Rz_1 swept from 189
+to 255 Ohm, where the shift grew from 14.68 to 15.69 %). The bank halves the
+lead with the capacitor in the 5 MHz setting, which is where we expect the
+dependence on Rz_1 to come from; that reading was not separated by a run. A larger lead in integrator 3, the middle of the ladder, lifts the
 band edge as well and leaves op-amp 1 alone: at 125 Ohm the ripple at 18 dB
 reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot, the 18 dB corner
 at slow_cold 8.016 MHz, and op-amp 3's crossover moves by 8.6 % at code 0 and

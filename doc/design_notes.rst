@@ -1634,9 +1634,9 @@ against 15, with 11.83 % at the lowest of its three corners. The worst case
 was op-amp 1 at code 0, the smallest capacitor, whose crossover moved from 337
 to 391 MHz between the 10 and 5 MHz settings (``signoff sim
 signoff/ola_leapfrog.toml stability --corner fast_hot`` on the same commit). The
-bank halves the lead with the capacitor, so the larger Rz_1 is against the
-summing node's capacitance, the more the feedback factor at crossover rises in
-the 5 MHz setting. The run before the trim arrays read 9.64 % at fast_hot at
+bank halves the lead with the capacitor in the 5 MHz setting, and the sweep
+below shows the shift growing with Rz_1; which part of the summing node's load
+sets that slope was not separated by a run. The run before the trim arrays read 9.64 % at fast_hot at
 the one capacitor it had.
 
 Op-amp 1's decks of code 0 at fast_hot, copied from that run with ``lead1``
@@ -1711,8 +1711,10 @@ corners (ac, ac5 and ac18 on the core, each variant's own copy):
 189 Ohm, the stability command at fast_hot reads op-amp 1 at code 0 from
 354 to 406 MHz (14.7 %) and op-amp 3 from 419 to 455 MHz (8.6 %); the ac
 bench's eight mismatch samples at tt read 0.137 to 0.195 dB of ripple and
-9.81 to 9.86 MHz. The margin left on the shift is small, 0.3 % of 15, and on
-the 18 dB corner at slow_cold 16 kHz, the same as before. The model's
+9.81 to 9.86 MHz (``signoff sim`` on a copy of the project with the new
+leads; the clean-clone CI run at 5c304cd read the same 14.68 %). The margin
+left on the shift is small, 0.3 % of 15, and on the 18 dB corner at slow_cold
+16 kHz, against 14 kHz with Rz_1 at 270 Ohm. The model's
 ``DESIGN_LEADS`` and its lead unit (378.005 Ohm, integrator 1's unit as it was
 before Rz_1 went to 270) follow; the localisation slip in integrator 3 is typed
 on the new value (1250 Ohm for 125), and the localisation record, from its run
