@@ -39,7 +39,7 @@ vtonen tonen cmdrive sin(0 -0.025 7meg 4.5u)
 * A 4 ns cap on the step is 36 points a period of 7 MHz, and the truncation
 * control shortens it wherever the waveforms need. Bypass skips the idle
 * register's devices while their terminals do not move.
-.option trtol=1 klu bypass=1
+.option trtol=1 bypass=1
 
 .control
 save drvp drvn outp outn tp tn tune_done xdut.code5 xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0

@@ -25,3 +25,9 @@ rtrst trst_drive trst_n 50
 rtck tck_drive tck 50
 rtdi tdi_drive tdi 50
 rtld tld_drive tld 50
+
+* trtol=1 makes the step control follow the register's flip-flops at the tester's
+* edges (the default lost the update register's edge at fast_hot in the slow-ramp
+* sequence), and bypass skips the idle tuner's devices while their terminals do
+* not move.
+.option trtol=1 bypass=1

@@ -135,7 +135,10 @@ leapfrog (design notes, ripple without lead resistors).
 A resistor Rz_k in series with C_k turns the feedback impedance into (1 + s Rz_k
 C_k) / (s C_k), a zero that leads by omega Rz_k C_k. With Rz_k = 1 / (2 pi f_c
 C_k) the lead and the lag cancel to first order. The same model run gives
-0.17 dB of ripple with the lead resistors of that rule. Note that f_c is the crossover of
+0.17 dB of ripple with the lead resistors of that rule (the filter model of
+``ola/model.py`` with ideal passives and five op-amps of DC gain 1000 and one
+pole at 300 MHz GBW, the case that ``make test`` runs; 1.71 and 0.175 dB at
+commit ec8f741). Note that f_c is the crossover of
 each op-amp's loop in place, with the filter's resistors and capacitors around
 it, not the op-amp's open-loop GBW. We used 330 MHz, the in-place crossover at
 tt, which the ``stability`` bench reads as 333 MHz on the schematic after the
@@ -157,8 +160,8 @@ against the row's 0.5. A larger Rz_1 lifts the band edge, but 215 Ohm and more
 moved op-amp 1's crossover between the 10 and 5 MHz settings past the 15 % row
 at code 0 and fast_hot (stability decks of op-amp 1 with Rz_1 swept from 189
 to 255 Ohm, where the shift grew from 14.68 to 15.69 %). The bank halves the
-lead with the capacitor in the 5 MHz setting, which is where we expect the
-dependence on Rz_1 to come from; that reading was not separated by a run. A larger lead in integrator 3, the middle of the ladder, lifts the
+lead with the capacitor in the 5 MHz setting, the likely source of the
+dependence on Rz_1; that reading was not separated by a run. A larger lead in integrator 3, the middle of the ladder, lifts the
 band edge as well and leaves op-amp 1 alone: at 125 Ohm the ripple at 18 dB
 reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot, the 18 dB corner
 at slow_cold 8.016 MHz, and op-amp 3's crossover moves by 8.6 % at code 0 and
@@ -199,12 +202,14 @@ and the ``startup`` bench reads 25.27, 18.5 and 34.17 uA after both ramps.
 The tracking has a limit. The second stage's pole, its gm over the output load,
 does not follow RC. Where R and C are low and the transistors slow, the
 crossover rises as designed but the second pole does not, and the phase margin
-shrinks. The corner crossings record (``make crossings`` at commit 1045de4,
-extracted op-amp) shows op-amp 5 in the 5 MHz setting at 30.3 degrees at
-ss_rclow_hot_1v62 and at 41.0 to 43.5 degrees at four other crossings with R and
-C low, against the stability row's 45 degrees. These misses are listed as open.
-A Miller capacitor that follows C less, or more second-stage current, would give
-the margin back at some cost in GBW at the slow end.
+shrinks. In the corner crossings record (``make crossings`` at commit 02974ef,
+extracted op-amp) the smallest differential margin is 45.6 degrees, on op-amp
+5 in the 5 MHz setting at ss with R and C low, 85 C and 1.98 V, both with every
+integrating capacitor at code 63 and at the code 52 that a tuning run finds
+there, against the stability row's 45 degrees. Every crossing holds the row,
+but with little to spare where R and C are low and the devices slow. A Miller
+capacitor that follows C less, or more second-stage current, would give
+margin back at some cost in GBW at the slow end.
 
 Op-amp and common-mode feedback
 -------------------------------
@@ -560,21 +565,21 @@ Known limits
 
 At the nominal code 26 the corner follows one filter unit's RC product to
 within 0.3%, so at the crossings that CI does not run it leaves the window,
-from 7.20 MHz (ff devices, R and C high, 85 C) to 13.87 MHz (ss devices, R and
+from 7.20 MHz (ff devices, R and C high, 85 C) to 13.85 MHz (ss devices, R and
 C low, -40 C), in the corner crossings record. No sizing holds 8.0 to 12.5 MHz
 over that spread, and the tuning loop is what holds it: a tuning run on
 transistors finds codes 11, 25 and 45 at slow_cold, tt and fast_hot and a corner
-of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit 9a5a1be). The
-tuned column of the corner crossings record has not been run yet, and the
-record itself predates the tuning loop and integrator 3's lead of 125 Ohm. From
-their untrimmed corners the crossings need codes of about 4 (7.20 MHz) to 57
-(13.87 MHz), inside the range of 0 to 63, but that is arithmetic on the
-code's factor 0.675 + 0.0125 code, not a run.
-Every
-loop, headroom and switch figure holds at the crossings, also with the
-integrating capacitors at code 63, but the thinnest margins sit there: op-amp
-5's differential margin in the 5 MHz setting at ss with R and C low, and the
-nulling devices' overdrive at the top of the swing at slow_cold.
+of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit b880251). At
+the thirteen crossings the same run finds codes 3 (ff devices, R and C high,
+85 C, 1.62 V) to 59 (ss devices, R and C low, -40 C) and a corner of 9.828 to
+10.010 MHz, and 4.986 to 5.096 MHz in the 5 MHz setting (corner crossings
+record, commit 02974ef), all within the tune rows. The whole-circuit function
+bench is not run at the crossings. Every loop, headroom and switch figure holds
+at the crossings, also with the integrating capacitors at code 63, but the
+thinnest margins sit there: op-amp 5's differential margin in the 5 MHz
+setting at ss with R and C low (45.6 degrees), the crossover shift with R and
+C high at 85 C and 1.98 V (14.1% against 15%), and the headroom at ff with R
+and C high and -40 C (54 mV against 50 mV).
 
 The tuned corner is only as good as the replica's match to integrator 1 and
 the op-amps' bandwidth, which the replica does not copy. Both are in the
@@ -584,9 +589,9 @@ so the wiring of the replica's string and capacitor, which the corner depends
 on directly, is an estimate.
 
 The register and the tuner in kit cells make the whole-circuit benches slow:
-the function bench, with its tuning run, took 38 to 41 minutes a corner in the
-clean-clone CI run at commit 5c304cd, and that run took 5210 s in all, against
-the project's CI limit of 7200 s and well over its 30-minute aim (design
+the function bench, with its tuning run, took 25 to 26 minutes a corner in the
+clean-clone CI run at commit b880251, and that run took 2828 s in all, within
+the project's CI limit of 7200 s but well over its 30-minute aim (design
 notes, Sign-off time with the loop).
 
 The tester's localisation uses a 5% tolerance, which a mismatch run of healthy

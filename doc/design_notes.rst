@@ -1839,3 +1839,44 @@ stability command 1114 to 1575 s, the slow-ramp tester 688 to 1155 s, the
 testmode and recovery benches 358 to 432 s and im3 384 to 449 s. The function
 bench is the longest pole; the rest of the time is the sum of the runs over
 eight cores.
+
+The project's CI then ran commit e42bde6 and passed in 4963 s. After it each
+option is set once: KLU in the configuration alone (the function and tune decks
+no longer repeat it), trtol=1 and bypass in the tester sequence that both
+testmode decks include, and the stability command's operating-point guess is
+written only by the deck whose later 5 MHz deck reads it, so the op-amp
+configuration's loop bench no longer pays an unread operating point. The
+testmode deck read a main step of 5.9533 dB and a pin error of 0.0149 dB at tt
+after the move (``signoff sim ... testmode --corner tt --samples 0``), against
+5.9535 and 0.0150 dB before it.
+
+``make crossings JOBS=7`` at commit 02974ef, with the tuned column for the first
+time, took 72 minutes (21:49 to 23:01 UTC), the last half hour beside a
+clean-clone CI run. Its tuning runs took about 15 minutes a crossing, and the
+stability command runs code 63 twice at each crossing (once among codes 0, 26
+and 63, once as ``stability_code63``), which the record could read from the
+first run instead.
+
+The clean-clone CI run at commit 02974ef (``.ci/run`` with an empty HOME,
+eight cores) ended SIGNOFF PASS for both configurations in 3004 s: 2585 s for
+the filter's rows (56 of 56 items) and 324 s for the planted faults, with every
+figure as in the run at 5c304cd to the printed digit. For its first half hour
+the corner-crossings run above shared the machine, and for its last 20 minutes a
+niced README check. Per corner, from the first to the last file each run wrote,
+the function bench took 1708 to 1828 s, the tuning runs 634 to 793 s, the
+stability command 734 to 1072 s, the slow-ramp tester 352 to 590 s, the
+testmode and recovery benches 192 to 214 s and im3 318 to 324 s. The run at
+5c304cd had niced side jobs for an hour of its time, so the two totals do not
+separate the effect of the option changes from the load; CI stays well over
+its 30-minute aim, with the function bench the longest pole.
+
+The clean-clone CI run at commit b880251 (``CI=true`` and an empty HOME, eight
+cores; a niced ``make locate`` with two jobs shared its first ten minutes) ended SIGNOFF PASS for both configurations in
+2828 s: 2321 s for the filter's rows and 428 s for the planted faults, every
+figure as at 02974ef. The function bench took 1482 to 1543 s a corner, the
+tuning runs 532 to 590 s and the stability command 523 to 758 s.
+
+That ``make locate`` was stopped after eight samples: its taps_tester samples
+at slow_cold took about 2.5 minutes each a job beside CI, so
+its 240 samples need about an hour and a quarter of all eight cores, and the
+localisation record stays as made at commit 161afb8.

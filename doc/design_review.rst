@@ -457,11 +457,13 @@ on the verification page.
        5 MHz setting) exactly where the margin is lowest, and no bench could
        show it before the trim arrays exist.
      - medium
-     - The bench parameter ``cscale`` multiplies every integrating capacitor
-       and its 5 MHz copy and divides their lead resistors, and the stability
-       bench takes it as ``--scale``.
-     - ``stability_tuned`` (scale 1.46) at the crossings and the three
-       corners, corner crossings record.
+     - Before the trim arrays a bench parameter, ``cscale``, multiplied every
+       integrating capacitor and divided its lead (design notes); with the
+       arrays in place the stability bench takes the trim code instead, and
+       runs codes 0, 26 and 63.
+     - ``stability`` at codes 0, 26 and 63 at the three corners (rows
+       stability and cm_stability), and ``stability_code63`` at the crossings
+       and the three corners (corner crossings record).
    * - With the mended op-amp drawn and extracted, the common-mode loop of
        op-amp 5 kept only 42.5 degrees at ss, -40 C, 1.62 V with R and C low
        (56.7 on the schematic), because the wider CMFB pair raised the loop's
@@ -469,7 +471,7 @@ on the verification page.
      - high
      - The CMFB pair's degeneration is three times longer (about 3.6 kOhm),
        which lowers the loop's crossover.
-     - ``stability`` and ``stability_tuned`` at the crossings (corner
+     - ``stability`` and ``stability_code63`` at the crossings (corner
        crossings record).
    * - The layout put drains on the outer columns, so fp carried 32% more
        junction than the schematic, and the CMFB row sat between the pair

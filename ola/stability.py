@@ -123,10 +123,12 @@ def node(name):
     return name if name in ("outp", "outn") else f"xdut.{name}"
 
 
-def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, position, setting, guess=None):
+def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, position, setting, guess=None,
+         write_guess=False):
     """The loop-gain deck of one op-amp and setting. `guess` is a file of .nodeset lines
     from an earlier deck of the same netlist, which spares each sweep's operating point
-    the gmin stepping; without one the deck writes its own operating point to guess.ic."""
+    the gmin stepping; with `write_guess` the deck writes its operating point to guess.ic
+    for the decks after it."""
     text, positive, negative = probed_filter(filter_text, position)
     vp, vn = node(positive), node(negative)
     probe = f"v.xdut.xint{position}.xamp"
@@ -146,7 +148,7 @@ def deck(header, netlist, opamp_text, integrator_text, filter_text, fixture, pos
     ]
     lines += [f".include {guess}"] if guess else []
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    lines += [] if guess else ["op", f"wrnodev {GUESS}"]
+    lines += ["op", f"wrnodev {GUESS}"] if write_guess else []
     sources = [f"v.xdut.xint{position}.xamp.vprobep", f"v.xdut.xint{position}.xamp.vproben",
                f"i.xdut.xint{position}.xamp.iprobep", f"i.xdut.xint{position}.xamp.iproben"]
     for run, drive in RUNS.items():
@@ -226,9 +228,10 @@ def main(argv=None):
             for position in POSITIONS:
                 for setting in SETTINGS:
                     run = os.path.join(folder, f"code{code}_amp{position}_bw{setting}")
+                    first = (code, position) not in guesses
                     simulate(run, "loop", deck(header, netlist, opamp_text, integrator_text, filter_text, coded,
-                                               position, setting, guesses.get((code, position))))
-                    if (code, position) not in guesses:
+                                               position, setting, guesses.get((code, position)), write_guess=first))
+                    if first:
                         guesses[(code, position)] = nodeset_file(run)
                     where = f"code {code}, op-amp {position}, setting {setting}"
                     frequency, loop = loop_gain(run, "dm")

@@ -62,7 +62,7 @@ def loop_deck(header, netlist):
         "* clock edge in some runs at a 1 ns step, with either integration method; trtol=1",
         "* holds the step control to their internal edges, as in the slow-ramp tester bench.",
         "* Bypass skips the devices whose terminals do not move, as in the function bench.",
-        ".option trtol=1 klu bypass=1",
+        ".option trtol=1 bypass=1",
         ".control",
         "save " + " ".join(COLUMNS + list(PROBES.values())),
         f"tran {STEP} {STOP:.6g}",

@@ -50,12 +50,12 @@ xcp4 topp4 outp sky130_fd_pr__cap_mim_m3_1 w={cap_side16} l={cap_side16} ; 16 C_
 xcp5 topp5 outp sky130_fd_pr__cap_mim_m3_1 w={cap_side32} l={cap_side32} ; 32 C_lsb
 
 * p side leads
-xrp0 topp0 leadp0 vss sky130_fd_pr__res_high_po_0p35 l={lead_length1} ; 6 to 13 kOhm, narrow unit
-xrp1 topp1 leadp1 vss sky130_fd_pr__res_high_po_0p35 l={lead_length2} ; 3 to 6.4 kOhm, narrow unit
-xrp2 topp2 leadp2 vss sky130_fd_pr__res_high_po_1p41 l={lead_length4} ; 1.6 to 3.2 kOhm, too short for 0p35 at 109 Ohm
-xrp3 topp3 leadp3 vss sky130_fd_pr__res_high_po_1p41 l={lead_length8} ; 0.8 to 1.6 kOhm
-xrp4 topp4 leadp4 vss sky130_fd_pr__res_high_po_5p73 l={lead_length16} ; 0.4 to 0.8 kOhm, too short for 1p41
-xrp5a topp5 leadp5 vss sky130_fd_pr__res_high_po_5p73 l={lead_length32} ; two in parallel, one would be 2 um at 109 Ohm
+xrp0 topp0 leadp0 vss sky130_fd_pr__res_high_po_0p35 l={lead_length1} ; 7.6 to 12.7 kOhm for leads of 125 to 189 Ohm, narrow unit
+xrp1 topp1 leadp1 vss sky130_fd_pr__res_high_po_0p35 l={lead_length2} ; 3.8 to 6.4 kOhm, narrow unit
+xrp2 topp2 leadp2 vss sky130_fd_pr__res_high_po_1p41 l={lead_length4} ; 1.9 to 3.2 kOhm, 0p35 would be 0.94 um at 125 Ohm
+xrp3 topp3 leadp3 vss sky130_fd_pr__res_high_po_1p41 l={lead_length8} ; 0.95 to 1.6 kOhm
+xrp4 topp4 leadp4 vss sky130_fd_pr__res_high_po_5p73 l={lead_length16} ; 0.48 to 0.8 kOhm, 1p41 would be 0.86 um at 125 Ohm
+xrp5a topp5 leadp5 vss sky130_fd_pr__res_high_po_5p73 l={lead_length32} ; two in parallel, one would be 2.9 um at 125 Ohm
 xrp5b topp5 leadp5 vss sky130_fd_pr__res_high_po_5p73 l={lead_length32} ; pair of xrp5a
 
 * p side series switches, 0.6 um for each C_lsb

@@ -163,11 +163,16 @@ def test_probe_drives_break_the_loop_one_way_at_a_time():
 
 def test_first_deck_writes_its_operating_point_and_later_decks_start_from_it():
     arguments = ("header.spice", "cells.spice", OPAMP, INTEGRATOR, FILTER, ".param code=26\n", 5, 0)
-    first = stability.deck(*arguments)
+    first = stability.deck(*arguments, write_guess=True)
     assert f"wrnodev {stability.GUESS}" in first and ".include" not in first.split(".control")[1]
     later = stability.deck(*arguments, guess="/run/guess.nodeset")
     assert ".include /run/guess.nodeset\n.control" in later
     assert "wrnodev" not in later and "\nop\n" not in later
+
+
+def test_a_deck_asked_for_no_guess_runs_no_extra_operating_point():
+    alone = stability.deck("header.spice", "cells.spice", OPAMP, INTEGRATOR, FILTER, ".param code=26\n", 5, 0)
+    assert "wrnodev" not in alone and "\nop\n" not in alone
 
 
 def test_operating_point_becomes_nodesets(tmp_path):
