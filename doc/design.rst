@@ -138,7 +138,7 @@ C_k) the lead and the lag cancel to first order. The same model run gives
 0.17 dB of ripple with the lead resistors of that rule (the filter model of
 ``ola/model.py`` with ideal passives and five op-amps of DC gain 1000 and one
 pole at 300 MHz GBW, the case that ``make test`` runs; 1.71 and 0.175 dB at
-commit ec8f741). Note that f_c is the crossover of
+commit 5849a7c). Note that f_c is the crossover of
 each op-amp's loop in place, with the filter's resistors and capacitors around
 it, not the op-amp's open-loop GBW. We used 330 MHz, the in-place crossover at
 tt, which the ``stability`` bench reads as 333 MHz on the schematic after the

@@ -1850,31 +1850,64 @@ testmode deck read a main step of 5.9533 dB and a pin error of 0.0149 dB at tt
 after the move (``signoff sim ... testmode --corner tt --samples 0``), against
 5.9535 and 0.0150 dB before it.
 
-``make crossings JOBS=7`` at commit 02974ef, with the tuned column for the first
-time, took 72 minutes (21:49 to 23:01 UTC), the last half hour beside a
-clean-clone CI run. Its tuning runs took about 15 minutes a crossing, and the
-stability command runs code 63 twice at each crossing (once among codes 0, 26
-and 63, once as ``stability_code63``), which the record could read from the
-first run instead.
+``make crossings JOBS=7`` with the tuned column for the first time took 72
+minutes (2026-12-24, 21:49 to 23:01 UTC), the last half hour beside a
+clean-clone CI run; the commit it ran at is not in the history, and the record
+was made again at a commit of the history (doc/crossings.rst names it). Its
+tuning runs took about 15 minutes a crossing, and the stability command runs
+code 63 twice at each crossing (once among codes 0, 26 and 63, once as
+``stability_code63``), which the record could read from the first run instead.
 
-The clean-clone CI run at commit 02974ef (``.ci/run`` with an empty HOME,
-eight cores) ended SIGNOFF PASS for both configurations in 3004 s: 2585 s for
-the filter's rows (56 of 56 items) and 324 s for the planted faults, with every
-figure as in the run at 5c304cd to the printed digit. For its first half hour
-the corner-crossings run above shared the machine, and for its last 20 minutes a
-niced README check. Per corner, from the first to the last file each run wrote,
-the function bench took 1708 to 1828 s, the tuning runs 634 to 793 s, the
-stability command 734 to 1072 s, the slow-ramp tester 352 to 590 s, the
-testmode and recovery benches 192 to 214 s and im3 318 to 324 s. The run at
-5c304cd had niced side jobs for an hour of its time, so the two totals do not
-separate the effect of the option changes from the load; CI stays well over
-its 30-minute aim, with the function bench the longest pole.
+Two clean-clone CI runs after e42bde6, at commits that are not in the history,
+ended SIGNOFF PASS for both configurations. The first (``.ci/run`` with an empty
+HOME, eight cores) took 3004 s: 2585 s for the filter's rows (56 of 56 items)
+and 324 s for the planted faults, with every figure as in the run at 5c304cd to
+the printed digit; for its first half hour the corner-crossings run above shared
+the machine, and for its last 20 minutes a niced README check. Per corner, from
+the first to the last file each run wrote, the function bench took 1708 to
+1828 s, the tuning runs 634 to 793 s, the stability command 734 to 1072 s, the
+slow-ramp tester 352 to 590 s, the testmode and recovery benches 192 to 214 s
+and im3 318 to 324 s. The second (``CI=true`` and an empty HOME; a niced ``make
+locate`` with two jobs shared its first ten minutes) took 2828 s: 2321 s for the
+filter's rows and 428 s for the planted faults, every figure as in the first.
+The function bench took 1482 to 1543 s a corner, the tuning runs 532 to 590 s
+and the stability command 523 to 758 s. Commit 5849a7c holds those runs'
+benches and their results.
 
-The clean-clone CI run at commit b880251 (``CI=true`` and an empty HOME, eight
-cores; a niced ``make locate`` with two jobs shared its first ten minutes) ended SIGNOFF PASS for both configurations in
-2828 s: 2321 s for the filter's rows and 428 s for the planted faults, every
-figure as at 02974ef. The function bench took 1482 to 1543 s a corner, the
-tuning runs 532 to 590 s and the stability command 523 to 758 s.
+What the whole-IP decks cost was then measured outside signoff, at commit
+5849a7c, to find where CI's time could be cut.
+
+- The function deck as signoff writes it at tt has 3970 BSIM4 transistors,
+  3872 capacitors, 1160 resistors and 22247 equations, and takes about 2.3 GB:
+  every transistor gets a model card of its own from the models that signoff's
+  header includes (about 563000 lines once expanded). Loading the devices costs about 9 ms an iteration. The register's
+  1394 transistors and the tuner's 1556 (29 dfrtp, 3 dfstp and about 70
+  gates) are 2950 of the 3970.
+- The tuning-loop deck alone (replica, comparator and the gate-level tuner,
+  ``trtol=1``, bypass, a 2 ns cap), run to 1.2 us with four such decks at
+  once, took 82 s: 3933 time points, 874 of them rejected, 20335 iterations,
+  58 s of it in device loading. With the default truncation tolerance it took
+  43 s (1873 points), with gear integration 106 s, and without bypass 104 s.
+  The default tolerance is the one with which the flip-flops lost their state
+  (above), so it stays at 1. A whole tuning run of this deck takes about 300 s
+  alone and took 532 to 590 s a corner in CI beside the other decks, so eight
+  whole-IP decks at once run about half as fast as one, which reads as the
+  devices' memory traffic more than their arithmetic.
+- The function bench's 7.2 us are a 1 us supply ramp, 140 periods of fref to
+  5.398 us and the tones read over 6.2 to 7.2 us; the fref edges make most of
+  its time points. Its time alone was not measured.
+
+Signoff starts the benches in the order of the rows and runs the faults after
+the rows, and the loop's fault needs one tuning run at tt, so CI's wall time is
+its set-up, then the longer of the function bench and the rows' total work
+over eight cores, then one tuning run and the op-amp's configuration. The
+30-minute aim needs about half of the function and tuning decks' time and about
+45 % less work in all. The ways left are changes to the circuit (clock gating
+of the tuner's flip-flops, so fewer devices move at each fref edge, or a
+shorter replica reset in each trial), each of which changes the tuning run and
+its records, and neither has been made or measured; the mismatch samples and
+the corners stay as the specification's rows ask. CI's time stays over its
+aim.
 
 That ``make locate`` was stopped after eight samples: its taps_tester samples
 at slow_cold took about 2.5 minutes each a job beside CI, so
