@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from ola import measure, model, post
+from ola import command, measure, model, post
 
 FREQUENCIES = (100e3, 1e6, 3e6)
 NODES = (1, 2, 3, 4, 5)
@@ -147,7 +147,7 @@ def tester_readings(folder):
 
 def main():
     try:
-        verdict = locate(tester_readings(post.run_folder()))
+        verdict = locate(tester_readings(command.run_folder()))
     except measure.MeasureError as error:
         print(f"localisation: {error}", file=sys.stderr)
         return 1

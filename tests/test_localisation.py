@@ -108,3 +108,24 @@ def test_tester_readings_need_the_three_frequencies(tmp_path):
         write_tap(tmp_path, node, frequencies, np.ones(frequencies.size))
     with pytest.raises(measure.MeasureError):
         localisation.tester_readings(str(tmp_path))
+
+
+def test_post_reads_the_run_folder_that_signoff_names(tmp_path, monkeypatch, capsys):
+    frequencies = np.arange(1, 31) * 100e3
+    expected = healthy()
+    indices = [0, 9, 29]
+    for node in localisation.NODES:
+        full = np.ones(frequencies.size, dtype=complex)
+        full[indices] = expected[node]
+        write_tap(tmp_path, node, frequencies, full)
+    write_tap(tmp_path, 6, frequencies, np.ones(frequencies.size))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert localisation.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["rc_factor"]) == pytest.approx(1.0, abs=2e-3)
+    assert printed["named"] == "0"
+
+
+def test_post_fails_without_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert localisation.main() == 1
