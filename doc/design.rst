@@ -202,7 +202,7 @@ and the ``startup`` bench reads 25.27, 18.5 and 34.17 uA after both ramps.
 The tracking has a limit. The second stage's pole, its gm over the output load,
 does not follow RC. Where R and C are low and the transistors slow, the
 crossover rises as designed but the second pole does not, and the phase margin
-shrinks. In the corner crossings record (``make crossings`` at commit 02974ef,
+shrinks. In the corner crossings record (``make crossings`` at commit 5489db5,
 extracted op-amp) the smallest differential margin is 45.6 degrees, on op-amp
 5 in the 5 MHz setting at ss with R and C low, 85 C and 1.98 V, both with every
 integrating capacitor at code 63 and at the code 52 that a tuning run finds
@@ -569,11 +569,11 @@ from 7.20 MHz (ff devices, R and C high, 85 C) to 13.85 MHz (ss devices, R and
 C low, -40 C), in the corner crossings record. No sizing holds 8.0 to 12.5 MHz
 over that spread, and the tuning loop is what holds it: a tuning run on
 transistors finds codes 11, 25 and 45 at slow_cold, tt and fast_hot and a corner
-of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit b880251). At
+of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit 5489db5). At
 the thirteen crossings the same run finds codes 3 (ff devices, R and C high,
 85 C, 1.62 V) to 59 (ss devices, R and C low, -40 C) and a corner of 9.828 to
 10.010 MHz, and 4.986 to 5.096 MHz in the 5 MHz setting (corner crossings
-record, commit 02974ef), all within the tune rows. The whole-circuit function
+record, commit 5489db5), all within the tune rows. The whole-circuit function
 bench is not run at the crossings. Every loop, headroom and switch figure holds
 at the crossings, also with the integrating capacitors at code 63, but the
 thinnest margins sit there: op-amp 5's differential margin in the 5 MHz
@@ -589,9 +589,9 @@ so the wiring of the replica's string and capacitor, which the corner depends
 on directly, is an estimate.
 
 The register and the tuner in kit cells make the whole-circuit benches slow:
-the function bench, with its tuning run, took 25 to 26 minutes a corner in the
-clean-clone CI run at commit b880251, and that run took 2828 s in all, within
-the project's CI limit of 7200 s but well over its 30-minute aim (design
+the function bench, with its tuning run, took 18.5 to 19.5 minutes a corner in the
+clean-clone CI run at commit 5489db5, and that run took 2199 s in all, within
+the project's CI limit of 7200 s but over its 30-minute aim (design
 notes, Sign-off time with the loop).
 
 The tester's localisation uses a 5% tolerance, which a mismatch run of healthy

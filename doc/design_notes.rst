@@ -1852,11 +1852,13 @@ after the move (``signoff sim ... testmode --corner tt --samples 0``), against
 
 ``make crossings JOBS=7`` with the tuned column for the first time took 72
 minutes (2026-12-24, 21:49 to 23:01 UTC), the last half hour beside a
-clean-clone CI run; the commit it ran at is not in the history, and the record
-was made again at a commit of the history (doc/crossings.rst names it). Its
-tuning runs took about 15 minutes a crossing, and the stability command runs
-code 63 twice at each crossing (once among codes 0, 26 and 63, once as
+clean-clone CI run, at a commit that is not in the history. Its tuning runs
+took about 15 minutes a crossing, and the stability command runs code 63 twice
+at each crossing (once among codes 0, 26 and 63, once as
 ``stability_code63``), which the record could read from the first run instead.
+Made again at commit 5489db5 (2026-12-25, 03:14 to 04:12 UTC, a niced README
+check beside it for its first half hour and ``make locate`` for its last 16
+minutes), the record read every figure as before to the printed digit.
 
 Two clean-clone CI runs after e42bde6, at commits that are not in the history,
 ended SIGNOFF PASS for both configurations. The first (``.ci/run`` with an empty
@@ -1908,6 +1910,23 @@ shorter replica reset in each trial), each of which changes the tuning run and
 its records, and neither has been made or measured; the mismatch samples and
 the corners stay as the specification's rows ask. CI's time stays over its
 aim.
+
+The clean-clone CI run at commit 5489db5 (``CI=true`` and an empty HOME, eight
+cores, with nothing else running) ended SIGNOFF PASS for both configurations
+in 2199 s: 1791 s for the filter's rows (56 of 56 items) and 335 s for the
+planted faults, and every figure of the results tables as in the second run
+above to the printed digit. Per corner, from the first to the last file each
+run wrote, the function bench took 1112 to 1168 s, the tuning runs 333 to
+367 s, the stability command 407 to 536 s, the slow-ramp tester 324 to 589 s,
+the testmode and recovery benches 192 to 210 s and im3 148 to 185 s. With the
+machine to itself CI is about 6.5 minutes over its aim. The rows' runs add up
+to 13872 s, 1734 s over eight cores, against the rows' 1791 s, so the rows are
+bound by their total work and not by the function bench's 1168 s. Of that
+total the function bench has 3425 s, the seven tuning runs 2462 s, im3's nine
+runs 1464 s, the slow-ramp tester 1415 s, the stability command 1352 s and the
+comparator's eight samples 825 s. Meeting the aim needs about 400 s less wall
+time, about 3200 s less work, or a shorter fault phase, which one tuning run
+sets.
 
 That ``make locate`` was stopped after eight samples: its taps_tester samples
 at slow_cold took about 2.5 minutes each a job beside CI, so
