@@ -826,7 +826,11 @@ Planted slips inside the new tolerance
    moves the readings by only 3.3 to 4.4%, and the four tests of those
    cases stay in as listed misses. A verdict on the residuals would not
    save integrator 3's slip either, since its residual of 1.74% lies just
-   above the healthy samples' largest, 1.50%. No fix yet.
+   above the healthy samples' largest, 1.50%. Made again at commit b1cf0bf,
+   with the trim arrays and integrator 3's lead at 125 Ohm, the same two
+   slips pass, at 3.16 and 3.33%; their residuals, 2.01 and 2.30%, lie above
+   the 240 healthy samples' largest, 1.45%. Whether a second test on the
+   residuals would hold over more dies was not worked out. No fix yet.
 
 Op-amp over the corner crossings
 --------------------------------
@@ -1718,7 +1722,8 @@ left on the shift is small, 0.3 % of 15, and on the 18 dB corner at slow_cold
 ``DESIGN_LEADS`` and its lead unit (378.005 Ohm, integrator 1's unit as it was
 before Rz_1 went to 270) follow; the localisation slip in integrator 3 is typed
 on the new value (1250 Ohm for 125), and the localisation record, from its run
-at commit 161afb8 with 1090 Ohm for 109, was not run again.
+at commit 161afb8 with 1090 Ohm for 109, was not run again then; ``make
+locate`` made it again at commit b1cf0bf (Sign-off time with the loop).
 
 Sign-off time with the loop
 ---------------------------
@@ -1929,6 +1934,25 @@ time, about 3200 s less work, or a shorter fault phase, which one tuning run
 sets.
 
 That ``make locate`` was stopped after eight samples: its taps_tester samples
-at slow_cold took about 2.5 minutes each a job beside CI, so
-its 240 samples need about an hour and a quarter of all eight cores, and the
-localisation record stays as made at commit 161afb8.
+at slow_cold took about 2.5 minutes each a job beside CI. With the machine to
+itself and eight jobs, ``make locate`` at commit b1cf0bf took 827 s, almost all
+of it the 240 samples, and made the localisation record again (Fault
+localisation). Its first two tries failed, each on a slip of its own:
+
+The localisation post still read its run folder from ``ola.post``
+   When the posts came to share one command line, the function that gives a
+   post its run folder moved to ``ola.command``, and ``ola/localisation.py``,
+   the taps_tester bench's post, kept calling ``post.run_folder``. No CI row
+   uses taps_tester, so CI did not run it, and all 240 samples of the next
+   ``make locate`` failed in the post. The post now calls
+   ``command.run_folder``, and two tests run it on a written run folder and
+   without one.
+
+The integrator 4 slip had the integrator from before the trim arrays
+   ``tests/faults/locate/integrator4.patch`` gives integrator 4 its own copy
+   of ola_integrator with one MIM unit left out, and the copy still had the
+   ports and units from before the trim arrays, so ngspice stopped on too
+   many parameters for the copy and the slip gave no reading. The copy is
+   now the integrator with its trim array, with one of the three fixed units
+   of the n side left out: 0.775 C4 on that side at code 26 in place of the
+   two thirds of C4 that the old slip left.

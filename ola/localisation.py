@@ -13,8 +13,8 @@ NODES = (1, 2, 3, 4, 5)
 
 # Mismatch moves a healthy die's readings by more than the corners do. Over 240
 # mismatch samples at slow_cold the deviation was 2.25% on average with a sigma of
-# 0.66% and 4.19% at most (Fault localisation, Healthy dies with mismatch), so 5%
-# sits four sigma above the mean and a fifth above the worst sample.
+# 0.62% and 3.91% at most (Fault localisation, Healthy dies with mismatch), so 5%
+# sits four sigma above the mean and a quarter above the worst sample.
 TOLERANCE = 0.05
 
 # RC factors searched, in steps of 0.001
