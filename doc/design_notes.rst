@@ -204,9 +204,10 @@ Gain strings cannot be made of whole units
    and the driver's 25 Ohm.
 
 Lead resistors below the narrow unit's range
-   The lead resistors are 109 to 189 Ohm (lead3 to lead1 of the filter),
-   which cannot be made from the 0.35 um unit, whose contact heads alone are
-   about 0.9 kOhm. Each phase-lead resistor is two res_high_po_5p73 units in
+   The lead resistors were 109 to 189 Ohm (lead3 to lead1 of the filter)
+   when this was found, and are 125 to 189 Ohm now, 185 to 280 Ohm for the
+   fixed capacitors' leads of Rz_k / 0.675. None can be made from the
+   0.35 um unit, whose contact heads alone are about 0.9 kOhm. Each phase-lead resistor is two res_high_po_5p73 units in
    parallel.
 
 Filter

@@ -12,7 +12,7 @@
 .param fixed_side={sqrt(0.675)*(side+1e6*sw_cap_mim_dw)-1e6*sw_cap_mim_dw} fixed_lead={lead/0.675}
 
 * Two res_high_po_5p73 units in parallel, because the narrow unit cannot be made
-* as low as the 161 to 280 Ohm that the five integrators need.
+* as low as the 185 to 280 Ohm that the five integrators need.
 .param lead_length={(2*fixed_lead-72.76)/56.64}
 
 xamp sump sumn outp outn vcm ibias vdd vss ola_opamp

@@ -79,16 +79,23 @@ def write_tap(folder, node, frequencies, values):
     (folder / f"tap{node}.dat").write_text("\n".join(lines) + "\n")
 
 
-def test_tester_readings_divide_by_the_input_tap(tmp_path):
+def write_healthy_taps(folder, path=1.0):
+    """Taps 1 to 5 reading the healthy die's transfers at 100 kHz, 1 and 3 MHz, each
+    through the same pin path as tap 6."""
     frequencies = np.arange(1, 31) * 100e3
-    path = 0.5 / (1 + 1j * frequencies / 3e6)
+    path = path * np.ones(frequencies.size) if np.isscalar(path) else path
     expected = healthy()
-    indices = [0, 9, 29]
     for node in localisation.NODES:
         full = np.ones(frequencies.size, dtype=complex)
-        full[indices] = expected[node]
-        write_tap(tmp_path, node, frequencies, full * path)
-    write_tap(tmp_path, 6, frequencies, path)
+        full[[0, 9, 29]] = expected[node]
+        write_tap(folder, node, frequencies, full * path)
+    write_tap(folder, 6, frequencies, path)
+    return expected
+
+
+def test_tester_readings_divide_by_the_input_tap(tmp_path):
+    frequencies = np.arange(1, 31) * 100e3
+    expected = write_healthy_taps(tmp_path, 0.5 / (1 + 1j * frequencies / 3e6))
     readings = localisation.tester_readings(str(tmp_path))
     for node in localisation.NODES:
         assert np.allclose(readings[node], expected[node], rtol=1e-9)
@@ -111,14 +118,7 @@ def test_tester_readings_need_the_three_frequencies(tmp_path):
 
 
 def test_post_reads_the_run_folder_that_signoff_names(tmp_path, monkeypatch, capsys):
-    frequencies = np.arange(1, 31) * 100e3
-    expected = healthy()
-    indices = [0, 9, 29]
-    for node in localisation.NODES:
-        full = np.ones(frequencies.size, dtype=complex)
-        full[indices] = expected[node]
-        write_tap(tmp_path, node, frequencies, full)
-    write_tap(tmp_path, 6, frequencies, np.ones(frequencies.size))
+    write_healthy_taps(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert localisation.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
