@@ -569,7 +569,7 @@ from 7.20 MHz (ff devices, R and C high, 85 C) to 13.85 MHz (ss devices, R and
 C low, -40 C), in the corner crossings record. No sizing holds 8.0 to 12.5 MHz
 over that spread, and the tuning loop is what holds it: a tuning run on
 transistors finds codes 11, 25 and 45 at slow_cold, tt and fast_hot and a corner
-of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit 5489db5). At
+of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit 319cb2f). At
 the thirteen crossings the same run finds codes 3 (ff devices, R and C high,
 85 C, 1.62 V) to 59 (ss devices, R and C low, -40 C) and a corner of 9.828 to
 10.010 MHz, and 4.986 to 5.096 MHz in the 5 MHz setting (corner crossings
@@ -589,8 +589,8 @@ so the wiring of the replica's string and capacitor, which the corner depends
 on directly, is an estimate.
 
 The register and the tuner in kit cells make the whole-circuit benches slow:
-the function bench, with its tuning run, took 18.5 to 19.5 minutes a corner in the
-clean-clone CI run at commit 5489db5, and that run took 2199 s in all, within
+the function bench, with its tuning run, took 18 to 19 minutes a corner in the
+clean-clone CI run at commit 319cb2f, and that run took 2042 s in all, within
 the project's CI limit of 7200 s but over its 30-minute aim (design
 notes, Sign-off time with the loop).
 

@@ -1934,6 +1934,17 @@ comparator's eight samples 825 s. Meeting the aim needs about 400 s less wall
 time, about 3200 s less work, or a shorter fault phase, which one tuning run
 sets.
 
+The clean-clone CI run at commit 319cb2f, whose changes since 5489db5 are the
+localisation post and slip (below), a device comment, tests and documents, also
+with nothing else running, ended SIGNOFF PASS
+for both configurations in 2042 s: 1699 s for the filter's rows and 270 s for
+the planted faults, with every figure of the results tables and of the tuning
+and function benches as at 5489db5 to the printed digit. The function bench
+took 1076 to 1145 s a corner and the tuning runs 305 to 378 s. The README,
+datasheet and verification tables come from this run. The two runs' totals
+differ by 157 s on the same benches, which is how far one such run's time can
+be taken as the figure.
+
 That ``make locate`` was stopped after eight samples: its taps_tester samples
 at slow_cold took about 2.5 minutes each a job beside CI. With the machine to
 itself and eight jobs, ``make locate`` at commit b1cf0bf took 827 s, almost all
