@@ -161,11 +161,12 @@ moved op-amp 1's crossover between the 10 and 5 MHz settings past the 15 % row
 at code 0 and fast_hot (stability decks of op-amp 1 with Rz_1 swept from 189
 to 255 Ohm, where the shift grew from 14.68 to 15.69 %). The bank halves the
 lead with the capacitor in the 5 MHz setting, the likely source of the
-dependence on Rz_1; that reading was not separated by a run. A larger lead in integrator 3, the middle of the ladder, lifts the
-band edge as well and leaves op-amp 1 alone: at 125 Ohm the ripple at 18 dB
-reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot, the 18 dB corner
-at slow_cold 8.016 MHz, and op-amp 3's crossover moves by 8.6 % at code 0 and
-fast_hot (design notes, Leads for the 18 dB setting and the crossover shift).
+dependence on Rz_1; that reading was not separated by a run. A larger lead in
+integrator 3, the middle of the ladder, lifts the band edge as well and leaves
+op-amp 1 alone: at 125 Ohm the ripple at 18 dB and code 26 reads 0.407, 0.435
+and 0.453 dB at tt, slow_cold and fast_hot, the 18 dB corner at slow_cold 8.016
+MHz, and op-amp 3's crossover moves by 8.6 % at code 0 and fast_hot (design
+notes, Leads for the 18 dB setting and the crossover shift).
 
 The leads are 125 to 189 Ohm, which the narrow unit cannot reach (its contact
 heads alone are about 0.9 kOhm). Each lead is therefore two res_high_po_5p73
@@ -350,8 +351,8 @@ driver, since no count of whole units meets those totals. The switch widths go
 corners cancels in each 6 dB step. The largest step error is 0.020, 0.028 and
 0.013 dB at tt, slow_cold and fast_hot. The 18 dB setting is the tightest case,
 because the low input resistance raises the noise gain of op-amp 1. Its ripple
-reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot against 0.5, with
-integrator 3's lead at 125 Ohm (Lead resistors above).
+at code 26 reads 0.407, 0.435 and 0.453 dB at tt, slow_cold and fast_hot
+against 0.5, with integrator 3's lead at 125 Ohm (Lead resistors above).
 
 Test access
 -----------

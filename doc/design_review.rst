@@ -631,3 +631,8 @@ page.
        code stays on the filter while the tuner waits.
      - RTL bench (row rtl_bench): fref stopped with the clock high and low
        inside a run.
+   * - The documents gave the 18 dB ripple with no code; at the code a tuning
+       run sets it fails 0.5 dB at slow_cold.
+     - medium
+     - The 18 dB rows name the nominal code 26.
+     - ``ac18`` bench at code 26, rows ripple_18db and f3db_18db.
