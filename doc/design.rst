@@ -435,7 +435,9 @@ devices, and a NOR set-reset latch behind two inverters that holds the decision
 through the low half of the clock, when the StrongARM precharges. Over eight
 mismatch samples at tt its offset is 0.06 to 3.44 mV (1.65 mV rms), and it
 decides in 1.59 ns with 1 mV of overdrive (2.81 ns at slow_cold). It draws no
-current between clock edges beyond leakage.
+current between clock edges beyond leakage. Two of the kit's smallest MIM
+capacitors, heldb to vdd and held to vss, make the symmetric NOR latch power
+up with above low rather than at its balance point (row powerup_above).
 
 With N = 16 periods of 32 MHz (500 ns) of charge, the node crosses the threshold
 at the end of the charge when the replica's time constant is 500 ns / ln(1 /

@@ -1475,11 +1475,21 @@ Off branches slowed code 0 by 0.58%
 
 Symmetric latch held at its balance point
    An operating point of ola_replica with the supply already up put both
-   NOR outputs at 0.91 V, and the cell drew 65 uA at tt. Two equal 2 fF
+   NOR outputs at 0.91 V, and the cell drew 65 uA at tt. Two equal MIM
    capacitors, heldb to vdd and held to vss, now pull the latch to above
-   low as the supply ramps, and a ramped start draws 1.5 nA. An operating
-   point taken with the supply at its final value can still find the
-   balance point, so a bench of the whole circuit must ramp the supply.
+   low as the supply ramps. Each is the kit's smallest capm square
+   (cap_mim_m3_1, 1 by 1 um, 2.76 fF at tt), top plate on the latch and
+   bottom plate on the rail. After 1 us and 100 us supply ramps the
+   powerup bench reads above within 0.09 mV of vss before the first fref
+   edge at tt, slow_cold and fast_hot, and the idle replica draws 1.6 to
+   5.4 nA at tt and at most 0.31 uA at fast_hot. With mismatch at tt, 3 of
+   400 ramps (200 samples) still power up with above high, and with ideal
+   1 fF capacitors 6 of 62 ramps (30 samples) did. The tuner never reads
+   that state: every trial clocks the comparator through its charge before
+   the decision flip-flop samples above. (powerup bench, schematic, on the
+   circuit of the commit that made this note.) An operating point taken
+   with the supply at its final value can still find the balance point, so
+   a bench of the whole circuit must ramp the supply.
 
 Tuning loop on transistors
 --------------------------

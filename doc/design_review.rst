@@ -636,3 +636,9 @@ page.
      - medium
      - The 18 dB rows name the nominal code 26.
      - ``ac18`` bench at code 26, rows ripple_18db and f3db_18db.
+   * - The two capacitors that set the comparator's power-up state were
+       ideal elements, not kit devices.
+     - low
+     - Each is the kit's smallest MIM square, bottom plate on the rail.
+     - ``powerup`` bench, rows powerup_above and powerup_idle_current, 1 us
+       and 100 us supply ramps.

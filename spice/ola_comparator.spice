@@ -44,10 +44,14 @@ xnbn2 held heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 
 * power-up state
 * The latch is symmetric, so a supply ramp can leave it at its balance point
-* with both gates conducting. These equal capacitors pull heldb up and held
-* down with the ramp, so it powers up with above low.
-cpu_heldb heldb vdd 2f
-cpu_held held vss 2f
+* with both gates conducting. These two equal MIM capacitors pull heldb up and
+* held down with the ramp, so it powers up with above low. Each is the kit's
+* smallest capm square (1 um, rule capm.1), 2.76 fF at tt, with its top plate
+* on the latch and its bottom plate on the rail, so the bottom plate's
+* capacitance to the substrate, which the kit's model leaves to extraction,
+* sits on vdd or vss and not on the latch.
+xcpu_heldb heldb vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; smallest capm, about 1.4 times the least that holds the state
+xcpu_held held vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * output buffers
 * held is high when inp was above inn. Each side drives one inverter, the
