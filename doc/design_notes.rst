@@ -1955,6 +1955,18 @@ datasheet and verification tables come from this run. The two runs' totals
 differ by 157 s on the same benches, which is how far one such run's time can
 be taken as the figure.
 
+The clean-clone CI run at commit a09b006, whose changes since 319cb2f are the
+comparator's power-up capacitors, the powerup bench and documents, ended
+SIGNOFF PASS for both configurations in 3209 s: 2548 s for the filter's rows
+and 558 s for the planted faults. Every bench ran slower on the machine of
+that run, not only those that hold the comparator: im3, whose netlist has no
+comparator, took 2654 s of runs against 1464 s at 5489db5, the function bench
+4524 s against 3425 s (1455 to 1539 s a corner) and the tuning runs 4101 s
+against 2462 s. On the same machine the comparator bench at tt took 84 s with
+the MIM capacitors and 87 s with the former ideal ones, and the powerup bench
+adds about 11 s of work. The README, datasheet and verification tables come
+from this run.
+
 That ``make locate`` was stopped after eight samples: its taps_tester samples
 at slow_cold took about 2.5 minutes each a job beside CI. With the machine to
 itself and eight jobs, ``make locate`` at commit b1cf0bf took 827 s, almost all
