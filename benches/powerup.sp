@@ -18,39 +18,24 @@ xload fref above 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 cwire above 0 5f
 
 .control
-set above_worst = 0
-set idle_worst = 0
-
-* 1: fast ramp, 2: slow ramp
-foreach case 1 2
-  if $case = 2
-    alterparam tramp=100u
-    reset
-  end
+* a fast and a slow ramp; each case prints both figures, and each is judged
+foreach ramp 1u 100u
+  alterparam tramp=$ramp
+  reset
   save vdd above i(vrep)
-  if $case = 2
-    tran 10n 101.5u 0 50n
-    set from = 100.5u
-    set to = 100.999u
-  else
-    tran 1n 2.5u 0 5n
-    set from = 1.5u
-    set to = 1.999u
-  end
-  meas tran above_v max v(above) from=$from to=$to
-  meas tran idle avg i(vrep) from=$from to=$to
+  let from = $ramp + 0.5u
+  let to = $ramp + 0.999u
+  let stop = $ramp + 1.5u
+  * The latch starts near its balance point, so the step must be fine: at a
+  * 50 ns maximum step the 1 us ramp at tt tipped it the other way, and 2 ns
+  * reads within 10% of 0.5 ns.
+  tran 0.5n $&stop 0 2n
+  meas tran above_v max v(above) from=$&from to=$&to
+  meas tran idle avg i(vrep) from=$&from to=$&to
   let above_mv = 1e3*above_v
   let idle_ua = 1e6*idle
-  echo "case $case: above_mv = $&above_mv, idle_ua = $&idle_ua"
-  if above_mv > $above_worst
-    set above_worst = "$&above_mv"
-  end
-  if idle_ua > $idle_worst
-    set idle_worst = "$&idle_ua"
-  end
+  echo "above_mv = $&above_mv"
+  echo "idle_ua = $&idle_ua"
 end
-
-echo "above_mv = $above_worst"
-echo "idle_ua = $idle_worst"
 .endc
 .end

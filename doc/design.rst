@@ -434,7 +434,8 @@ divider draw 1.46 uA at tt while a trial charges, and the idle replica 1.6 nA.
 devices, and a NOR set-reset latch behind two inverters that holds the decision
 through the low half of the clock, when the StrongARM precharges. Over eight
 mismatch samples at tt its offset is 0.06 to 3.44 mV (1.65 mV rms), and it
-decides in 1.60 ns with 1 mV of overdrive (2.85 ns at slow_cold). It draws no
+decides in 1.60 ns with 1 mV of overdrive (2.85 ns at slow_cold; comparator
+bench of the clean-clone CI run at commit a09b006, schematic). It draws no
 current between clock edges beyond leakage. Two of the kit's smallest MIM
 capacitors, heldb to vdd and held to vss, make the symmetric NOR latch power
 up with above low rather than at its balance point (row powerup_above).

@@ -1484,12 +1484,21 @@ Symmetric latch held at its balance point
    edge at tt, slow_cold and fast_hot, and the idle replica draws 1.6 to
    5.4 nA at tt and at most 0.31 uA at fast_hot. With mismatch at tt, 3 of
    400 ramps (200 samples) still power up with above high, and with ideal
-   1 fF capacitors 6 of 62 ramps (30 samples) did. The tuner never reads
+   1 fF capacitors 6 of 60 ramps (30 samples) did. The tuner never reads
    that state: every trial clocks the comparator through its charge before
-   the decision flip-flop samples above. (powerup bench, schematic, on the
-   circuit of the commit that made this note.) An operating point taken
-   with the supply at its final value can still find the balance point, so
-   a bench of the whole circuit must ramp the supply.
+   the decision flip-flop samples above. (powerup bench with its 2 ns
+   maximum step, schematic, circuit of commit a09b006.) An operating point
+   taken with the supply at its final value can still find the balance
+   point, so a bench of the whole circuit must ramp the supply.
+
+Power-up state decided by the time step
+   With a 50 ns maximum step the 1 us ramp at tt powered up with above
+   high. At 20 ns and less it powers up low, and from 2 ns down every
+   reading of above at the three corners stays within 10% of the 0.5 ns
+   one. The latch starts near its balance point, where a small integration
+   error is likely enough to tip it; that reading was not separated by a
+   run. The powerup bench now steps at 2 ns at most for both ramps
+   (powerup bench, schematic, circuit of commit a09b006).
 
 Tuning loop on transistors
 --------------------------

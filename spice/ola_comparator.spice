@@ -50,7 +50,7 @@ xnbn2 held heldb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 * on the latch and its bottom plate on the rail, so the bottom plate's
 * capacitance to the substrate, which the kit's model leaves to extraction,
 * sits on vdd or vss and not on the latch.
-xcpu_heldb heldb vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; smallest capm, about 1.4 times the least that holds the state
+xcpu_heldb heldb vdd sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; the kit's smallest capm, 2.76 fF at tt
 xcpu_held held vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * output buffers
