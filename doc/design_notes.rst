@@ -1973,8 +1973,23 @@ comparator, took 2654 s of runs against 1464 s at 5489db5, the function bench
 4524 s against 3425 s (1455 to 1539 s a corner) and the tuning runs 4101 s
 against 2462 s. On the same machine the comparator bench at tt took 84 s with
 the MIM capacitors and 87 s with the former ideal ones, and the powerup bench
-adds about 11 s of work. The README, datasheet and verification tables come
-from this run.
+adds about 11 s of work.
+
+The results tables showed a corner's last value, not its worst
+   The powerup bench prints each row's figure once for each supply ramp, so
+   a corner has two values. ``scripts/results_tables.py`` kept the last one
+   a corner, and the verification page gave the replica's idle current at
+   fast_hot as 0.137 uA, the slow ramp's, where the fast ramp read 0.3095
+   uA. Signoff judged both values. The table writer now shows each corner's
+   worst, and a test gives it two values a corner.
+
+The clean-clone CI run at commit 8312413, whose changes since a09b006 are the
+powerup bench's 2 ns step and one loop, a device comment and documents, ended
+SIGNOFF PASS for both configurations in 3824 s: 3027 s for the filter's rows
+and 690 s for the planted faults. The machine was slower again: im3 took
+3207 s of runs, the function bench 5549 s (1732 to 1978 s a corner) and the
+tuning runs 4684 s, and the powerup bench with its finer step 84 s. The
+README, datasheet and verification tables come from this run.
 
 That ``make locate`` was stopped after eight samples: its taps_tester samples
 at slow_cold took about 2.5 minutes each a job beside CI. With the machine to

@@ -156,7 +156,11 @@ def table_rows(values, rows):
             shown = f"{number(value)} {unit} worst of {len(entries)} samples ({where})"
             corners = "mismatch"
         else:
-            by_corner = {where: value for where, value, _ in entries}
+            # a bench may print a row's figure more than once at a corner (one value a
+            # case), so each corner shows its worst
+            by_corner = {}
+            for where in dict.fromkeys(where for where, _, _ in entries):
+                by_corner[where] = worst([entry for entry in entries if entry[0] == where], row)[1]
             plain = [corner for corner in CORNERS if corner in by_corner]
             if plain and len(plain) == len(by_corner):
                 corners = " / ".join(plain)

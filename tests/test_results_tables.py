@@ -30,6 +30,14 @@ def test_rows_give_corners_worst_sample_and_status():
     assert lines["model against transistors"][4] == "open"
 
 
+def test_a_corner_with_several_values_shows_its_worst():
+    rows = [{"name": "idle", "about": "idle current", "max": 1, "unit": "uA"}]
+    values = {"idle": [("tt", 0.0054, "uA"), ("tt", 0.0016, "uA"), ("slow_cold", 0.0041, "uA"),
+                       ("slow_cold", 0.0002, "uA"), ("fast_hot", 0.31, "uA"), ("fast_hot", 0.14, "uA")]}
+    line = results_tables.table_rows(values, rows)[0]
+    assert line[1:3] == ["tt / slow_cold / fast_hot", "0.0054 / 0.0041 / 0.31 uA"]
+
+
 def test_text_between_the_markers_is_replaced(tmp_path):
     path = tmp_path / "README.md"
     start, end = results_tables.readme_markers("ola_leapfrog")
