@@ -435,7 +435,7 @@ devices, and a NOR set-reset latch behind two inverters that holds the decision
 through the low half of the clock, when the StrongARM precharges. Over eight
 mismatch samples at tt its offset is 0.06 to 3.44 mV (1.65 mV rms), and it
 decides in 1.60 ns with 1 mV of overdrive (2.85 ns at slow_cold; comparator
-bench of the clean-clone CI run at commit a09b006, schematic). It draws no
+bench of the clean-clone CI run at commit 8312413, schematic). It draws no
 current between clock edges beyond leakage. Two of the kit's smallest MIM
 capacitors, heldb to vdd and held to vss, make the symmetric NOR latch power
 up with above low rather than at its balance point (row powerup_above).
@@ -573,7 +573,7 @@ from 7.20 MHz (ff devices, R and C high, 85 C) to 13.85 MHz (ss devices, R and
 C low, -40 C), in the corner crossings record. No sizing holds 8.0 to 12.5 MHz
 over that spread, and the tuning loop is what holds it: a tuning run on
 transistors finds codes 11, 25 and 45 at slow_cold, tt and fast_hot and a corner
-of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit a09b006). At
+of 9.947 to 9.961 MHz at all three (clean-clone CI run at commit 8312413). At
 the thirteen crossings the same run finds codes 3 (ff devices, R and C high,
 85 C, 1.62 V) to 59 (ss devices, R and C low, -40 C) and a corner of 9.828 to
 10.010 MHz, and 4.986 to 5.096 MHz in the 5 MHz setting (corner crossings
@@ -593,8 +593,8 @@ so the wiring of the replica's string and capacitor, which the corner depends
 on directly, is an estimate.
 
 The register and the tuner in kit cells make the whole-circuit benches slow:
-the function bench, with its tuning run, took 24 to 26 minutes a corner in the
-clean-clone CI run at commit a09b006, and that run took 3209 s in all, within
+the function bench, with its tuning run, took 29 to 33 minutes a corner in the
+clean-clone CI run at commit 8312413, and that run took 3824 s in all, within
 the project's CI limit of 7200 s but over its 30-minute aim (design
 notes, Sign-off time with the loop).
 
